@@ -1,6 +1,6 @@
 # Telescopic OTA cell
 
-from .circuit import Cell, NFET, PFET, RES
+from .circuit import Cell, NFET, PFET, RES, MIM
 
 PORTS = ["vdda", "vss", "inp", "inn", "outp", "outn", "vcm", "iref", "en"]
 
@@ -17,9 +17,11 @@ def cell(design):
     def pfet(name, d, g, s, role, group=""):
         ota.add(name, PFET, (d, g, s, "vdda"), size[role], group)
 
-    # reference current and its mirrors
-    nfet("ref", "iref", "iref", "vss", "ref", "nbias")
-    nfet("mirror", "pbias", "iref", "vss", "mirror", "nbias")
+    # reference current and its mirrors; cascodes hold ref and mirror at the load's drain voltage
+    nfet("refcas", "iref", "vnc", "rn", "refcas", "nbias")
+    nfet("ref", "rn", "iref", "vss", "ref", "nbias")
+    nfet("mirrorcas", "pbias", "vnc", "mn", "refcas", "nbias")
+    nfet("mirror", "mn", "iref", "vss", "mirror", "nbias")
     pfet("pref", "pbias", "pbias", "vdda", "pref", "pbias")
 
     # telescopic core; the inp device drives outn
@@ -41,6 +43,11 @@ def cell(design):
         nodes = [f"out{side}"] + [f"rs{side}{k}" for k in range(1, segments)] + ["sense"]
         for k in range(segments):
             ota.add(f"rsense{side}{k}", RES, (nodes[k], nodes[k + 1], "vss"), sense, "sense")
+
+    # sense bypass capacitors; the top plate sits on the high-impedance sense node
+    bypass = {"w": sense["cap_w"], "l": sense["cap_l"]}
+    ota.add("csensep", MIM, ("sense", "outp"), bypass, "sensecap")
+    ota.add("csensen", MIM, ("sense", "outn"), bypass, "sensecap")
 
     # common-mode amplifier; cmc rises with the output common mode
     pfet("cmtail", "ctail", "pbias", "vdda", "cmtail", "cmtail")
