@@ -76,6 +76,9 @@ def cell(design):
     pfet("vncsource", "vnc", "pbias", "vdda", "vncsource", "pbias")
     nfet("vncdiode", "vnc", "vnc", "vss", "vncdiode", "vncdiode")
 
+    # start-up leak into vnc; ref, mirror and vnc otherwise share a zero-current state
+    pfet("vncstart", "vnc", "enb", "vdda", "vncstart", "enable")
+
     # enable: en low turns every branch off
     pfet("eninvp", "enb", "en", "vdda", "switch", "enable")
     nfet("eninvn", "enb", "en", "vss", "switch", "enable")

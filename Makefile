@@ -1,0 +1,70 @@
+# atalaya-npath flow
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+DESIGN := npath300
+CELL := ota
+
+export PDK_ROOT
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SCHEMATIC := designs/$(DESIGN)/xschem/$(CELL).sch
+SYMBOL := designs/$(DESIGN)/xschem/$(CELL).sym
+SCRIPT := designs/$(DESIGN)/magic/$(CELL).tcl
+NETLIST := build/netlist/$(CELL).spice
+GDS := build/gds/$(CELL).gds
+
+.PHONY: install emit netlist layout build test signoff check clean
+
+# Python package and its test tools, once per change of pyproject.toml
+build/.installed: pyproject.toml
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	@mkdir -p build && touch $@
+
+install: build/.installed
+
+emit: install
+	$(PYTHON) -m atalaya.cli emit --design $(DESIGN)
+
+# xschem exits 1 without a netlist on some runs where HOME has no .xschem, so make it first
+$(NETLIST): $(SCHEMATIC) $(SYMBOL)
+	@mkdir -p $(dir $@) "$(HOME)/.xschem"
+	rm -f $@
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set undo_type memory; set top_subckt 1; set lvs_netlist 1' \
+		-o $(abspath $(dir $@)) -N $(notdir $@) $(SCHEMATIC)
+	@test -s $@ || { echo "netlist: xschem wrote no $@" >&2; exit 1; }
+
+netlist: $(NETLIST)
+
+# Magic writes the GDS through the emitted script, from the project root
+$(GDS): $(SCRIPT)
+	@mkdir -p $(dir $@)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $(SCRIPT) < /dev/null
+	@test -s $@ || { echo "layout: Magic wrote no $@" >&2; exit 1; }
+
+layout: $(GDS)
+
+build: emit
+	$(MAKE) netlist layout
+
+test: install
+	$(PYTHON) -m pytest -v
+
+signoff: build
+	signoff run signoff/$(DESIGN).toml
+
+# Tests and sign-off both run whatever the other gives, and either failing fails the target.
+check:
+	@status=0; \
+	$(MAKE) build || status=1; \
+	$(MAKE) test || status=1; \
+	signoff run signoff/$(DESIGN).toml || status=1; \
+	echo "== signoff/pending"; \
+	if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no signoff/pending file)"; fi; \
+	exit $$status
+
+clean:
+	rm -rf build spec .pytest_cache

@@ -1,0 +1,340 @@
+Design review
+=============
+
+npath300 is the 8-phase active harmonic-rejection N-path filter on which atalaya
+is proved: four differential paths, each a resistor-weighted mixer into a
+telescopic OTA with an RF‖CF network, up-converted onto a shared output. Before
+any design work its plan went through a design review in which concrete cases
+were worked through it at the worst corner, with real loads and parasitics.
+This page keeps the result. Each finding is given with its failing case, its
+severity, the fix taken into the plan (or the reason for none) and the test or
+run that covers it. Where that test or run belongs to a part that is not built
+yet, the step of the order of work in *atalaya-npath architecture* (section
+"Order of work") that builds it is named.
+
+DR-1 to DR-15 come from the first review, after which the plan was fixed.
+DR-16 to DR-19 come from a second review of the fixed plan, whose cases were
+worked out without simulation. Each of them was recomputed or simulated for
+this page, as described under `Runs behind DR-16 to DR-20`_, and each holds.
+Their rules are not yet part of the plan. DR-20 is an architecture change of
+the OTA that was made after both reviews.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - serious
+     - With R1 + Ron = 2.5 kΩ each virtual ground sees 1.04 kΩ, and a
+       telescopic OTA loaded by RF acts as a transconductor, so the loop gain
+       is only gm·R_vg ≈ 1.4 at 1.3 mS. The passband gain came out at 4.6 to
+       5.7 dB, under the 8 dB row.
+     - Impedance level raised about four times (R1 + Ron ≈ 10 kΩ, RF ≈ 33 kΩ,
+       CF ≈ 1.2 pF) with gm ≈ 2.5 mS, so that T0 ≥ 8 at every corner and
+       ≥ 10 at tt. The gain formula carries the factor
+       (1 − 1/(gm·RF))·T0/(1 + T0).
+     - ``size npath`` prints T0 per corner, and a pytest holds the
+       half-circuit formula to the worked case (step 4). ``gain`` row at five
+       corners (step 5).
+   * - DR-2
+     - serious
+     - The feedback factor was taken as R1/(R1 + RF) = 0.25 where it is
+       R_vg/(R_vg + RF) = 0.12, and the load that each T/8 window hands to a
+       path 45° away (C_o of 0.2 to 0.3 pF) was left out. A linear model lost
+       1.1 to 2.3 dB more than the budget.
+     - Three-branch β throughout. C_o counts the pin load and the eight
+       up-conversion pairs, \|Zout·Y\| ≤ 0.15 at ss_hot, and the gain is
+       predicted from the periodic model with an OTA macromodel. The bench
+       loads each pin with 50 fF, and the datasheet also gives 100 fF and
+       200 fF.
+     - ``gain_prediction`` row at five corners (step 5). Datasheet gain
+       against load (step 7).
+   * - DR-3
+     - serious
+     - The budget 1.24 × 3 = 3.72 is 11.4 dB, and less 1.5 dB of loading it is
+       9.9 dB, not 11 dB. Each pin sees 12 branches (259 Ω a side against
+       50 Ω), so a gain referred to the source EMF loses another 1.5 dB.
+     - Gain is referred to the pins, in the bench and in the tool alike. The
+       budget was redone.
+     - A pytest that the bench post script and the tool give the same gain
+       on one synthetic case (step 5).
+   * - DR-4
+     - serious
+     - A 3·fclk tone leaves ripple at 2·fclk and 4·fclk on the path outputs,
+       and the windows return it to 3·fclk. With a loop gain near 0.3 at
+       600 MHz, HR3 came to 29.5 dB by hand and 30.4 to 32.2 dB in a linear
+       model, under 30 dB once 16 ps of skew is added.
+     - Loop gain at 2·fclk and 4·fclk is a sizing target, and HR3 and HR5 are
+       predicted from the periodic model with the real OTA. With the gm of
+       DR-1 the same model gave 47.8 dB.
+     - ``hr3`` and ``hr5`` rows at five corners (step 5). Prediction beside
+       measurement in ``atalaya check`` (step 6).
+   * - DR-5
+     - serious
+     - Without a PMOS cascode the DC gain is at most the pair's gm/gds (26 dB
+       at L = 0.5 µm). With one added, the output ceiling was 0.62 V at fs and
+       0.56 V at ff 85 °C, under the 0.70 V that ±0.2 V needs, and the tail
+       kept only 0.24 V at ss −40 °C and 1.425 V.
+     - PMOS cascode named, input pair n-well tied to ``vdda``, swing ±0.15 V
+       with every device saturated, PMOS cascode V_DSAT ≤ 0.08 V at ff 85 °C,
+       tail sized for ss −40 °C at 1.425 V.
+     - ``ota_dc_gain`` row at five corners, run on the schematic (see
+       `OTA bench`_), and on the extraction in step 1. ``size ota`` prints the
+       swing per corner (step 2). Crossing at ss −40 °C, 1.425 V (step 7).
+       The gain of the plain cascode led to DR-20.
+   * - DR-6
+     - serious
+     - The up-conversion switches carry the output swing. At 0.7 V and fs a
+       10 µm switch is 1.13 kΩ, the series pair 2.25 kΩ, and with 0.18 pF on
+       the pin τ ≈ 0.41 ns, the whole 0.42 ns window.
+     - The pin must settle to 1% within T/8 at VCM + 0.15 V at fs and at
+       ss −40 °C. Down-conversion overdrive is checked with ``vddd`` at
+       1.425 V.
+     - ``size npath`` prints the settling per corner (step 4). A full-swing
+       ``gain`` run in the crossing study (step 7).
+   * - DR-7
+     - serious
+     - If ``rf_half`` halves RF where the sizing computes it, CF is derived
+       from it and doubles, the bandwidth stays at 8 MHz and
+       ``spec:bandwidth`` does not fail.
+     - The patch halves RF as written to the design, after CF is fixed.
+     - The ``rf_half`` fault entry, and a pytest that the patched RF·CF is half
+       the clean one (step 6).
+   * - DR-8
+     - serious
+     - Without its start-up branch the reference stays off (under 12 nA for
+       3 µs at five corners), but the output carries a steady feedthrough.
+       Judged against its own end values the run settles at once, and
+       ``spec:startup`` passes.
+     - The start-up bench voids unless its end state has at least 8 dB of
+       gain, and it measures with ``meas … when`` so that a run that never
+       settles voids too. DR-16 shows that the end state is still no steady
+       reference.
+     - The ``no_startup`` fault entry (step 6). A pytest of the post script
+       on a synthetic dead waveform, which must void (step 3).
+   * - DR-9
+     - serious
+     - The benches had 15 min on 8 cores, 120 core-minutes against a target
+       of 90. Counting runs gave 76 to 150 core-minutes before the AC benches
+       and extraction.
+     - Budget counted in tones. ``gain`` and ``harmonics`` split so that
+       harmonic tones run at 300 MHz only, noise at tt only, and a tone on the
+       extracted filter must cost at most 30 s at tt. The short form shrinks
+       by points, never by corners.
+     - CI prints the core-minutes of ``signoff run`` (from step 1). The cost of
+       a tone is recorded at the first extraction of the filter (step 5).
+   * - DR-10
+     - minor
+     - VCM with τ = 40 ns needs 4.6·τ = 184 ns to come within 5 mV, over its
+       150 ns. The serial start-up chain came to 812 ns with the ss_hot RC.
+     - τ ≤ 28 ns, and the chain is budgeted at 250 + 200 + 212 ns.
+     - ``startup`` row, at cell level (step 3) and on the filter (step 5).
+   * - DR-11
+     - minor
+     - With the kit's corners and tc1 = +514 ppm/K, RF·CF moves +32% and
+       −27%, not +27% and −24%, so 8 MHz becomes 6.1 and 11.0 MHz.
+     - Corrected, with 1 MHz of margin below 12 MHz stated.
+     - ``bandwidth`` row at five corners (step 5).
+   * - DR-12
+     - minor
+     - The supply current is highest hot with low resistors (+35% to +68%),
+       not at ff_cold, and no corner or crossing ran that case.
+     - Crossing added at 85 °C, low resistors, 1.575 V. Nominal supply held
+       at or under 2.3 mA.
+     - The crossing study (step 7).
+   * - DR-13
+     - minor
+     - A 7:5 weight ratio is 1.005% off √2, outside the plan's own 1%.
+     - Limit 0.3%, realised with 17:12 units.
+     - The layout checker reads the unit counts (step 6).
+   * - DR-14
+     - minor
+     - The plan said that the T/8 windows also reject a 3·fclk tone. They
+       return it with 1.9 dB of loss.
+     - Text corrected. Rejection rests on the down-conversion alone.
+     - The runs of DR-4.
+   * - DR-15
+     - minor
+     - ``atalaya check --corners tt,ss,ff`` names ss, but the lock names
+       ss_hot. An ss table at 27 °C with nominal passives predicted 8.0 MHz
+       against about 6.2 MHz.
+     - A process name means the locked corners with that process, with their
+       temperature and passives. An unknown name is an error.
+     - A pytest that ss maps to ss_hot and that an unknown corner and the kit
+       name nokit fail (step 2).
+   * - DR-16
+     - serious
+     - The start-up bench takes its steady state from the end of its own
+       1.1 µs run. For a gain of 4.0·(1 − 0.5·e^(−t/1 µs)) the end value is
+       3.33 (10.46 dB), the 8 dB check passes and the row reports 0.85 µs,
+       while the steady gain is 12.04 dB and is reached within 0.5 dB only at
+       2.19 µs. The output common mode is judged the same way.
+     - Rule for the start-up bench: the steady gain and output common mode
+       come from a second run at the same corner, enabled from its operating
+       point and settled, and the 8 dB check applies to that run. The
+       start-up run voids when its end state lies outside 0.5 dB or 20 mV of
+       that reference. The second run adds about six tones to the CI budget
+       (300 ns at five corners).
+     - Pending until the start-up bench exists (step 3). A pytest of its post
+       script on the waveform of this case, which must report 2.19 µs or
+       void.
+   * - DR-17
+     - serious
+     - The input pins are biased only through R1 and RF, (33 kΩ + 4.14 kΩ)/4
+       = 9.3 kΩ a side, through an input coupling capacitor that has no value
+       in the plan. With 1 nF, τ = 9.3 µs and discharged pins reach only
+       0.051 V 1 µs after enable. At that input level the OTA keeps 6% of its
+       transconductance, which puts T0 near 0.6 (compare DR-1).
+     - Rule for the pin table, datasheet and start-up budget: a coupling
+       capacitor of at most 10 pF a pin. It charges the pins from 0 V to
+       within 50 mV of VCM in 214 ns (254 ns with the ss_hot resistors), which
+       is counted after the CMFB in the start-up chain (876 ns serial, under
+       the 1 µs limit). The start-up bench runs with that capacitor and
+       discharged pins.
+     - Pending until the pin table, the datasheet and the start-up bench on
+       the filter exist (steps 5 and 7).
+   * - DR-18
+     - serious
+     - The noise bench relies on transient noise, in which ngspice resistors
+       make no noise, so the weight resistors are left out. They alone give
+       an input-referred noise resistance of 0.745·(R1 + Ron) = 7.4 kΩ
+       differential against the 100 Ω source, NF ≈ 18.8 dB against the 10 dB
+       stretch row.
+     - Rule for the noise bench: ``trnoise`` sources for R1, RF, the switches
+       and the source. The lowest R1 that the supply row allows. The
+       calculation is recorded against the noise row, which cannot be met
+       within the 4 mA supply row (see the runs below).
+     - Pending until the noise bench exists (step 5).
+   * - DR-19
+     - minor (stretch row)
+     - A single baseband pole cannot give 30 dB at 50 MHz from the centre at
+       any permitted bandwidth: 18.5 dB at 12 MHz, 22.0 dB at 8 MHz,
+       28.0 dB at 4 MHz. 30 dB needs 3.16 MHz, under the 4 MHz bandwidth
+       row.
+     - Rule for ``size npath`` and the loop, bandwidth and harmonic models: a
+       second baseband pole, placed so that 30 dB holds at ff_cold while the
+       bandwidth stays within 4 to 12 MHz at ss_hot and ff_cold (about
+       10 MHz nominal with the first pole at 4 MHz). A capacitor across the
+       OTA inputs is held down by the loop, so it must be sized with the loop
+       counted, and the loop gain at 2·fclk and 4·fclk (DR-4) and the phase
+       margin must be checked with it. No binding row is traded for this
+       stretch row.
+     - Pending until ``size npath`` and the ``sweep`` bench exist (steps 4
+       and 5).
+   * - DR-20
+     - serious
+     - The plain PMOS cascode gave 39.5 to 47 dB of DC gain across the five
+       corners in schematic simulation, under the 50 dB OTA row. fs is worst,
+       where the pair drain is squeezed, because the pfet_01v8_lvt threshold
+       runs from about 0.34 V at fs to 0.67 V at sf.
+     - The PMOS cascodes are regulated. Folded single-ended NMOS boosters
+       hold each pair drain at a replica level ``x``, about one pair threshold
+       above ``vcm``. This change has not had the design review that the
+       requirements ask for architecture changes, by reviewers who had no
+       part in it, and it stays open until it has.
+     - ``ota_dc_gain`` and ``ota_phase_margin`` rows at five corners, run on
+       the schematic (see `OTA bench`_), and on the extraction in step 1.
+
+OTA bench
+---------
+
+The ``ota`` bench measures the OTA open loop with its CMFB closed and 1 pF on
+each output. Each output is returned to the opposite input through 1 GH, so
+the operating point is held against offset and the AC response above a few
+mHz is open loop. The bench prints ``dc_gain_db``, ``ugb_mhz`` and ``pm_deg``
+only when the gain at 1 Hz lies above 0 dB with a phase within 5° of zero and
+then falls through 0 dB exactly once. The phase is unwrapped from 1 Hz, so a
+response past −180° gives a negative margin. ``tests/test_ota_bench.py`` runs
+the same deck on ideal linear models and holds the figures to closed form.
+
+The table gives the figures of ``signoff sim signoff/npath300.toml ota
+--schematic`` at the five locked corners. You can rerun one corner by adding
+``--corner NAME``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DC gain (dB)
+     - UGB (MHz)
+     - Phase margin (°)
+   * - tt
+     - 59.00
+     - 297.1
+     - 67.51
+   * - ss_hot
+     - 58.37
+     - 263.7
+     - 65.32
+   * - ff_cold
+     - 59.40
+     - 358.8
+     - 70.64
+   * - sf
+     - 59.28
+     - 294.8
+     - 68.37
+   * - fs
+     - 58.20
+     - 284.4
+     - 67.03
+
+Runs behind DR-16 to DR-20
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 46 46
+
+   * - ID
+     - What was run
+     - Result
+   * - DR-16
+     - The gain 4.0·(1 − 0.5·e^(−t/1 µs)) evaluated in Python, and the time
+       found at which it enters a 0.5 dB band around its value at 1.1 µs and
+       around its final value.
+     - 10.46 dB at 1.1 µs. Within 0.5 dB of that at 0.853 µs, and of the
+       12.04 dB final value at 2.190 µs.
+   * - DR-17
+     - The pin RC from (33 kΩ + 4.14 kΩ)/4. The OTA schematic at tt, open
+       loop with both inputs at a DC level from 0.05 V to 0.5 V and 1 pF on
+       each output.
+     - 9.29 kΩ. With 1 nF the pins reach 0.051 V at 1 µs. With 10 pF they
+       come within 50 mV of 0.5 V in 214 ns. The unity-gain frequency, which
+       scales with gm at a fixed load, is 17 MHz at 0.05 V, 125 MHz at 0.3 V,
+       277 MHz at 0.45 V and 296 MHz at 0.5 V.
+   * - DR-18
+     - A transient run of 1 MΩ in parallel with 1 pF in ngspice 45. The
+       closed form 2·(1 + √2)·π²/64 for the input-referred noise resistance.
+       An ideal-switch model of the four paths in numpy (R1 + Ron = 10 kΩ,
+       RF = 33 kΩ, 8 MHz, ideal virtual grounds, 100 Ω source), noise of the
+       weight resistors against noise of the source near fclk, seeds 7, 11
+       and 13.
+     - The resistor gave 0 V rms against 64 µV for kT/C. The closed form
+       gives 0.745 and NF 18.8 dB. The model gave NF 18.7 to 19.0 dB, and a
+       pin-referred gain of 12.20 dB against 12.24 dB from the gain formula.
+       For NF ≤ 10 dB the weight resistors alone would need R1 + Ron ≤ 1.2 kΩ,
+       which at T0 ≥ 8 needs about 16 mS per OTA, roughly 10 mA for the four
+       tails.
+   * - DR-19
+     - Single-pole and two-pole attenuation at 50 MHz in Python, with both
+       poles moving with RF·CF (+32% at ss_hot, −27% at ff_cold). A linear
+       half circuit (R_vg = 4.14 kΩ, RF = 33 kΩ ‖ 1.2 pF, gm = 2.5 mS,
+       400 kΩ and 0.3 pF at the output) with a capacitor at the virtual
+       ground.
+     - Second pole at 20 MHz nominal: 30.6 dB at tt, 25.6 dB at ff_cold. At
+       10 MHz nominal: 40.9, 36.1 and 30.8 dB at ss_hot, tt and ff_cold, with
+       a bandwidth of 5.35, 7.06 and 9.67 MHz. In the half circuit 3.8 pF at
+       the virtual ground (an R_vg·C pole at 10 MHz) added 1.1 dB at 50 MHz,
+       and 20 pF gave 31.5 dB.
+   * - DR-20
+     - The ``ota`` bench on the schematic at five corners (table above).
+     - 58.2 to 59.4 dB and 65.3° to 70.6°.
