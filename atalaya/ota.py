@@ -20,7 +20,7 @@ def cell(design):
     # reference current and its mirrors; cascodes hold ref and mirror at the load's drain voltage
     nfet("refcas", "iref", "vnc", "rn", "refcas", "nbias")
     nfet("ref", "rn", "iref", "vss", "ref", "nbias")
-    nfet("mirrorcas", "pbias", "vnc", "mn", "refcas", "nbias")
+    nfet("mirrorcas", "pbias", "vnc", "mn", "mirrorcas", "nbias")
     nfet("mirror", "mn", "iref", "vss", "mirror", "nbias")
     pfet("pref", "pbias", "pbias", "vdda", "pref", "pbias")
 
