@@ -1,0 +1,646 @@
+# OTA characterisation study
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import threading
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import design as design_file
+from . import ota
+from .circuit import Cell
+
+KIT = "sky130"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("nom", "low", "high")
+
+# main stack devices whose drain-source headroom bounds the output swing
+STACK = ("tail", "inp", "inn", "pcasn", "pcasp", "ncasn", "ncasp",
+         "loadn", "loadp", "cmloadn", "cmloadp")
+
+# Differential output targets, +-0.15 V on each output around its common mode.
+SWING = 0.3
+SWING_TOLERANCE = 1e-5
+INPUT_RANGE = 0.05
+
+# The loop is broken at the gate of cmsense, so the sense node loses that gate's load.
+# A fixed replica stands in for it (the gate capacitance of cmpair at tt, rounded up).
+SENSE_REPLICA = 55e-15
+
+WORKERS = 2
+TIMEOUT = 300
+
+# any of these in ngspice's output fails the run, whatever its exit status
+FAILURE = re.compile(r"error|fatal|singular matrix|timestep too small|aborted|"
+                     r"no such (vector|variable)|iteration limit", re.IGNORECASE)
+FIGURE = re.compile(r"study (\w+) = (\S+)")
+DEVICE_PATH = "m.xdut.x{name}.m{model}"
+
+# crossings of the specification's ranges that the locked corners do not cover
+CROSSINGS = {
+    "ss_cold_low": ("ss", -40, 1.425, "nom", "nom"),
+    "ff_hot_low": ("ff", 85, 1.425, "nom", "nom"),
+    "tt_hot_lowres_high": ("tt", 85, 1.575, "low", "low"),
+    "ss_hot_lowpass": ("ss", 85, 1.5, "low", "low"),
+    "ff_cold_highpass": ("ff", -40, 1.5, "high", "high"),
+    "fs_cold_low": ("fs", -40, 1.425, "nom", "nom"),
+    "fs_hot_high": ("fs", 85, 1.575, "nom", "nom"),
+    "sf_cold_low": ("sf", -40, 1.425, "nom", "nom"),
+    "sf_hot_high": ("sf", 85, 1.575, "nom", "nom"),
+    "ff_hot_high": ("ff", 85, 1.575, "nom", "nom"),
+    "ss_cold_high": ("ss", -40, 1.575, "nom", "nom"),
+}
+
+
+class StudyError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    res: str = "nom"
+    cap: str = "nom"
+
+    def __post_init__(self):
+        if self.process not in PROCESSES:
+            raise StudyError(f"corner {self.name}: process {self.process!r} is not one of "
+                             f"{', '.join(PROCESSES)}")
+        for kind, value in (("res", self.res), ("cap", self.cap)):
+            if value not in PASSIVES:
+                raise StudyError(f"corner {self.name}: {kind} {value!r} is not one of "
+                                 f"{', '.join(PASSIVES)}")
+        for kind, value in (("temp", self.temp), ("vdd", self.vdd)):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise StudyError(f"corner {self.name}: {kind} = {value!r} is not a number")
+        if self.vdd <= 0:
+            raise StudyError(f"corner {self.name}: vdd = {self.vdd!r} must be positive")
+
+
+def progress(line):
+    print(f"study: {line}", file=sys.stderr, flush=True)
+
+
+# Design, kit and corners
+
+def check_kit(design):
+    kit = design.get("design", {}).get("kit")
+    if kit != KIT:
+        raise StudyError(f"kit {kit!r} is not supported, the study runs on {KIT!r} only")
+
+
+def load(name="npath300", root="."):
+    """The design file, checked, and the locked corners of its limits file."""
+    try:
+        design = design_file.load(name, root)
+    except design_file.DesignError as error:
+        raise StudyError(str(error)) from None
+    check_kit(design)
+    return design, locked_corners(name, root)
+
+
+def locked_corners(name, root="."):
+    file = Path(root) / "signoff" / f"{name}.limits.toml"
+    label = f"signoff/{name}.limits.toml"
+    if not file.is_file():
+        raise StudyError(f"{label}: no such limits file")
+    try:
+        with open(file, "rb") as handle:
+            limits = tomllib.load(handle)
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise StudyError(f"{label}: not readable: {error}") from None
+    if limits.get("kit") != KIT:
+        raise StudyError(f"{label}: kit {limits.get('kit')!r} is not supported, the study "
+                         f"runs on {KIT!r} only")
+    entries = limits.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise StudyError(f"{label}: no [[corner]] entries")
+
+    # read each corner with its passive corners
+    corners = {}
+    for entry in entries:
+        try:
+            corner = Corner(entry["name"], entry["process"], entry["temp"], entry["vdd"],
+                            entry.get("res", "nom"), entry.get("cap", "nom"))
+        except (KeyError, TypeError) as error:
+            raise StudyError(f"{label}: corner {entry!r} lacks {error}") from None
+        if corner.name in corners:
+            raise StudyError(f"{label}: corner {corner.name} appears twice")
+        corners[corner.name] = corner
+    return corners
+
+
+def crossing_corners():
+    return {name: Corner(name, *values) for name, values in CROSSINGS.items()}
+
+
+def pick(known, names, kind):
+    """Corners named in a comma list, in the list's order; an unknown name is an error."""
+    if names is None:
+        return list(known.values())
+    chosen = []
+    for name in [part.strip() for part in names.split(",")]:
+        if name not in known:
+            raise StudyError(f"unknown {kind} {name!r}; known: {', '.join(known)}")
+        chosen.append(known[name])
+    return chosen
+
+
+def model_folder():
+    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "continuous"
+    if not folder.is_dir():
+        raise StudyError(f"the kit's continuous model folder {folder} is missing; set PDK_ROOT")
+    return folder
+
+
+def models(corner):
+    folder = model_folder()
+    files = [f"parameters_fet_{corner.process}.spice", f"parameters_res_{corner.res}.spice",
+             f"parameters_cap_{corner.cap}.spice", "models_global.spice", "models_fet.spice",
+             "models_resistors.spice", "models_capacitors.spice"]
+    for file in files:
+        if not (folder / file).is_file():
+            raise StudyError(f"the kit's model file {folder / file} is missing")
+    lines = [f"* corner {corner.name}: {corner.process}, {corner.temp:g} C, vdda {corner.vdd:g} V, "
+             f"res {corner.res}, cap {corner.cap}",
+             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {folder / file}" for file in files]
+    lines.append(f".temp {corner.temp:g}")
+    return "\n".join(lines) + "\n"
+
+
+def common_mode(design, corner):
+    """VCM at the corner's supply, as the divider of vdda gives it."""
+    return design["design"]["vcm"] / design["design"]["vdd"] * corner.vdd
+
+
+# Running ngspice
+
+def ngspice(deck, label, report=progress, files=()):
+    """Run one deck in its own folder; returns stdout and the text of the named output files."""
+    executable = shutil.which("ngspice")
+    if not executable:
+        raise StudyError("ngspice is not on PATH")
+    with tempfile.TemporaryDirectory(prefix="atalaya-study-") as folder:
+        Path(folder, "deck.sp").write_text(deck)
+        Path(folder, ".spiceinit").write_text("set num_threads=1\n")
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        try:
+            done = subprocess.run([executable, "-b", "deck.sp"], cwd=folder, env=environment,
+                                  capture_output=True, text=True, timeout=TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise StudyError(f"{label}: ngspice ran past {TIMEOUT} s") from None
+        check_output(label, done.returncode, done.stdout + done.stderr)
+
+        # read the written files before the folder goes
+        written = {}
+        for name in files:
+            file = Path(folder, name)
+            if not file.is_file():
+                raise StudyError(f"{label}: ngspice wrote no {name}")
+            written[name] = file.read_text()
+    report(label)
+    return done.stdout, written
+
+
+def check_output(label, status, output):
+    if status != 0:
+        raise StudyError(f"{label}: ngspice exited with status {status}: {tail(output)}")
+    for line in output.splitlines():
+        if FAILURE.search(line):
+            raise StudyError(f"{label}: ngspice reported: {line.strip()}")
+
+
+def tail(output, lines=5):
+    return " | ".join(line.strip() for line in output.strip().splitlines()[-lines:])
+
+
+def figures(output, names, label="ngspice"):
+    """The values of the 'study NAME = NUMBER' lines; each name exactly once, nothing else."""
+    found = {}
+    for line in output.splitlines():
+        text = line.strip()
+        if not text.startswith("study"):
+            continue
+        match = FIGURE.fullmatch(text)
+        if not match:
+            raise StudyError(f"{label}: unparsed line {text!r}")
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            raise StudyError(f"{label}: unparsed number in {text!r}") from None
+        if not math.isfinite(number):
+            raise StudyError(f"{label}: {name} is {value}")
+        if name in found:
+            raise StudyError(f"{label}: {name} printed twice")
+        found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise StudyError(f"{label}: no figure for {', '.join(missing)}")
+    extra = [name for name in found if name not in names]
+    if extra:
+        raise StudyError(f"{label}: unexpected figure {', '.join(extra)}")
+    return found
+
+
+def response(text, label="ngspice"):
+    """Frequency and complex response from wrdata of one complex vector."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise StudyError(f"{label}: unparsed response line {number}: {line.strip()!r}") from None
+        if len(values) != 3 or not all(math.isfinite(value) for value in values):
+            raise StudyError(f"{label}: unparsed response line {number}: {line.strip()!r}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise StudyError(f"{label}: response has {len(rows)} points")
+    table = np.array(rows)
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
+# Measurements on a loop or gain response
+
+def loop_figures(frequency, gain, label="response"):
+    """Low-frequency gain in dB, unity-gain frequency in Hz and phase margin in degrees."""
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.size < 2 or frequency.size != gain.size:
+        raise StudyError(f"{label}: needs matching frequency and gain vectors of two points or more")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise StudyError(f"{label}: frequencies must be positive and rising")
+    if np.any(gain == 0):
+        raise StudyError(f"{label}: gain is exactly zero at some frequency")
+    magnitude = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+
+    # check the shape at the first point
+    # A phase far from zero there means an inverted sense, which would read as a margin 180 deg off.
+    if magnitude[0] <= 0:
+        raise StudyError(f"{label}: {magnitude[0]:.2f} dB at the first point, no gain to cross")
+    if abs(phase[0]) > 10:
+        raise StudyError(f"{label}: phase {phase[0]:.1f} deg at the first point, the sense is inverted")
+
+    # find the single crossing of 0 dB
+    above = magnitude > 0
+    crossings = np.flatnonzero(above[:-1] != above[1:])
+    if crossings.size != 1:
+        raise StudyError(f"{label}: the gain crosses 0 dB {crossings.size} times")
+    k = crossings[0]
+    share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
+    log_ugb = math.log10(frequency[k]) + share * (math.log10(frequency[k + 1]) - math.log10(frequency[k]))
+    phase_ugb = phase[k] + share * (phase[k + 1] - phase[k])
+    return float(magnitude[0]), 10 ** log_ugb, 180 + float(phase_ugb)
+
+
+# Swing search
+
+def bisect(function, target, low, high, tolerance, steps=60):
+    """x in [low, high] with |function(x) - target| <= tolerance; the ends must bracket target."""
+    error_low = function(low) - target
+    if abs(error_low) <= tolerance:
+        return low
+    error_high = function(high) - target
+    if abs(error_high) <= tolerance:
+        return high
+    if (error_low < 0) == (error_high < 0):
+        raise StudyError(f"{target:+g} is not crossed between {low:+g} ({error_low + target:+g}) "
+                         f"and {high:+g} ({error_high + target:+g})")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        error = function(middle) - target
+        if abs(error) <= tolerance:
+            return middle
+        if (error < 0) == (error_low < 0):
+            low, error_low = middle, error
+        else:
+            high = middle
+    raise StudyError(f"{target:+g} not reached within {tolerance:g} after {steps} steps")
+
+
+def worst(margins):
+    """The device with the least margin, and that margin."""
+    if not margins:
+        raise StudyError("no margins to pick from")
+    for name, value in margins.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise StudyError(f"margin of {name} is {value!r}")
+    name = min(margins, key=margins.get)
+    return name, margins[name]
+
+
+def device_paths(cell):
+    models = {device.name: device.model for device in cell.devices}
+    missing = [name for name in STACK if name not in models]
+    if missing:
+        raise StudyError(f"the OTA has no device {', '.join(missing)}")
+    return {name: DEVICE_PATH.format(name=name, model=models[name]) for name in STACK}
+
+
+def operating_point(design, corner, differential, report=progress, label=None):
+    """Outputs and stack headroom with the inputs split by differential around VCM."""
+    cell = ota.cell(design)
+    vcm = common_mode(design, corner)
+    paths = device_paths(cell)
+    lines = []
+    for name, path in paths.items():
+        lines.append(f"let vds_{name} = abs(@{path}[vds])")
+        lines.append(f"let vdsat_{name} = abs(@{path}[vdsat])")
+        lines.append(f'echo "study vds_{name} = $&vds_{name}"')
+        lines.append(f'echo "study vdsat_{name} = $&vdsat_{name}"')
+    deck = f"""OTA swing operating point
+{models(corner)}
+{cell.spice()}
+vdd vdda 0 {corner.vdd:.6g}
+vcm vcm 0 {vcm:.9g}
+iref vdda iref {design['ota']['iref']:.6g}
+ven en 0 {corner.vdd:.6g}
+vip inp 0 {vcm + differential / 2:.12g}
+vin inn 0 {vcm - differential / 2:.12g}
+xdut vdda 0 inp inn outp outn vcm iref en ota
+.control
+op
+let outp = v(outp)
+let outn = v(outn)
+echo "study outp = $&outp"
+echo "study outn = $&outn"
+{chr(10).join(lines)}
+.endc
+.end
+"""
+    label = label or f"{corner.name} op at {differential * 1e3:+.6f} mV"
+    output, _ = ngspice(deck, label, report=lambda line: None)
+    names = ["outp", "outn"] + [f"{kind}_{name}" for name in STACK for kind in ("vds", "vdsat")]
+    values = figures(output, names, label)
+    point = {
+        "input": differential,
+        "outp": values["outp"],
+        "outn": values["outn"],
+        "vds": {name: values[f"vds_{name}"] for name in STACK},
+        "vdsat": {name: values[f"vdsat_{name}"] for name in STACK},
+    }
+    point["margin"] = {name: point["vds"][name] - point["vdsat"][name] for name in STACK}
+    report(f"{label}: outp-outn {point['outp'] - point['outn']:+.6f} V")
+    return point
+
+
+def swing(design, corner, target, report=progress):
+    """The operating point where outp-outn reaches target, with its worst stack margin."""
+    check_kit(design)
+    points = {}
+
+    def difference(differential):
+        point = operating_point(design, corner, differential, report,
+                                label=f"{corner.name} swing {target:+.2f} V, input {differential * 1e3:+.6f} mV")
+        points[differential] = point
+        return point["outp"] - point["outn"]
+
+    found = bisect(difference, target, -INPUT_RANGE, INPUT_RANGE, SWING_TOLERANCE)
+    point = points[found]
+    point["target"] = target
+    point["worst"] = worst(point["margin"])
+    return point
+
+
+def headroom(design, corner, report=progress):
+    """Swing points at both output targets."""
+    return [swing(design, corner, sign * SWING, report) for sign in (1, -1)]
+
+
+# Common-mode loop
+
+def cm_break(cell):
+    """A copy of the OTA whose cmsense gate and sense node are pins."""
+    broken = Cell("ota_cmbreak", list(cell.ports) + ["sense", "senseg"])
+    found = 0
+    for device in cell.devices:
+        nets = dict(device.nets)
+        if device.name == "cmsense":
+            if nets.get("g") != "sense":
+                raise StudyError(f"cmsense gate is on {nets.get('g')!r}, not on sense")
+            nets["g"] = "senseg"
+            found += 1
+        broken.devices.append(type(device)(device.name, device.model, nets, device.w, device.l,
+                                           device.nf, device.group))
+    if found != 1:
+        raise StudyError(f"the OTA has {found} cmsense devices, the loop needs one")
+    return broken
+
+
+def cm_loop(design, corner, report=progress):
+    """Common-mode loop gain T = -v(sense)/v(senseg): T0 in dB, UGB in Hz and PM in deg."""
+    check_kit(design)
+    cell = cm_break(ota.cell(design))
+    vcm = common_mode(design, corner)
+    load = design["ota"]["load"]
+    deck = f"""OTA common-mode loop gain
+{models(corner)}
+{cell.spice()}
+vdd vdda 0 {corner.vdd:.6g}
+vcm vcm 0 {vcm:.9g}
+iref vdda iref {design['ota']['iref']:.6g}
+ven en 0 {corner.vdd:.6g}
+vip inp 0 {vcm:.9g}
+vin inn 0 {vcm:.9g}
+xdut vdda 0 inp inn outp outn vcm iref en sense senseg ota_cmbreak
+cloadp outp 0 {load:.6g}
+cloadn outn 0 {load:.6g}
+
+* break the loop at the cmsense gate, closed at DC through the inductor
+lbreak sense senseg 1g
+cbreak senseg drive 1
+vdrive drive 0 dc 0 ac 1
+creplica sense 0 {SENSE_REPLICA:.6g}
+
+.control
+ac dec 40 10 10g
+let loop = -v(sense) / v(senseg)
+wrdata loop.txt loop
+.endc
+.end
+"""
+    label = f"{corner.name} common-mode loop"
+    _, written = ngspice(deck, label, report, files=["loop.txt"])
+    frequency, gain = response(written["loop.txt"], label)
+    t0, ugb, pm = loop_figures(frequency, gain, label)
+    return {"t0_db": t0, "ugb_hz": ugb, "pm_deg": pm}
+
+
+# Open loop and crossings
+
+def open_loop(design, corner, report=progress):
+    """Differential gain, UGB and PM with the inputs at VCM, output common mode and supply current."""
+    check_kit(design)
+    cell = ota.cell(design)
+    vcm = common_mode(design, corner)
+    load = design["ota"]["load"]
+    deck = f"""OTA open-loop gain
+{models(corner)}
+{cell.spice()}
+vdd vdda 0 {corner.vdd:.6g}
+vcm vcm 0 {vcm:.9g}
+iref vdda iref {design['ota']['iref']:.6g}
+ven en 0 {corner.vdd:.6g}
+vip inp 0 dc {vcm:.9g} ac 0.5
+vin inn 0 dc {vcm:.9g} ac -0.5
+xdut vdda 0 inp inn outp outn vcm iref en ota
+cloadp outp 0 {load:.6g}
+cloadn outn 0 {load:.6g}
+.control
+op
+let cm = (v(outp) + v(outn)) / 2
+let idd = -i(vdd)
+echo "study cm = $&cm"
+echo "study idd = $&idd"
+ac dec 40 1 10g
+let gain = v(outp) - v(outn)
+wrdata gain.txt gain
+.endc
+.end
+"""
+    label = f"{corner.name} open loop"
+    output, written = ngspice(deck, label, report, files=["gain.txt"])
+    values = figures(output, ["cm", "idd"], label)
+    frequency, gain = response(written["gain.txt"], label)
+    gain_db, ugb, pm = loop_figures(frequency, gain, label)
+    return {"gain_db": gain_db, "ugb_hz": ugb, "pm_deg": pm, "cm": values["cm"], "idd": values["idd"]}
+
+
+def crossing(design, corner, report=progress):
+    """Open-loop figures and the least stack margin over both swing targets."""
+    result = open_loop(design, corner, report)
+    points = headroom(design, corner, report)
+    least = {name: min(point["margin"][name] for point in points) for name in STACK}
+    result["worst"] = worst(least)
+    return result
+
+
+# Tables
+
+def run_all(function, design, corners, report=progress, workers=WORKERS):
+    """Run function at every corner on at most workers threads, in the corners' order."""
+    if workers < 1 or workers > WORKERS:
+        raise StudyError(f"workers must be 1 to {WORKERS}")
+    lock = threading.Lock()
+
+    def locked(line):
+        with lock:
+            report(line)
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(function, design, corner, locked) for corner in corners]
+        return [future.result() for future in futures]
+
+
+def saturated(margin):
+    return "yes" if margin >= 0 else "no"
+
+
+def markdown(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+def corner_cells(corner, vcm):
+    return [corner.name, corner.process, f"{corner.temp:g}", f"{corner.vdd:.3f}", f"{vcm:.3f}",
+            corner.res, corner.cap]
+
+
+def headroom_table(design, corners, results):
+    header = ["corner", "process", "temp (C)", "vdda (V)", "vcm (V)", "res", "cap",
+              "outp-outn (V)", "input (mV)", "outp (V)", "outn (V)", "worst device",
+              "vds (V)", "vdsat (V)", "margin (mV)", "saturated"]
+    rows = []
+    for corner, points in zip(corners, results):
+        for point in points:
+            name, margin = point["worst"]
+            rows.append(corner_cells(corner, common_mode(design, corner)) + [
+                f"{point['outp'] - point['outn']:+.4f}", f"{point['input'] * 1e3:+.4f}",
+                f"{point['outp']:.3f}", f"{point['outn']:.3f}", name,
+                f"{point['vds'][name]:.3f}", f"{point['vdsat'][name]:.3f}",
+                f"{margin * 1e3:+.0f}", saturated(margin)])
+    return markdown(header, rows)
+
+
+def cm_loop_table(design, corners, results):
+    header = ["corner", "process", "temp (C)", "vdda (V)", "vcm (V)", "res", "cap",
+              "T0 (dB)", "UGB (MHz)", "PM (deg)"]
+    rows = [corner_cells(corner, common_mode(design, corner)) + [
+        f"{result['t0_db']:.1f}", f"{result['ugb_hz'] / 1e6:.1f}", f"{result['pm_deg']:.1f}"]
+        for corner, result in zip(corners, results)]
+    return markdown(header, rows)
+
+
+def crossing_table(design, corners, results):
+    header = ["crossing", "process", "temp (C)", "vdda (V)", "vcm (V)", "res", "cap",
+              "gain (dB)", "UGB (MHz)", "PM (deg)", "output cm (V)", "idd (mA)",
+              "worst device", "margin (mV)", "saturated"]
+    rows = []
+    for corner, result in zip(corners, results):
+        name, margin = result["worst"]
+        rows.append(corner_cells(corner, common_mode(design, corner)) + [
+            f"{result['gain_db']:.1f}", f"{result['ugb_hz'] / 1e6:.1f}", f"{result['pm_deg']:.1f}",
+            f"{result['cm']:.3f}", f"{result['idd'] * 1e3:.3f}", name, f"{margin * 1e3:+.0f}",
+            saturated(margin)])
+    return markdown(header, rows)
+
+
+STUDIES = {
+    "headroom": (headroom, headroom_table, "corner"),
+    "cmloop": (cm_loop, cm_loop_table, "corner"),
+    "crossings": (crossing, crossing_table, "crossing"),
+}
+
+
+def study(kind, name="npath300", root=".", names=None, report=progress):
+    """The markdown table of one study over the locked corners or the crossings."""
+    if kind not in STUDIES:
+        raise StudyError(f"unknown study {kind!r}; known: {', '.join(STUDIES)}")
+    function, table, corner_kind = STUDIES[kind]
+    design, locked = load(name, root)
+    known = crossing_corners() if corner_kind == "crossing" else locked
+    corners = pick(known, names, corner_kind)
+    results = run_all(function, design, corners, report)
+    return table(design, corners, results)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m atalaya.study",
+                                     description="OTA headroom, common-mode loop and crossing study")
+    parser.add_argument("kind", choices=list(STUDIES))
+    parser.add_argument("--design", default="npath300", help="folder name under designs/")
+    parser.add_argument("--root", default=".", help="project root (default: .)")
+    parser.add_argument("--corners", help="comma list of locked corners, or crossings for "
+                                          "the crossings study (default: all)")
+    arguments = parser.parse_args(argv)
+    try:
+        text = study(arguments.kind, arguments.design, arguments.root, arguments.corners)
+    except StudyError as error:
+        print(f"study: error: {error}", file=sys.stderr)
+        return 1
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
