@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
-from .circuit import NFET, PFET, RES
+from .circuit import MIM, NFET, PFET, RES
 
 # Every coordinate is kept in Magic's internal units, 5 nm on sky130A, so that no rounding
 # happens between this plan and the drawn layout.
@@ -20,9 +20,11 @@ RES_GENERATOR = {0.35: "sky130::sky130_fd_pr__res_high_po_0p35",
                  1.41: "sky130::sky130_fd_pr__res_high_po_1p41",
                  2.85: "sky130::sky130_fd_pr__res_high_po_2p85",
                  5.73: "sky130::sky130_fd_pr__res_high_po_5p73"}
+MIM_GENERATOR = "sky130::sky130_fd_pr__cap_mim_m3_1"
 
-# Generator geometry, measured on cells drawn by the kit's mos and res_high_po generators. The
-# emitted script compares every generated cell's bounding box with it and stops on a mismatch.
+# Generator geometry, measured on cells drawn by the kit's mos, res_high_po and cap_mim_m3_1
+# generators. The emitted script compares every generated cell's bounding box with it and stops
+# on a mismatch.
 GATE_CONTACT = {"nfet": 38, "pfet": 47}
 DIFF_SHIFT = {"nfet": 31, "pfet": 36}
 CONTACT_PITCH = 58
@@ -33,10 +35,15 @@ RES_BODY_TRIM = 16
 RES_END = 432
 RES_PAD = (5, 426)
 RES_WIRE = 50
+MIM_SURROUND = 40
+MIM_CONTACT = 332
+MIM_TOP_INSET = 39
+MIM_SIZE = (2, 30)
 
 # Own drawing rules, each at or above the kit's minimum
 VIA1, VIA1_PAD = 52, 64
 VIA2, VIA2_PAD = 56, 76
+VIA3, VIA3_PAD = 64, 124
 STUB = 60
 PIN_PITCH = 110
 BAR_GAP = 50
@@ -56,8 +63,11 @@ CHANNEL_MARGIN = 200
 TRUNK_SPACE = 120
 EDGE = 400
 
-PAINT_ORDER = ("nwell", "psd", "nsd", "locali", "metal1", "metal2", "metal3",
-               "psc", "nsc", "mcon", "via1", "via2")
+# Metal3 that is not a MIM's own bottom plate must keep 1.34 um from its capm (capm.11).
+MIM_CLEAR = 280
+
+PAINT_ORDER = ("nwell", "psd", "nsd", "locali", "metal1", "metal2", "metal3", "metal4",
+               "psc", "nsc", "mcon", "via1", "via2", "via3")
 
 
 def units(value_um, what):
@@ -225,6 +235,46 @@ class Layout:
         part.extent = (-reach, -half_x, reach, half_x)
         return part
 
+    def mim_part(self, width, length, nets, label):
+        for value, what in ((width, "width"), (length, "length")):
+            if not MIM_SIZE[0] <= value <= MIM_SIZE[1]:
+                raise ValueError(f"{label}: MIM {what} {value} um is outside the kit generator's "
+                                 f"{MIM_SIZE[0]} to {MIM_SIZE[1]} um")
+        wide, long = units(width, f"{label} width"), units(length, f"{label} length")
+        if wide % 2 or long % 2:
+            raise ValueError(f"{label}: MIM sides {width} x {length} um must be multiples of 10 nm")
+
+        # place the plates as drawn, with the bottom plate's via3 column on the right
+        half_x = (wide + MIM_SURROUND + MIM_CONTACT) // 2
+        half_y = long // 2 + MIM_SURROUND
+        box = (-half_x, -half_y, half_x, half_y)
+        params = {"w": f"{width:g}", "l": f"{length:g}", "nx": "1", "ny": "1", "m": "1"}
+        part = Part(self.generator_cell(MIM_GENERATOR, params, box))
+        part.box = box
+        capm = (-half_x + MIM_SURROUND, -long // 2, -half_x + MIM_SURROUND + wide, long // 2)
+        left, right = capm[0] + MIM_TOP_INSET, capm[2] - MIM_TOP_INSET
+
+        # take the top plate up on metal4 to a via3 bar clear of the bottom plate
+        bar = capm[3] + MIM_CLEAR
+        cut = (VIA3_PAD - VIA3) // 2
+        part.shapes.append(("metal4", left, capm[3] - MIM_TOP_INSET - MIM_SURROUND, right,
+                            bar + VIA3_PAD))
+        part.shapes.append(("metal3", left, bar, right, bar + VIA3_PAD + VIA2_PAD))
+        part.shapes.append(("via3", left + cut, bar + cut, right - cut, bar + VIA3_PAD - cut))
+        pad = VIA2_PAD // 2
+        part.pins.append(Pin(nets["p"], "top", bar + VIA3_PAD + pad, left + pad, right - pad,
+                             "metal3"))
+
+        # widen the bottom plate downwards into a strip for the via2
+        part.shapes.append(("metal3", -half_x, -half_y - VIA2_PAD, half_x, -half_y))
+        part.pins.append(Pin(nets["n"], "bottom", -half_y - pad, -half_x + pad, half_x - pad,
+                             "metal3"))
+
+        # keep the next part's bottom plate clear of this MIM too
+        part.extent = (capm[0] - MIM_CLEAR, -half_y - VIA2_PAD, half_x,
+                       bar + VIA3_PAD + VIA2_PAD)
+        return part
+
 
 def via1(x, y):
     pad, cut = VIA1_PAD // 2, VIA1 // 2
@@ -256,7 +306,7 @@ def check_size(device):
 
 
 def kind(device):
-    return {NFET: "nfet", PFET: "pfet", RES: "res"}.get(device.model)
+    return {NFET: "nfet", PFET: "pfet", RES: "res", MIM: "mim"}.get(device.model)
 
 
 def common_centroid(first, second, label):
@@ -326,6 +376,10 @@ def build_blocks(layout, cell, matched):
     blocks = []
     for (group, device_kind), devices in groups.items():
         label = f"{cell.name}.{group}"
+        if device_kind == "mim":
+            parts = [layout.mim_part(d.w, d.l, d.nets, d.name) for d in devices]
+            blocks.append(ring_block(f"{group}_{device_kind}", device_kind, parts, None))
+            continue
         bodies = {device.nets["b"] for device in devices}
         if len(bodies) != 1:
             raise ValueError(f"{label}: devices of one group must share a body net")
@@ -399,6 +453,10 @@ def ring_block(name, device_kind, parts, rail):
             block.pins.append(Pin(pin.net, pin.side, pin.y + part.y, pin.low + part.x,
                                   pin.high + part.x, pin.layer))
 
+    # leave the taps out around MIMs, but keep the clearance
+    if rail is None:
+        return block
+
     # draw the tap ring
     diff, contact = ("nsd", "nsc") if device_kind == "pfet" else ("psd", "psc")
     centre = RING // 2
@@ -429,7 +487,7 @@ def assign_rows(blocks, factor):
     area = sum(b.width * b.height for b in blocks)
     limit = max(max(b.width for b in blocks), int(math.sqrt(area * factor)))
     rows = []
-    for kinds in (("res", "nfet"), ("pfet",)):
+    for kinds in (("res", "nfet", "mim"), ("pfet",)):
         filled = []
         for block in (b for b in blocks if b.kind in kinds):
             for row in filled:
@@ -670,6 +728,8 @@ def draw(cell, rows, channels, routes, levels, trunks, used, supplies):
             start, end = block.y + pin.y, level[pin.net]
             if pin.layer == "metal1":
                 shapes += via1(pin.x, start)
+            elif pin.layer == "metal3":
+                shapes += via2(pin.x, start)
             low, high = sorted((start, end))
             shapes.append(("metal2", pin.x - STUB // 2, low, pin.x + STUB // 2, high))
             shapes += via2(pin.x, end)

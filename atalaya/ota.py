@@ -67,8 +67,8 @@ def cell(design):
     nfet("boostp", "fp", "dp", "sb", "booster", "booster")
     pfet("bsourcen", "fn", "pbias", "vdda", "bsource", "bsource")
     pfet("bsourcep", "fp", "pbias", "vdda", "bsource", "bsource")
-    pfet("bfoldn", "gn", "vss", "fn", "bfold", "bfold")
-    pfet("bfoldp", "gp", "vss", "fp", "bfold", "bfold")
+    pfet("bfoldn", "gn", "rn", "fn", "bfold", "bfold")
+    pfet("bfoldp", "gp", "rn", "fp", "bfold", "bfold")
     nfet("bloadn", "gn", "iref", "vss", "bload", "nbias")
     nfet("bloadp", "gp", "iref", "vss", "bload", "nbias")
 

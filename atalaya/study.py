@@ -24,17 +24,20 @@ KIT = "sky130"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("nom", "low", "high")
 
-# main stack devices whose drain-source headroom bounds the output swing
+# devices that must stay saturated over the output swing
 STACK = ("tail", "inp", "inn", "pcasn", "pcasp", "ncasn", "ncasp",
-         "loadn", "loadp", "cmloadn", "cmloadp")
+         "loadn", "loadp", "cmloadn", "cmloadp", "cmtail", "cmsense", "cmref",
+         "btail", "boostn", "boostp", "bsourcen", "bsourcep", "bfoldn", "bfoldp",
+         "bloadn", "bloadp")
 
 # Differential output targets, +-0.15 V on each output around its common mode.
 SWING = 0.3
 SWING_TOLERANCE = 1e-5
 INPUT_RANGE = 0.05
 
-# The loop is broken at the gate of cmsense, so the sense node loses that gate's load.
-# A fixed replica stands in for it (the gate capacitance of cmpair at tt, rounded up).
+# Breaking the loop at the cmsense gate takes that gate's load off the sense node, so a
+# fixed replica goes back on it. Note that 55 fF is about three times the gate's cgg at tt
+# (18.4 fF), which puts the UGB about 12% lower and the margin about 2.5 deg higher.
 SENSE_REPLICA = 55e-15
 
 WORKERS = 2
@@ -160,7 +163,8 @@ def pick(known, names, kind):
 
 
 def model_folder():
-    folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "continuous"
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    folder = root / "sky130A" / "libs.tech" / "combined" / "continuous"
     if not folder.is_dir():
         raise StudyError(f"the kit's continuous model folder {folder} is missing; set PDK_ROOT")
     return folder
@@ -298,7 +302,8 @@ def loop_figures(frequency, gain, label="response"):
     if magnitude[0] <= 0:
         raise StudyError(f"{label}: {magnitude[0]:.2f} dB at the first point, no gain to cross")
     if abs(phase[0]) > 10:
-        raise StudyError(f"{label}: phase {phase[0]:.1f} deg at the first point, the sense is inverted")
+        raise StudyError(f"{label}: phase {phase[0]:.1f} deg at the first point, more than 10 deg "
+                         f"from zero (an inverted sense reads near 180 deg)")
 
     # find the single crossing of 0 dB
     above = magnitude > 0
@@ -409,8 +414,8 @@ def swing(design, corner, target, report=progress):
     points = {}
 
     def difference(differential):
-        point = operating_point(design, corner, differential, report,
-                                label=f"{corner.name} swing {target:+.2f} V, input {differential * 1e3:+.6f} mV")
+        label = f"{corner.name} swing {target:+.2f} V, input {differential * 1e3:+.6f} mV"
+        point = operating_point(design, corner, differential, report, label)
         points[differential] = point
         return point["outp"] - point["outn"]
 
@@ -546,9 +551,14 @@ def run_all(function, design, corners, report=progress, workers=WORKERS):
         with lock:
             report(line)
 
+    # stop the corners still waiting once one run fails
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(function, design, corner, locked) for corner in corners]
-        return [future.result() for future in futures]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
 
 
 def saturated(margin):

@@ -8,9 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from atalaya.circuit import PFET, RES, Cell
-from atalaya.layout import (PIN_PITCH, Pin, common_centroid, magic_script, resistor_columns,
-                            spread_pins)
+from atalaya.circuit import MIM, NFET, PFET, RES, Cell
+from atalaya.layout import (MIM_SIZE, PIN_PITCH, Pin, common_centroid, magic_script,
+                            resistor_columns, spread_pins)
 from atalaya.ota import cell
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,14 +27,18 @@ def magicrc():
     return pdk / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 
 
-def run_magic(script, folder):
+def run_magic(script, folder, name="ota"):
     magic = shutil.which("magic")
     assert magic, "magic is not on PATH"
     assert magicrc().is_file(), f"no Magic set-up for sky130A at {magicrc()}"
-    path = folder / "ota.tcl"
+    path = folder / f"{name}.tcl"
     path.write_text(script)
     return subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(path)],
                           cwd=folder, capture_output=True, text=True, timeout=600)
+
+
+def device(ota, name):
+    return next(d for d in ota.devices if d.name == name)
 
 
 def test_script_is_deterministic():
@@ -57,7 +61,7 @@ def test_zero_width_is_refused():
     print("setting the reference device width to zero")
     design = load_design()
     ota = cell(design)
-    ota.devices[0].w = 0
+    device(ota, "ref").w = 0
     with pytest.raises(ValueError, match="ref: no usable w"):
         magic_script(ota, design)
 
@@ -66,7 +70,7 @@ def test_width_off_grid_is_refused():
     print("giving the reference device a finger width off the grid")
     design = load_design()
     ota = cell(design)
-    ota.devices[0].w = 4.003
+    device(ota, "ref").w = 4.003
     with pytest.raises(ValueError, match="5 nm grid"):
         magic_script(ota, design)
 
@@ -151,3 +155,39 @@ def test_magic_stops_on_generator_mismatch(tmp_path):
     assert result.returncode != 0
     assert "layout expects" in result.stderr
     assert not (tmp_path / "build" / "gds" / "ota.gds").exists()
+
+
+def feedback_cell(side):
+    demo = Cell("feedback", ["out", "sum", "vss"])
+    demo.add("load", NFET, ("out", "sum", "vss", "vss"), {"w": 2, "l": 0.5, "nf": 1})
+    for k in range(2):
+        demo.add(f"cf{k}", MIM, ("sum", "out"), {"w": side, "l": side}, "cf")
+    return demo
+
+
+def test_mim_size_limits():
+    print("sizing a MIM just inside and just outside the generator's range")
+    design = {"design": {"name": "demo"}}
+    for side in MIM_SIZE:
+        assert "cap_mim_m3_1 w " in magic_script(feedback_cell(side), design)
+    for side in (MIM_SIZE[0] - 0.01, MIM_SIZE[1] + 0.01):
+        with pytest.raises(ValueError, match="outside the kit generator"):
+            magic_script(feedback_cell(side), design)
+
+
+def test_mim_off_grid_is_refused():
+    print("giving a MIM a side of 7.005 um")
+    with pytest.raises(ValueError, match="multiples of 10 nm"):
+        magic_script(feedback_cell(7.005), {"design": {"name": "demo"}})
+
+
+def test_magic_draws_mim(tmp_path):
+    print("running Magic on a cell with two 600 um2 MIM capacitors")
+    design = {"design": {"name": "demo"}}
+    script = magic_script(feedback_cell(24.5), design)
+    assert "sky130::sky130_fd_pr__cap_mim_m3_1 w 24.5 l 24.5" in script
+    result = run_magic(script, tmp_path, "feedback")
+    print(result.stdout[-1000:])
+    assert result.returncode == 0, result.stderr
+    gds = tmp_path / "build" / "gds" / "feedback.gds"
+    assert gds.is_file() and gds.stat().st_size > 0
