@@ -17,7 +17,8 @@ DR-16 to DR-19 come from a second review of the fixed plan, whose cases were
 worked out without simulation. Each of them was recomputed or simulated for
 this page, as described under `Runs behind DR-16 to DR-20`_, and each holds.
 Their rules are not yet part of the plan. DR-20 is an architecture change of
-the OTA that was made after both reviews.
+the OTA that was made after both reviews, and DR-21 to DR-25 come from the
+review of that change.
 
 Findings
 --------
@@ -237,11 +238,60 @@ Findings
        runs from about 0.34 V at fs to 0.67 V at sf.
      - The PMOS cascodes are regulated. Folded single-ended NMOS boosters
        hold each pair drain at a replica level ``x``, about one pair threshold
-       above ``vcm``. This change has not had the design review that the
-       requirements ask for architecture changes, by reviewers who had no
-       part in it, and it stays open until it has.
-     - ``ota_dc_gain`` and ``ota_phase_margin`` rows at five corners, run on
-       the schematic (see `OTA bench`_), and on the extraction in step 1.
+       above ``vcm``. The change was then reviewed by a reviewer who had no
+       part in it and had the requirements, the plan and the netlist. Its
+       findings are DR-21 to DR-25.
+     - ``ota_dc_gain`` and ``ota_phase_margin`` rows at five corners on the
+       extracted layout, in every CI run (see `OTA bench`_).
+   * - DR-21
+     - serious
+     - The ±0.15 V swing did not fit with every device saturated. At fs the
+       booster tail ``btail`` had −6 mV, and at fs and ff at 85 °C the PMOS
+       cascode had −92 to −98 mV. The swing check looked at the main stack
+       alone, so the booster devices were never checked.
+     - Boosters 4 → 12 µm with the replica 3.3 → 10 µm, the fold devices'
+       gates moved from ``vss`` to ``rn``, and ``vncdiode`` resized. Every
+       booster and CMFB device is now in the swing check, and every device
+       holds at the five locked corners (least +24 mV). ff and fs at 85 °C
+       still miss (−44 to −106 mV) and are listed.
+     - ``python3 -m atalaya.study headroom`` and ``crossings``
+       (``doc/ota_study.md``). Pending row ``atalaya:ota_swing_crossings``.
+   * - DR-22
+     - serious
+     - The CMFB had a fixed offset of +8 to +24 mV above VCM, because
+       ``cmload`` needed 96 µA where the balanced pair gave about 90 µA. In
+       the filter that error drives current through RF and R_vg into the VCM
+       divider, which four OTAs moved by up to 70 mV in the reviewer's model.
+     - ``cmload`` 40 → 42.5 µm. The output common mode now lies within 7 mV
+       of VCM at the locked corners and within 14 mV over the crossings. The
+       divider and the pin bias belong to the bias cell, which is not built.
+     - ``doc/ota_study.md``. Pending row ``atalaya:ota_pin_bias``.
+   * - DR-23
+     - minor
+     - Four OTAs at 556 µA each with the bias and the divider came to
+       2.34 mA, over the plan's 2.3 mA nominal cap.
+     - The ``vnc`` branch halved and its start-up leak weakened. The OTA now
+       draws 540 µA at tt besides its 10 µA reference, about 2.28 mA in all
+       with the bias and the divider.
+     - ``idd`` column of the crossing table. ``supply_current`` row on the
+       filter (step 5).
+   * - DR-24
+     - minor
+     - When the reference arrives the NMOS loads turn on at once, while
+       ``pbias`` slews into about 2.2 pF of PMOS gates for about 75 ns. The
+       outputs sit near 0 V and then overshoot to 0.6 V. Settling still came
+       to 608 to 810 ns, under 1 µs but over the 700 ns target.
+     - None in the OTA. The bias cell must bring ``pbias`` up with ``iref``.
+     - Pending row ``atalaya:ota_enable_order``. ``startup`` row (steps 3
+       and 5).
+   * - DR-25
+     - minor
+     - The CMFB tail ``cmtail`` was in triode at −40 °C and 1.425 V with the
+       bench's ideal 10 µA (−17 mV at ss, −37 mV at sf).
+     - Listed. After the changes of DR-21 and DR-23 the study gives +4 mV at
+       ss and −19 mV at sf. The reviewer's beta-multiplier model gave 0.77 to
+       0.81 of the current there, and +7 to +20 mV.
+     - ``crossings`` table. Pending row ``atalaya:ota_swing_crossings``.
 
 OTA bench
 ---------
@@ -255,37 +305,8 @@ then falls through 0 dB exactly once. The phase is unwrapped from 1 Hz, so a
 response past −180° gives a negative margin. ``tests/test_ota_bench.py`` runs
 the same deck on ideal linear models and holds the figures to closed form.
 
-The table gives the figures of ``signoff sim signoff/npath300.toml ota
---schematic`` at the five locked corners. You can rerun one corner by adding
-``--corner NAME``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - DC gain (dB)
-     - UGB (MHz)
-     - Phase margin (°)
-   * - tt
-     - 59.00
-     - 297.1
-     - 67.51
-   * - ss_hot
-     - 58.37
-     - 263.7
-     - 65.32
-   * - ff_cold
-     - 59.40
-     - 358.8
-     - 70.64
-   * - sf
-     - 59.28
-     - 294.8
-     - 68.37
-   * - fs
-     - 58.20
-     - 284.4
-     - 67.03
+The figures of the bench at the five locked corners, on the schematic and on
+the extracted layout, are in ``doc/ota.md``.
 
 Runs behind DR-16 to DR-20
 --------------------------
@@ -336,5 +357,6 @@ Runs behind DR-16 to DR-20
        the virtual ground (an R_vg·C pole at 10 MHz) added 1.1 dB at 50 MHz,
        and 20 pF gave 31.5 dB.
    * - DR-20
-     - The ``ota`` bench on the schematic at five corners (table above).
-     - 58.2 to 59.4 dB and 65.3° to 70.6°.
+     - The ``ota`` bench on the schematic and on the extracted layout at five
+       corners (``doc/ota.md``).
+     - 57.5 to 59.4 dB and 67.1° to 69.8° on the extracted layout.
