@@ -361,6 +361,14 @@ def device_paths(cell):
     return {name: DEVICE_PATH.format(name=name, model=models[name]) for name in STACK}
 
 
+def bias(design, corner, vcm):
+    """Supply, common-mode reference, reference current and enable of every study deck."""
+    return (f"vdd vdda 0 {corner.vdd:.6g}\n"
+            f"vcm vcm 0 {vcm:.9g}\n"
+            f"iref vdda iref {design['ota']['iref']:.6g}\n"
+            f"ven en 0 {corner.vdd:.6g}")
+
+
 def operating_point(design, corner, differential, report=progress, label=None):
     """Outputs and stack headroom with the inputs split by differential around VCM."""
     cell = ota.cell(design)
@@ -375,10 +383,7 @@ def operating_point(design, corner, differential, report=progress, label=None):
     deck = f"""OTA swing operating point
 {models(corner)}
 {cell.spice()}
-vdd vdda 0 {corner.vdd:.6g}
-vcm vcm 0 {vcm:.9g}
-iref vdda iref {design['ota']['iref']:.6g}
-ven en 0 {corner.vdd:.6g}
+{bias(design, corner, vcm)}
 vip inp 0 {vcm + differential / 2:.12g}
 vin inn 0 {vcm - differential / 2:.12g}
 xdut vdda 0 inp inn outp outn vcm iref en ota
@@ -460,10 +465,7 @@ def cm_loop(design, corner, report=progress):
     deck = f"""OTA common-mode loop gain
 {models(corner)}
 {cell.spice()}
-vdd vdda 0 {corner.vdd:.6g}
-vcm vcm 0 {vcm:.9g}
-iref vdda iref {design['ota']['iref']:.6g}
-ven en 0 {corner.vdd:.6g}
+{bias(design, corner, vcm)}
 vip inp 0 {vcm:.9g}
 vin inn 0 {vcm:.9g}
 xdut vdda 0 inp inn outp outn vcm iref en sense senseg ota_cmbreak
@@ -501,10 +503,7 @@ def open_loop(design, corner, report=progress):
     deck = f"""OTA open-loop gain
 {models(corner)}
 {cell.spice()}
-vdd vdda 0 {corner.vdd:.6g}
-vcm vcm 0 {vcm:.9g}
-iref vdda iref {design['ota']['iref']:.6g}
-ven en 0 {corner.vdd:.6g}
+{bias(design, corner, vcm)}
 vip inp 0 dc {vcm:.9g} ac 0.5
 vin inn 0 dc {vcm:.9g} ac -0.5
 xdut vdda 0 inp inn outp outn vcm iref en ota
