@@ -57,11 +57,13 @@ signoff: build
 	signoff run signoff/$(DESIGN).toml
 
 # Tests and sign-off both run whatever the other gives, and either failing fails the target.
+# The subshell's last times line is the CPU time of signoff alone, against the 90 core-minute budget.
 check:
 	@status=0; \
 	$(MAKE) build || status=1; \
 	$(MAKE) test || status=1; \
-	signoff run signoff/$(DESIGN).toml || status=1; \
+	( signoff run signoff/$(DESIGN).toml; code=$$?; times > build/signoff.times; exit $$code ) || status=1; \
+	echo "signoff run, CPU time of signoff and its tools (user, system): $$(tail -n 1 build/signoff.times)"; \
 	echo "== signoff/pending"; \
 	if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no signoff/pending file)"; fi; \
 	exit $$status
