@@ -238,9 +238,9 @@ Findings
        runs from about 0.34 V at fs to 0.67 V at sf.
      - The PMOS cascodes are regulated. Folded single-ended NMOS boosters
        hold each pair drain at a replica level ``x``, about one pair threshold
-       above ``vcm``. The change was then reviewed by a reviewer who had no
-       part in it and had the requirements, the plan and the netlist. Its
-       findings are DR-21 to DR-25.
+       above ``vcm``. The change then went through a design review of its
+       own, run apart from the design work with only the requirements, the
+       plan and the netlist. Its findings are DR-21 to DR-25.
      - ``ota_dc_gain`` and ``ota_phase_margin`` rows at five corners on the
        extracted layout, in every CI run (see `OTA bench`_).
    * - DR-21
