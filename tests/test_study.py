@@ -260,6 +260,14 @@ def test_ngspice_error_fails():
 
 # Real runs at tt
 
+def second_run(deck, folder):
+    """Run a second, independent ngspice deck in its own folder on one thread."""
+    (folder / "second.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    return subprocess.run(["ngspice", "-b", "second.sp"], cwd=folder, capture_output=True,
+                          text=True, timeout=120)
+
+
 def dc_loop_gain(design, corner, tmp_path):
     """Low-frequency common-mode loop gain from two DC points of the broken loop."""
     cell = study.cm_break(study.ota.cell(design))
@@ -284,10 +292,7 @@ print v(sense)
 .endc
 .end
 """
-        (tmp_path / "second.sp").write_text(deck)
-        (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-        done = subprocess.run(["ngspice", "-b", "second.sp"], cwd=tmp_path, capture_output=True,
-                              text=True, timeout=120)
+        done = second_run(deck, tmp_path)
         found = re.search(r"^v\(sense\) = (\S+)", done.stdout, re.M)
         assert done.returncode == 0 and found, done.stdout[-2000:]
         return float(found.group(1))
@@ -351,10 +356,7 @@ show m : vds vdsat
 .endc
 .end
 """
-    (tmp_path / "second.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "second.sp"], cwd=tmp_path, capture_output=True,
-                          text=True, timeout=120)
+    done = second_run(deck, tmp_path)
     assert done.returncode == 0, done.stderr
     outp = float(re.search(r"(?m)^v\(outp\) = (\S+)", done.stdout)[1])
     outn = float(re.search(r"(?m)^v\(outn\) = (\S+)", done.stdout)[1])
