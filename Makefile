@@ -14,8 +14,12 @@ SYMBOL := designs/$(DESIGN)/xschem/$(CELL).sym
 SCRIPT := designs/$(DESIGN)/magic/$(CELL).tcl
 NETLIST := build/netlist/$(CELL).spice
 GDS := build/gds/$(CELL).gds
+DEVICES := nfet_01v8_lvt,pfet_01v8_lvt
+CORNERS := tt,ss,ff,sf,fs
+LUT_STAMP := build/lut/.stamp
+OTA_REQUEST := --dc-gain 50 --pm 60 --load 1p
 
-.PHONY: install emit netlist layout build test signoff check clean
+.PHONY: install lut size emit netlist layout build test signoff check bench-lut clean
 
 # Python package and its test tools, once per change of pyproject.toml
 build/.installed: pyproject.toml
@@ -24,7 +28,17 @@ build/.installed: pyproject.toml
 
 install: build/.installed
 
-emit: install
+# gm/ID tables of both devices at every locked corner
+$(LUT_STAMP): build/.installed atalaya/lut.py atalaya/templates/lut.sp.j2 signoff/$(DESIGN).limits.toml
+	$(PYTHON) -m atalaya.cli lut --device $(DEVICES) --corners $(CORNERS) --design $(DESIGN)
+	@touch $@
+
+lut: $(LUT_STAMP)
+
+size: lut
+	$(PYTHON) -m atalaya.cli size ota $(OTA_REQUEST) --design $(DESIGN)
+
+emit: size
 	$(PYTHON) -m atalaya.cli emit --design $(DESIGN)
 
 # xschem exits 1 without a netlist on some runs where HOME has no .xschem, so make it first
@@ -67,6 +81,14 @@ check:
 	echo "== signoff/pending"; \
 	if [ -f signoff/pending ]; then cat signoff/pending; else echo "(no signoff/pending file)"; fi; \
 	exit $$status
+
+# Benchmark, not a test: the tables of both devices at five corners from scratch, timed by
+# the command's own last line
+bench-lut: install
+	rm -rf build/lut
+	@echo "bench-lut: $$(nproc) cores"
+	$(PYTHON) -m atalaya.cli lut --device $(DEVICES) --corners $(CORNERS) --design $(DESIGN)
+	@touch $(LUT_STAMP)
 
 clean:
 	rm -rf build spec .pytest_cache

@@ -153,3 +153,116 @@ class Checker:
         if w / nf < MIN_FINGER_WIDTH:
             self.fail(key, f"w/nf = {w / nf:g} um is below the minimum finger width of "
                            f"{MIN_FINGER_WIDTH:g} um")
+
+
+# Writing
+
+DESIGN_TEMPLATE = "design.toml.j2"
+PREDICTIONS = "predictions.json"
+
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        if not math.isfinite(value):
+            raise DesignError(f"value {value!r} can't be written to a design file")
+        return f"{value:.10g}"
+    if isinstance(value, str):
+        if not re.fullmatch(r"[\w.+\- ]*", value):
+            raise DesignError(f"string {value!r} holds characters that need quoting")
+        return f'"{value}"'
+    if isinstance(value, dict):
+        return "{ " + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + " }"
+    raise DesignError(f"value {value!r} of type {type(value).__name__} can't be written")
+
+
+def sections(data, prefix=""):
+    """TOML sections of nested tables; a table of tables becomes a section of inline tables."""
+    found = []
+    scalars = [(key, value) for key, value in data.items() if not isinstance(value, dict)]
+    tables = [(key, value) for key, value in data.items() if isinstance(value, dict)]
+    inline = bool(tables) and not scalars and all(
+        not any(isinstance(item, dict) for item in value.values()) for _, value in tables)
+    if prefix and (scalars or inline):
+        entries = scalars if not inline else tables
+        found.append({"header": prefix, "entries": [(key, toml_value(value)) for key, value in entries]})
+    if not inline:
+        for key, value in tables:
+            found += sections(value, f"{prefix}.{key}" if prefix else key)
+    return found
+
+
+def render(name, data, command):
+    import jinja2
+
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+        undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    text = environment.get_template(DESIGN_TEMPLATE).render(
+        name=name, command=command, sections=sections(data))
+    return re.sub(r"\n{3,}", "\n\n", text).rstrip("\n") + "\n"
+
+
+def replace_file(target, text):
+    """Write text through a temporary file, so a failure leaves the old file whole."""
+    import os
+    import tempfile
+
+    target = Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(dir=target.parent, prefix=f".{target.name}.")
+    try:
+        with os.fdopen(handle, "w", encoding="utf-8") as stream:
+            stream.write(text)
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, target)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+
+
+def write(name, root, data, command, check_only=False):
+    """Check the new design as load() would, then replace the design file."""
+    text = render(name, data, command)
+    try:
+        parsed = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"the design file written would not parse: {error}") from None
+    Checker(f"designs/{name}/design.toml", parsed).check(name)
+    if not check_only:
+        replace_file(path(name, root), text)
+    return path(name, root)
+
+
+def predictions_path(name, root="."):
+    return Path(root) / "designs" / name / PREDICTIONS
+
+
+def update_predictions(name, root, key, values, command):
+    """Replace one block of predictions.json, keeping the blocks of other commands."""
+    file, text = predictions_text(name, root, key, values, command)
+    replace_file(file, text)
+    return file
+
+
+def predictions_text(name, root, key, values, command):
+    """The new text of predictions.json, checked against the old one before anything is written."""
+    import json
+
+    file = predictions_path(name, root)
+    current = {}
+    if file.is_file():
+        try:
+            current = json.loads(file.read_text())
+        except json.JSONDecodeError as error:
+            raise DesignError(f"designs/{name}/{PREDICTIONS}: not valid JSON: {error}") from None
+        if not isinstance(current, dict):
+            raise DesignError(f"designs/{name}/{PREDICTIONS}: not a JSON object")
+    commands = dict(current.get("generated_by", {}) if isinstance(current.get("generated_by"), dict) else {})
+    commands[key] = command
+    current["generated_by"] = dict(sorted(commands.items()))
+    current[key] = values
+    return file, json.dumps(current, indent=2, sort_keys=True) + "\n"

@@ -2,27 +2,20 @@
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
-import tempfile
 import threading
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from . import design as design_file
+from . import kit
+from .measure import loop_figures
 from . import ota
 from .circuit import Cell
 
-KIT = "sky130"
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-PASSIVES = ("nom", "low", "high")
+KIT = kit.KIT
 
 # devices that must stay saturated over the output swing
 STACK = ("tail", "inp", "inn", "pcasn", "pcasp", "ncasn", "ncasp",
@@ -65,32 +58,8 @@ CROSSINGS = {
 }
 
 
-class StudyError(Exception):
-    pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    temp: float
-    vdd: float
-    res: str = "nom"
-    cap: str = "nom"
-
-    def __post_init__(self):
-        if self.process not in PROCESSES:
-            raise StudyError(f"corner {self.name}: process {self.process!r} is not one of "
-                             f"{', '.join(PROCESSES)}")
-        for kind, value in (("res", self.res), ("cap", self.cap)):
-            if value not in PASSIVES:
-                raise StudyError(f"corner {self.name}: {kind} {value!r} is not one of "
-                                 f"{', '.join(PASSIVES)}")
-        for kind, value in (("temp", self.temp), ("vdd", self.vdd)):
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise StudyError(f"corner {self.name}: {kind} = {value!r} is not a number")
-        if self.vdd <= 0:
-            raise StudyError(f"corner {self.name}: vdd = {self.vdd!r} must be positive")
+StudyError = kit.KitError
+Corner = kit.Corner
 
 
 def progress(line):
@@ -116,34 +85,7 @@ def load(name="npath300", root="."):
 
 
 def locked_corners(name, root="."):
-    file = Path(root) / "signoff" / f"{name}.limits.toml"
-    label = f"signoff/{name}.limits.toml"
-    if not file.is_file():
-        raise StudyError(f"{label}: no such limits file")
-    try:
-        with open(file, "rb") as handle:
-            limits = tomllib.load(handle)
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise StudyError(f"{label}: not readable: {error}") from None
-    if limits.get("kit") != KIT:
-        raise StudyError(f"{label}: kit {limits.get('kit')!r} is not supported, the study "
-                         f"runs on {KIT!r} only")
-    entries = limits.get("corner")
-    if not isinstance(entries, list) or not entries:
-        raise StudyError(f"{label}: no [[corner]] entries")
-
-    # read each corner with its passive corners
-    corners = {}
-    for entry in entries:
-        try:
-            corner = Corner(entry["name"], entry["process"], entry["temp"], entry["vdd"],
-                            entry.get("res", "nom"), entry.get("cap", "nom"))
-        except (KeyError, TypeError) as error:
-            raise StudyError(f"{label}: corner {entry!r} lacks {error}") from None
-        if corner.name in corners:
-            raise StudyError(f"{label}: corner {corner.name} appears twice")
-        corners[corner.name] = corner
-    return corners
+    return kit.locked_corners(name, root)
 
 
 def crossing_corners():
@@ -162,29 +104,8 @@ def pick(known, names, kind):
     return chosen
 
 
-def model_folder():
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    folder = root / "sky130A" / "libs.tech" / "combined" / "continuous"
-    if not folder.is_dir():
-        raise StudyError(f"the kit's continuous model folder {folder} is missing; set PDK_ROOT")
-    return folder
-
-
 def models(corner):
-    folder = model_folder()
-    files = [f"parameters_fet_{corner.process}.spice", f"parameters_res_{corner.res}.spice",
-             f"parameters_cap_{corner.cap}.spice", "models_global.spice", "models_fet.spice",
-             "models_resistors.spice", "models_capacitors.spice"]
-    for file in files:
-        if not (folder / file).is_file():
-            raise StudyError(f"the kit's model file {folder / file} is missing")
-    lines = [f"* corner {corner.name}: {corner.process}, {corner.temp:g} C, vdda {corner.vdd:g} V, "
-             f"res {corner.res}, cap {corner.cap}",
-             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    lines += [f".include {folder / file}" for file in files]
-    lines.append(f".temp {corner.temp:g}")
-    return "\n".join(lines) + "\n"
+    return kit.header(corner)
 
 
 def common_mode(design, corner):
@@ -196,41 +117,13 @@ def common_mode(design, corner):
 
 def ngspice(deck, label, report=progress, files=()):
     """Run one deck in its own folder; returns stdout and the text of the named output files."""
-    executable = shutil.which("ngspice")
-    if not executable:
-        raise StudyError("ngspice is not on PATH")
-    with tempfile.TemporaryDirectory(prefix="atalaya-study-") as folder:
-        Path(folder, "deck.sp").write_text(deck)
-        Path(folder, ".spiceinit").write_text("set num_threads=1\n")
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
-        try:
-            done = subprocess.run([executable, "-b", "deck.sp"], cwd=folder, env=environment,
-                                  capture_output=True, text=True, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise StudyError(f"{label}: ngspice ran past {TIMEOUT} s") from None
-        check_output(label, done.returncode, done.stdout + done.stderr)
-
-        # read the written files before the folder goes
-        written = {}
-        for name in files:
-            file = Path(folder, name)
-            if not file.is_file():
-                raise StudyError(f"{label}: ngspice wrote no {name}")
-            written[name] = file.read_text()
+    output = kit.ngspice(deck, label, files=files, timeout=TIMEOUT)
     report(label)
-    return done.stdout, written
+    return output
 
 
 def check_output(label, status, output):
-    if status != 0:
-        raise StudyError(f"{label}: ngspice exited with status {status}: {tail(output)}")
-    for line in output.splitlines():
-        if FAILURE.search(line):
-            raise StudyError(f"{label}: ngspice reported: {line.strip()}")
-
-
-def tail(output, lines=5):
-    return " | ".join(line.strip() for line in output.strip().splitlines()[-lines:])
+    kit.check_output(label, status, output)
 
 
 def figures(output, names, label="ngspice"):
@@ -280,41 +173,6 @@ def response(text, label="ngspice"):
         raise StudyError(f"{label}: response has {len(rows)} points")
     table = np.array(rows)
     return table[:, 0], table[:, 1] + 1j * table[:, 2]
-
-
-# Measurements on a loop or gain response
-
-def loop_figures(frequency, gain, label="response"):
-    """Low-frequency gain in dB, unity-gain frequency in Hz and phase margin in degrees."""
-    frequency = np.asarray(frequency, dtype=float)
-    gain = np.asarray(gain, dtype=complex)
-    if frequency.size < 2 or frequency.size != gain.size:
-        raise StudyError(f"{label}: needs matching frequency and gain vectors of two points or more")
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
-        raise StudyError(f"{label}: frequencies must be positive and rising")
-    if np.any(gain == 0):
-        raise StudyError(f"{label}: gain is exactly zero at some frequency")
-    magnitude = 20 * np.log10(np.abs(gain))
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-
-    # check the shape at the first point
-    # A phase far from zero there means an inverted sense, which would read as a margin 180 deg off.
-    if magnitude[0] <= 0:
-        raise StudyError(f"{label}: {magnitude[0]:.2f} dB at the first point, no gain to cross")
-    if abs(phase[0]) > 10:
-        raise StudyError(f"{label}: phase {phase[0]:.1f} deg at the first point, more than 10 deg "
-                         f"from zero (an inverted sense reads near 180 deg)")
-
-    # find the single crossing of 0 dB
-    above = magnitude > 0
-    crossings = np.flatnonzero(above[:-1] != above[1:])
-    if crossings.size != 1:
-        raise StudyError(f"{label}: the gain crosses 0 dB {crossings.size} times")
-    k = crossings[0]
-    share = magnitude[k] / (magnitude[k] - magnitude[k + 1])
-    log_ugb = math.log10(frequency[k]) + share * (math.log10(frequency[k + 1]) - math.log10(frequency[k]))
-    phase_ugb = phase[k] + share * (phase[k + 1] - phase[k])
-    return float(magnitude[0]), 10 ** log_ugb, 180 + float(phase_ugb)
 
 
 # Swing search

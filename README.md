@@ -1,6 +1,6 @@
 # atalaya-npath
 
-atalaya is a gm/ID and equation sizing tool for active harmonic-rejection N-path filters on the sky130 PDK. It is proved on npath300, an 8-phase filter built as four differential paths, each with a telescopic fully differential OTA. Today the tool emits the OTA's views from its design file, and the flow draws the OTA and signs it off.
+atalaya is a gm/ID and equation sizing tool for active harmonic-rejection N-path filters on the sky130 PDK. It is proved on npath300, an 8-phase filter built as four differential paths, each with a telescopic fully differential OTA. Today the tool builds gm/ID tables from the kit's models, sizes the OTA from them and predicts its figures at every locked corner, emits the OTA's views, and the flow draws the OTA and signs it off.
 
 ## Running
 
@@ -8,13 +8,13 @@ You need the tools listed below on your PATH. From the project root, the main jo
 
     make signoff
 
-It installs the package, emits the OTA's views, netlists the schematic with xschem, draws the layout with Magic and runs `signoff run signoff/npath300.toml` on what it has just built.
+It installs the package, builds the gm/ID tables, sizes the OTA, emits its views, netlists the schematic with xschem, draws the layout with Magic and runs `signoff run signoff/npath300.toml` on what it has just built.
 
 The tests are:
 
     make check
 
-It builds every netlist and layout from source, runs pytest, then runs `signoff run signoff/npath300.toml` whole. It fails when either pytest or sign-off fails, and it prints `signoff/pending` at the end. CI runs `.ci/run`, which installs the package, fails if the committed emitted files differ from a fresh emission, and then runs exactly this command.
+It builds every netlist and layout from source, runs pytest, then runs `signoff run signoff/npath300.toml` whole. It fails when either pytest or sign-off fails, and it prints `signoff/pending` at the end. CI runs `.ci/run`, which installs the package, builds the tables, sizes the OTA and emits its views in that order, fails if the committed generated files differ from that fresh run, and then runs exactly this command.
 
 ## Required tools
 
@@ -38,13 +38,16 @@ Each row of `signoff/pending` is a check or specification row that is not met ye
 
 | target | does |
 |---|---|
-| `make emit` | `atalaya emit --design npath300` |
+| `make lut` | `atalaya lut` for nfet_01v8_lvt and pfet_01v8_lvt at every locked corner, into `build/lut/` |
+| `make size` | `atalaya size ota --dc-gain 50 --pm 60 --load 1p`, after the tables |
+| `make emit` | `atalaya emit --design npath300`, after the sizing |
 | `make netlist` | xschem writes `build/netlist/ota.spice` from the emitted schematic |
 | `make layout` | Magic runs the emitted script, which writes `build/gds/ota.gds` |
 | `make build` | emit, netlist and layout |
 | `make test` | pytest |
 | `make signoff` | build, then sign-off |
 | `make check` | build, pytest and sign-off, then the pending list |
+| `make bench-lut` | rebuilds the tables from scratch and prints the time; a benchmark, not a test |
 | `make clean` | removes `build/` |
 
 Set `PDK_ROOT` if your PDK is not under `/opt/pdk`.
@@ -53,19 +56,29 @@ Set `PDK_ROOT` if your PDK is not under `/opt/pdk`.
 
 | command | state |
 |---|---|
+| `atalaya lut --device nfet_01v8_lvt --corners tt,ss,ff,sf,fs` | writes the gm/ID tables of each device at each named corner |
+| `atalaya size ota --dc-gain 50 --pm 60 --load 1p` | sizes the OTA, writes it into `designs/npath300/design.toml`, and prints and writes its predictions |
 | `atalaya emit --design npath300` | writes the OTA's xschem schematic and symbol, its testbench and its Magic script |
-| `atalaya lut`, `atalaya size`, `atalaya check` | not built yet; each exits with an error |
+| `atalaya size npath`, `atalaya check` | not built yet; each exits with an error |
+
+A corner is named by its locked name (ss_hot) or by its process (ss), which stands for every locked corner with that process, with its temperature and passive corners. A name that `signoff/npath300.limits.toml` does not hold is an error. `--device` takes a comma list, and `--plot` also writes gm/ID, gm/gds and fT curves as PNG beside the tables.
+
+`atalaya lut` runs one single-threaded ngspice process a device and corner, each in its own folder under `build/lut/runs/`, side by side on the cores, and writes `build/lut/DEVICE/CORNER.npz`. Each table holds ID, gm, gds, gmb, V_TH, V_DSAT and the gate capacitances per µm of width against |V_GS|, |V_DS|, V_SB, L (0.35 µm to 8 µm) and finger width (0.5 µm to 12 µm), the drain junction capacitance, and the res_high_po sheet and end resistance and the MIM density of that corner. A table is written whole through a temporary file, so a failed run leaves the old one in place. Both devices at five corners take about 10 s on 8 cores.
+
+`atalaya size ota` needs those tables. It refuses a request that no choice meets and names the constraint that binds, and writes nothing then. The method, its predictions and the extracted figures beside them are in `doc/ota.md`. `designs/npath300/predictions.json` holds every prediction for each locked corner, and the `ota` testbench's post script `benches/post/ota.py` prints `gain_error_db` and `ugb_error_pct` against it for the corner that `signoff` runs.
 
 `atalaya emit` reads `designs/npath300/design.toml` and checks it before it writes anything. A missing field, a garbled value or a kit other than sky130 stops it with a message that names the file and the field, and no file is written. Every output is written whole through a temporary file, and a file whose text has not changed is left alone.
 
 | output | contents |
 |---|---|
+| `designs/npath300/design.toml` | sizes, written by `atalaya size ota` |
+| `designs/npath300/predictions.json` | predictions per locked corner, written by `atalaya size ota` |
 | `designs/npath300/xschem/ota.sch` | schematic of kit symbols, each pin joined to its net by a label |
 | `designs/npath300/xschem/ota.sym` | symbol with the cell's pins in port order |
 | `designs/npath300/benches/ota.sp` | OTA testbench deck |
 | `designs/npath300/magic/ota.tcl` | Magic script that draws the OTA and writes its GDS |
 
-The emitted files are committed, and each says that it is generated by `atalaya emit --design npath300`. Edit the design file and run `make emit` rather than editing them, because the tests compare the committed files with a fresh emission. GDS goes to `build/gds/` and is never committed.
+The generated files are committed, and each says which command wrote it. Change the request or the tool and run `make emit` rather than editing them, because CI compares the committed files with a fresh run of the tables, the sizing and the emission. Tables and GDS go to `build/` and are never committed.
 
 ## Characterisation outside CI
 
