@@ -69,7 +69,7 @@ def lut(arguments):
 def size_ota(arguments):
     from . import kit, mos, ota
 
-    command = "atalaya size ota " + " ".join(shlex.quote(word) for word in arguments.words)
+    command = "atalaya size ota " + " ".join(shlex.quote(word) for word in request_words(arguments.words))
     request = ota.Request(arguments.dc_gain, arguments.pm, arguments.load, arguments.gm)
     report = say("size ota")
     started = time.monotonic()
@@ -84,6 +84,23 @@ def size_ota(arguments):
     report(f"wrote designs/{arguments.design}/design.toml and predictions.json in "
            f"{time.monotonic() - started:.1f} s")
     return 0
+
+
+def request_words(words):
+    """The words of a request, without --design and --root, which only say where it runs."""
+    kept = []
+    skip = False
+    for word in words:
+        if skip:
+            skip = False
+            continue
+        if word in ("--design", "--root"):
+            skip = True
+            continue
+        if word.startswith(("--design=", "--root=")):
+            continue
+        kept.append(word)
+    return kept
 
 
 def not_built(arguments):

@@ -262,7 +262,7 @@ def run_one(device, corner, root, report=progress):
     handle, temporary = tempfile.mkstemp(dir=target.parent, prefix=f".{target.stem}.", suffix=".npz")
     os.close(handle)
     try:
-        np.savez_compressed(temporary, **contents)
+        np.savez(temporary, **contents)
         os.chmod(temporary, 0o644)
         os.replace(temporary, target)
     except BaseException:

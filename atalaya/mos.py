@@ -1,5 +1,6 @@
 # Table lookup
 
+import bisect
 import json
 import math
 import zipfile
@@ -46,12 +47,15 @@ class Table:
                 raise TableError(f"{label}: axis {name} is not a rising list")
         self.data = {}
         for name in lut.QUANTITIES:
-            values = np.asarray(contents[name], dtype=float)
+            values = np.asarray(contents[name], dtype=np.float32)
             if values.shape != shape:
                 raise TableError(f"{label}: {name} has shape {values.shape}, the axes give {shape}")
             if not np.all(np.isfinite(values)):
                 raise TableError(f"{label}: {name} holds values that are not finite")
             self.data[name] = values
+        self.stacked = np.stack([self.data.pop(name) for name in lut.QUANTITIES])
+        self.data = {name: self.stacked[k] for k, name in enumerate(lut.QUANTITIES)}
+        self.lists = [axis.tolist() for axis in self.axes]
         for group, least in ((("junction_v", "cj_area", "cj_perimeter", "cj_gate_edge"), 2),
                              (("res_w", "res_sheet", "res_end"), 1)):
             sizes = {np.asarray(contents[name]).shape for name in group}
@@ -106,12 +110,12 @@ class Table:
     def weights(self, l, w, vsb, vds):
         """Bracketing indices and weights of the four axes other than vgs."""
         found = []
-        for value, axis, name in zip((l, w, vsb, vds), self.axes[:4], AXES[:4]):
+        for value, axis, name in zip((l, w, vsb, vds), self.lists[:4], AXES[:4]):
             if not math.isfinite(value) or value < axis[0] - 1e-12 or value > axis[-1] + 1e-12:
                 raise TableError(f"{self.label}: {name} = {value:.9g} lies outside the table "
                                  f"({axis[0]:g} to {axis[-1]:g}); atalaya never extrapolates")
-            k = int(np.clip(np.searchsorted(axis, value) - 1, 0, axis.size - 2))
-            share = float(np.clip((value - axis[k]) / (axis[k + 1] - axis[k]), 0.0, 1.0))
+            k = min(max(bisect.bisect_left(axis, value) - 1, 0), len(axis) - 2)
+            share = min(max((value - axis[k]) / (axis[k + 1] - axis[k]), 0.0), 1.0)
             found.append((k, share))
         return found
 
@@ -129,10 +133,20 @@ class Table:
         return float(np.interp(vgs, self.axes[4], self.row(quantity, self.weights(l, w, vsb, vds))))
 
     def values(self, quantities, vgs, vds, vsb, l, w):
+        """Several quantities at one point, interpolated together in all five axes."""
         self.check((l, w, vsb, vds, vgs))
-        found = self.weights(l, w, vsb, vds)
-        return {quantity: float(np.interp(vgs, self.axes[4], self.row(quantity, found)))
-                for quantity in quantities}
+        (i, a), (j, b), (k, c), (m, d) = self.weights(l, w, vsb, vds)
+        (n, e), = self.weights_vgs(vgs)
+        block = self.stacked[:, i:i + 2, j:j + 2, k:k + 2, m:m + 2, n:n + 2]
+        for share in (a, b, c, d, e):
+            block = block[:, 0] * (1 - share) + block[:, 1] * share
+        found = dict(zip(lut.QUANTITIES, block.tolist()))
+        return {quantity: found[quantity] for quantity in quantities}
+
+    def weights_vgs(self, vgs):
+        axis = self.lists[4]
+        k = min(max(bisect.bisect_left(axis, vgs) - 1, 0), len(axis) - 2)
+        return [(k, min(max((vgs - axis[k]) / (axis[k + 1] - axis[k]), 0.0), 1.0))]
 
     def curve(self, vds, vsb, l, w, quantities=lut.QUANTITIES):
         """Quantities along the vgs axis, with gm/ID, gm/gds and fT where they can be formed."""

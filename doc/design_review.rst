@@ -262,9 +262,11 @@ Findings
        ``cmload`` needed 96 µA where the balanced pair gave about 90 µA. In
        the filter that error drives current through RF and R_vg into the VCM
        divider, which four OTAs moved by up to 70 mV in the reviewer's model.
-     - ``cmload`` 40 → 42.5 µm. The output common mode now lies within 7 mV
-       of VCM at the locked corners and within 14 mV over the crossings. The
-       divider and the pin bias belong to the bias cell, which is not built.
+     - ``cmload`` 40 → 42.5 µm, which ``atalaya size ota`` now finds from the
+       CMFB diode's balance. With its sizing the output common mode lies
+       within 5 mV of VCM at the locked corners and within 19 mV over the
+       crossings. The divider and the pin bias belong to the bias cell, which
+       is not built.
      - ``doc/ota_study.md``. Pending row ``atalaya:ota_pin_bias``.
    * - DR-23
      - minor

@@ -128,3 +128,9 @@ def test_second_build_gives_equal_arrays(tmp_path, built, locked):
         for name in first.files:
             assert np.array_equal(first[name], second[name]), f"{name} differs between two builds"
         say(f"{len(first.files)} arrays of {device} at tt equal in both builds")
+
+
+def test_plot_writes_curves(built, locked):
+    written = lut.plot(["nfet_01v8_lvt"], [locked["tt"]], built, report=say)
+    assert [path.name for path in written] == ["tt.png"]
+    assert written[0].read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
