@@ -196,7 +196,9 @@ def synthetic_table():
 def test_gm_id_inversion_takes_the_strong_side(gm_id, vgs):
     found = synthetic_table().vgs_for_gm_id(gm_id, vds=0.45, vsb=0.1, l=0.7, w=1.5)
     say(f"gm/ID {gm_id:g} at vgs {found:.4f} V")
-    assert found == pytest.approx(vgs, abs=1e-9)
+
+    # the tables hold float32, good to about 1e-7 relative
+    assert found == pytest.approx(vgs, abs=1e-6)
 
 
 @pytest.mark.parametrize("gm_id", [28.5, 3.1])
