@@ -3,17 +3,15 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 DESIGN := npath300
-CELL := ota
+CELLS := ota bias
 
 export PDK_ROOT
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-SCHEMATIC := designs/$(DESIGN)/xschem/$(CELL).sch
-SYMBOL := designs/$(DESIGN)/xschem/$(CELL).sym
-SCRIPT := designs/$(DESIGN)/magic/$(CELL).tcl
-NETLIST := build/netlist/$(CELL).spice
-GDS := build/gds/$(CELL).gds
+VIEWS := designs/$(DESIGN)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
 DEVICES := nfet_01v8_lvt,pfet_01v8_lvt
 CORNERS := tt,ss,ff,sf,fs
 LUT_STAMP := build/lut/.stamp
@@ -42,24 +40,24 @@ emit: size
 	$(PYTHON) -m atalaya.cli emit --design $(DESIGN)
 
 # xschem exits 1 without a netlist on some runs where HOME has no .xschem, so make it first
-$(NETLIST): $(SCHEMATIC) $(SYMBOL)
+build/netlist/%.spice: $(VIEWS)/xschem/%.sch $(VIEWS)/xschem/%.sym
 	@mkdir -p $(dir $@) "$(HOME)/.xschem"
 	rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 		--tcl 'set undo_type memory; set top_subckt 1; set lvs_netlist 1' \
-		-o $(abspath $(dir $@)) -N $(notdir $@) $(SCHEMATIC)
+		-o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@test -s $@ || { echo "netlist: xschem wrote no $@" >&2; exit 1; }
 
-netlist: $(NETLIST)
+netlist: $(NETLISTS)
 
 # Magic writes the GDS through the emitted script, from the project root
-$(GDS): $(SCRIPT)
+build/gds/%.gds: $(VIEWS)/magic/%.tcl
 	@mkdir -p $(dir $@)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $(SCRIPT) < /dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "layout: Magic wrote no $@" >&2; exit 1; }
 
-layout: $(GDS)
+layout: $(LAYOUTS)
 
 build: emit
 	$(MAKE) netlist layout

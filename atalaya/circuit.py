@@ -42,6 +42,7 @@ class Cell:
     name: str
     ports: list
     devices: list = field(default_factory=list)
+    outputs: tuple = ()
 
     def add(self, name, model, nets, size, group=""):
         pins = PINS[model]

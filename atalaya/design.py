@@ -5,9 +5,11 @@ import re
 import tomllib
 from pathlib import Path
 
-from . import ota
+from . import bias, ota
 
 KIT = "sky130"
+
+MIM_SIDE = (2.0, 30.0)
 
 # Limits in um. The specification allows no MOS length under 0.35 um, the lvt models
 # have no bin for a finger under 0.42 um, and 0.35 um is the narrowest res_high_po.
@@ -21,14 +23,15 @@ class DesignError(Exception):
 
 
 class Sizes(dict):
-    """[ota.devices] that names the missing role when the OTA asks for one."""
+    """A table of device sizes that names the missing role when a cell asks for one."""
 
-    def __init__(self, sizes, fail):
+    def __init__(self, sizes, fail, table="ota.devices"):
         super().__init__(sizes)
         self.fail = fail
+        self.table = table
 
     def __missing__(self, role):
-        self.fail(f"ota.devices.{role}", "is missing")
+        self.fail(f"{self.table}.{role}", "is missing")
 
 
 def path(name, root="."):
@@ -134,6 +137,34 @@ class Checker:
             if key not in ("w", "l", "segments"):
                 self.number(f"ota.sense.{key}")
 
+        # check the enable kicks
+        self.table("ota.kick")
+        for key in ("vnc_side", "pbias_side"):
+            side = self.number(f"ota.kick.{key}")
+            if not MIM_SIDE[0] <= side <= MIM_SIDE[1]:
+                self.fail(f"ota.kick.{key}", f"= {side:g} um is outside the MIM generator's "
+                                             f"{MIM_SIDE[0]:g} to {MIM_SIDE[1]:g} um")
+
+        # check the bias cell
+        self.table("bias")
+        self.number("bias.reference_current")
+        side = self.number("bias.decoupling_side")
+        if not MIM_SIDE[0] <= side <= MIM_SIDE[1]:
+            self.fail("bias.decoupling_side", f"= {side:g} um is outside the MIM generator's "
+                                              f"{MIM_SIDE[0]:g} to {MIM_SIDE[1]:g} um")
+        for role in self.table("bias.devices"):
+            self.device(f"bias.devices.{role}")
+        self.table("bias.resistors")
+        self.number("bias.resistors.width", MIN_SENSE_WIDTH)
+        self.count("bias.resistors.reference_segments")
+        self.number("bias.resistors.reference_length")
+        self.number("bias.resistors.divider_length")
+        units = self.get("bias.resistors.divider_units")
+        if not isinstance(units, list) or len(units) != 2 or not all(
+                isinstance(unit, int) and not isinstance(unit, bool) and unit >= 1 for unit in units):
+            self.fail("bias.resistors.divider_units", f"= {units!r} must be two whole numbers, "
+                                                      f"the units above and below vcm")
+
         # build the OTA once, so a role it sizes that the file lacks is named
         probe = dict(self.data)
         probe["ota"] = dict(self.data["ota"])
@@ -144,6 +175,16 @@ class Checker:
             self.fail("", f"a field that the OTA reads is missing: {error}")
         except (TypeError, ValueError) as error:
             raise DesignError(f"{self.label}: the OTA can't be built from it: {error}") from None
+
+        # build the bias cell once, likewise
+        probe["bias"] = dict(self.data["bias"])
+        probe["bias"]["devices"] = Sizes(self.data["bias"]["devices"], self.fail, "bias.devices")
+        try:
+            bias.cell(probe)
+        except KeyError as error:
+            self.fail("", f"a field that the bias cell reads is missing: {error}")
+        except (TypeError, ValueError) as error:
+            raise DesignError(f"{self.label}: the bias cell can't be built from it: {error}") from None
 
     def device(self, key):
         self.table(key)
@@ -176,6 +217,8 @@ def toml_value(value):
         return f'"{value}"'
     if isinstance(value, dict):
         return "{ " + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + " }"
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
     raise DesignError(f"value {value!r} of type {type(value).__name__} can't be written")
 
 

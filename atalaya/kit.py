@@ -23,6 +23,11 @@ FAILURE = re.compile(r"error|fatal|singular matrix|timestep too small|aborted|"
                      r"no such (vector|variable)|iteration limit|could not find", re.IGNORECASE)
 
 
+# The kit's own ngspice start-up lines: hsa makes a multi-finger device take the model bin
+# of its finger width, as the kit's models are binned.
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+
 class KitError(Exception):
     pass
 
@@ -178,7 +183,7 @@ def ngspice(deck, label, folder=None, files=(), timeout=TIMEOUT, binary=()):
         where = Path(folder) if folder else Path(scratch)
         where.mkdir(parents=True, exist_ok=True)
         (where / "deck.sp").write_text(deck)
-        (where / ".spiceinit").write_text("set num_threads=1\n")
+        (where / ".spiceinit").write_text(SPICEINIT)
         environment = dict(os.environ, OMP_NUM_THREADS="1")
         try:
             done = subprocess.run([executable, "-b", "deck.sp"], cwd=where, env=environment,

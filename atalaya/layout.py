@@ -327,6 +327,42 @@ def common_centroid(first, second, label):
     return order, first.nf // count
 
 
+def centroid_units(devices, label):
+    """Split a group of devices into equal units ordered as a palindrome, so that every
+    device shares the group's centroid; at most one device may put a unit in the middle."""
+    first = devices[0]
+    finger = first.w / first.nf
+    for device in devices:
+        if (device.model, device.l) != (first.model, first.l) or \
+                abs(device.w / device.nf - finger) > 1e-9:
+            raise ValueError(f"{label}: {device.name} differs from {first.name} in model, "
+                             f"length or finger width")
+    common = math.gcd(*[device.nf for device in devices])
+    units = next((u for u in range(common, 0, -1) if common % u == 0 and
+                  sum((device.nf // u) % 2 for device in devices) <= 1), None)
+    if units is None:
+        raise ValueError(f"{label}: finger counts {[d.nf for d in devices]} have no "
+                         f"common-centroid order")
+
+    # spread half of each device's units over the first half, mirror it, odd unit in the middle
+    keys = []
+    middle = []
+    for index, device in enumerate(devices):
+        count = device.nf // units
+        half = count // 2
+        keys += [((k + 0.5) / half, index) for k in range(half)]
+        if count % 2:
+            middle.append(device)
+    first_half = [devices[index] for _, index in sorted(keys)]
+    order = first_half + middle + first_half[::-1]
+    centre = (len(order) - 1) / 2
+    for device in devices:
+        places = [i for i, unit in enumerate(order) if unit is device]
+        if abs(sum(places) / len(places) - centre) > 1e-9:
+            raise ValueError(f"{label}: unit order is not common-centroid for {device.name}")
+    return order, units
+
+
 def series_strings(devices, terminals):
     """Order resistors into series strings, interleaving two strings of equal length."""
     ends = {}
@@ -387,9 +423,13 @@ def build_blocks(layout, cell, matched):
         if device_kind == "res":
             parts = [resistor_array(layout, devices, terminals, rail, label)]
         elif group in matched:
-            if len(devices) != 2:
-                raise ValueError(f"{label}: a matched group needs exactly two devices")
-            order, fingers = common_centroid(devices[0], devices[1], label)
+            if len(devices) < 2:
+                raise ValueError(f"{label}: a matched group needs two devices or more")
+            pair = devices[0], devices[-1]
+            if len(devices) == 2 and (pair[0].w, pair[0].nf) == (pair[1].w, pair[1].nf):
+                order, fingers = common_centroid(devices[0], devices[1], label)
+            else:
+                order, fingers = centroid_units(devices, label)
             dummy = {"d": rail, "g": rail, "s": rail}
             first = devices[0]
             parts = [layout.mos_part(device_kind, first.model, first.w / first.nf, first.l, 1,
@@ -752,11 +792,11 @@ def draw(cell, rows, channels, routes, levels, trunks, used, supplies):
     return shapes, instances, labels
 
 
-def magic_script(cell, design):
+def magic_script(cell, design, matched=MATCHED):
     """Return the Magic Tcl that draws a cell and writes its GDS."""
     if not design.get("design", {}).get("name"):
         raise ValueError("design file has no [design] name")
-    matched = tuple(design.get("layout", {}).get("matched", MATCHED))
+    matched = tuple(matched)
     layout = plan(cell, matched)
     environment = Environment(loader=PackageLoader("atalaya", "templates"),
                               undefined=StrictUndefined, keep_trailing_newline=True,

@@ -13,6 +13,14 @@ from .measure import FigureError, loop_figures
 
 PORTS = ["vdda", "vss", "inp", "inn", "outp", "outn", "vcm", "iref", "en"]
 
+# the input pair and the CMFB pair are drawn common-centroid
+MATCHED = ("pair", "cmpair")
+BENCHES = {"ota": "ota_bench.sp.j2"}
+
+
+def bench_context(design):
+    return {}
+
 
 def cell(design):
     """Build the OTA netlist from the [ota] table of a design file."""
@@ -87,6 +95,14 @@ def cell(design):
 
     # start-up leak into vnc; ref, mirror and vnc otherwise share a zero-current state
     pfet("vncstart", "vnc", "enb", "vdda", "vncstart", "enable")
+
+    # Enable kicks: en rising lifts vnc and the falling enb pulls pbias down, each through a
+    # MIM to most of its operating level, so pbias comes up with iref and the NMOS loads
+    # don't pull the outputs to ground ahead of the tail.
+    kick = design["ota"]["kick"]
+    ota.add("ckickvnc", MIM, ("vnc", "en"), {"w": kick["vnc_side"], "l": kick["vnc_side"]}, "kick")
+    ota.add("ckickpbias", MIM, ("pbias", "enb"), {"w": kick["pbias_side"], "l": kick["pbias_side"]},
+            "kick")
 
     # enable: en low turns every branch off
     pfet("eninvp", "enb", "en", "vdda", "switch", "enable")
@@ -606,6 +622,54 @@ def size(design, tables, corners, request, report=lambda line: None):
                 if candidate.worst("swing_v")[1] >= widest - SWING_TIE)
 
 
+# Enable kicks
+
+# Share of its operating level that each kick gives a bias node, short of all of it so that
+# the node is never pushed past its level at a corner where the MIM runs high.
+KICK_SHARE = 0.75
+MIM_SIDES = (2.0, 30.0)
+
+
+def node_capacitance(stack, gates, drains):
+    """Gate capacitance of the roles whose gates sit on a node, and drain junctions on it."""
+    total = 0.0
+    for role, count, bias_point in gates:
+        device = stack.mos(role)
+        total += count * device.point(*bias_point).cgg
+    for role, count, reverse in drains:
+        total += count * stack.mos(role).drain_junction(reverse)
+    return total
+
+
+def kick_sides(design, tables, typical):
+    """Sides of the two kick MIMs, from the node capacitances at the typical corner."""
+    stack = Stack(design, tables, typical)
+    nodes, vdd = stack.nodes, typical.vdd
+    vnc, vsg, rn = nodes["vnc"], nodes["vsg_pref"], nodes["rn"]
+    vnc_node = node_capacitance(
+        stack,
+        gates=[("ncas", 2, (vnc - nodes["sn"], stack.vcm - nodes["sn"], nodes["sn"])),
+               ("refcas", 1, (vnc - rn, 0.4, rn)), ("mirrorcas", 1, (vnc - rn, 0.4, rn)),
+               ("vncdiode", 1, (vnc, vnc, 0.0))],
+        drains=[("vncdiode", 1, vnc), ("vncsource", 1, vdd - vnc), ("vncstart", 1, vdd - vnc)])
+    pbias_node = node_capacitance(
+        stack,
+        gates=[("pref", 1, (vsg, vsg, 0.0)), ("tail", 1, (vsg, vdd - nodes["tail"], 0.0)),
+               ("cmtail", 1, (vsg, 0.4, 0.0)), ("xsource", 1, (vsg, 0.5, 0.0)),
+               ("bsource", 2, (vsg, 0.6, 0.0)), ("vncsource", 1, (vsg, vdd - vnc, 0.0))],
+        drains=[("pref", 1, vsg), ("mirrorcas", 1, vdd - vsg), ("switch", 1, vsg)])
+    sides = {}
+    for name, node, level in (("vnc_side", vnc_node, vnc), ("pbias_side", pbias_node, vsg)):
+        step = KICK_SHARE * level
+        kick = node * step / (vdd - step)
+        side = round(math.sqrt(kick / stack.n.mim_area), 1)
+        if not MIM_SIDES[0] <= side <= MIM_SIDES[1]:
+            raise SizingError(f"{name}: a {kick * 1e12:.3g} pF kick needs a {side:g} um MIM, outside "
+                              f"{MIM_SIDES[0]:g} to {MIM_SIDES[1]:g} um")
+        sides[name] = side
+    return sides
+
+
 # Command
 
 # The CMFB sense strings, about 1 MOhm each with a 100 fF bypass, are kept as drawn.
@@ -658,7 +722,8 @@ def run_size(name, root, request, command, report=lambda line: None):
     corners = list(kit.locked_corners(name, root).values())
     tables = mos.Tables(root)
     start = dict(data)
-    start["ota"] = {"iref": REFERENCE_CURRENT, "load": request.load, "sense": dict(SENSE)}
+    start["ota"] = {"iref": REFERENCE_CURRENT, "load": request.load, "sense": dict(SENSE),
+                    "kick": {"vnc_side": 10.0, "pbias_side": 10.0}}
     try:
         chosen = size(start, tables, corners, request, report)
     except mos.TableError as error:
@@ -676,17 +741,45 @@ def run_size(name, root, request, command, report=lambda line: None):
                            "nf": int(devices[role]["nf"])} for role in ROLE_ORDER},
         "sense": dict(SENSE),
     }
-    # check both files before either is replaced
-    predictions = {corner: {key: round(float(value), ROUNDING[key]) for key, value in figures.items()}
-                   for corner, figures in chosen.figures.items()}
+
+    # size the kicks and the bias cell for this OTA, and predict both over the corners
+    from . import bias
+
+    typical = next(corner for corner in corners if corner.process == "tt")
+    try:
+        written["ota"]["kick"] = kick_sides(written, tables, typical)
+        written["bias"] = bias.size(tables, typical, written)
+        predictions = {corner.name: core_prediction(written, tables, corner, chosen.figures[corner.name])
+                       for corner in corners}
+    except (bias.BiasError, mos.TableError) as error:
+        raise SizingError(f"bias or kick: {error}") from None
+    ota_predictions = {corner: {key: round(float(value), ROUNDING[key])
+                                for key, value in figures.items()}
+                       for corner, figures in chosen.figures.items()}
+
+    # check every file before any is replaced
     try:
         design_file.write(name, root, written, command, check_only=True)
-        file, text = design_file.predictions_text(name, root, "ota", predictions, command)
+        file, ota_text = design_file.predictions_text(name, root, "ota", ota_predictions, command)
         design_file.write(name, root, written, command)
-        design_file.replace_file(file, text)
+        design_file.replace_file(file, ota_text)
+        design_file.update_predictions(name, root, "bias", predictions, command)
     except design_file.DesignError as error:
         raise SizingError(str(error)) from None
+    report("bias: " + ", ".join(f"{corner} {values['output_ua']:.2f} uA, tau {values['vcm_tau_ns']:.1f} ns, "
+                                f"{values['core_idd_ma']:.3f} mA" for corner, values in predictions.items()))
     return chosen
+
+
+def core_prediction(design, tables, corner, figures):
+    """Bias figures at a corner, with the supply of the bias and four OTAs fed by it."""
+    from . import bias
+
+    values = bias.predict(design, tables, corner)
+    fed = dict(design, ota=dict(design["ota"], iref=values["output_ua"] * 1e-6))
+    ota_supply = Stack(fed, tables, corner).supply()
+    values["core_idd_ma"] = values["bias_idd_ma"] + bias.OUTPUTS * ota_supply * 1e3
+    return {key: round(float(value), 4) for key, value in values.items()}
 
 
 def prediction_table(chosen):

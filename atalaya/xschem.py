@@ -31,7 +31,9 @@ def number(value):
     return f"{value:.12g}"
 
 
-def direction(port):
+def direction(port, outputs=()):
+    if port in outputs:
+        return "out"
     if port in INPUTS:
         return "in"
     if port in OUTPUTS:
@@ -78,7 +80,7 @@ def schematic(cell):
     # place ports in the cell's order, left of the devices
     pins = []
     for index, port in enumerate(cell.ports):
-        kind = {"in": "ipin", "out": "opin", "inout": "iopin"}[direction(port)]
+        kind = {"in": "ipin", "out": "opin", "inout": "iopin"}[direction(port, cell.outputs)]
         pins.append({"symbol": f"{kind}.sym", "x": -200, "y": index * 40, "net": port})
         labels.append({"x": -200, "y": index * 40, "flip": 1, "net": port})
 
@@ -93,7 +95,7 @@ def symbol(cell):
     """Box with inputs on the left, outputs on the right and the rest along the top and bottom."""
     sides = {"left": [], "right": [], "top": [], "bottom": []}
     for port in cell.ports:
-        kind = direction(port)
+        kind = direction(port, cell.outputs)
         if kind == "in":
             sides["left"].append(port)
         elif kind == "out":
@@ -127,7 +129,7 @@ def symbol(cell):
     pins = []
     for port in cell.ports:
         x, y, edge_x, edge_y, text_x, text_y, text_rot, text_flip = place[port]
-        pins.append({"name": port, "dir": direction(port), "x": x, "y": y,
+        pins.append({"name": port, "dir": direction(port, cell.outputs), "x": x, "y": y,
                      "edge_x": edge_x, "edge_y": edge_y, "text_x": text_x, "text_y": text_y,
                      "text_rot": text_rot, "text_flip": text_flip})
     return {"name": cell.name, "left": left, "top": top, "right": right, "bottom": bottom,

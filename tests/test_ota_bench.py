@@ -11,7 +11,7 @@ import jinja2
 import pytest
 from scipy.optimize import brentq
 
-from atalaya import emit, ota
+from atalaya import emit, kit, ota
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "npath300" / "design.toml"
@@ -30,7 +30,7 @@ def load_design():
 def render(design):
     """The bench deck as atalaya emit renders it."""
     command = f"atalaya emit --design {design['design']['name']}"
-    return emit.environment().get_template(emit.BENCH_TEMPLATE).render(design=design, cell=ota.cell(design), command=command)
+    return emit.environment().get_template(ota.BENCHES["ota"]).render(design=design, cell=ota.cell(design), command=command)
 
 
 def run_bench(folder, **changes):
@@ -44,7 +44,7 @@ def run_bench(folder, **changes):
     assert deck.count("\n.end\n") == 1, "the bench deck has no single .end line"
     model = ".param " + " ".join(f"{name}={value!r}" for name, value in parameters.items()) + "\n" + MODEL.read_text()
     (folder / "bench.sp").write_text(deck.replace("\n.end\n", f"\n{model}\n.end\n"))
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text(kit.SPICEINIT)
 
     # run ngspice and read the name = number lines
     done = subprocess.run([ngspice, "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=120)

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from atalaya import study
+from atalaya import kit, study
 from conftest import DESIGN, ROOT, copy_project
 
 
@@ -263,7 +263,7 @@ def test_ngspice_error_fails():
 def second_run(deck, folder):
     """Run a second, independent ngspice deck in its own folder on one thread."""
     (folder / "second.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / ".spiceinit").write_text(kit.SPICEINIT)
     return subprocess.run(["ngspice", "-b", "second.sp"], cwd=folder, capture_output=True,
                           text=True, timeout=120)
 

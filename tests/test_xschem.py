@@ -101,7 +101,8 @@ def netlist(cell, tmp_path_factory):
     (folder / "ota.sym").write_text(symbol)
     home = project / "home"
     home.mkdir()
-    result = subprocess.run(["make", "netlist"], cwd=root, env=dict(os.environ, HOME=str(home)),
+    result = subprocess.run(["make", "build/netlist/ota.spice"], cwd=root,
+                            env=dict(os.environ, HOME=str(home)),
                             capture_output=True, text=True, timeout=300)
     print(result.stdout, result.stderr)
     assert result.returncode == 0, f"make netlist failed:\n{result.stderr}"

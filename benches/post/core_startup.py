@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+# Core start-up post script
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from settling import settle_time
+
+SETTLED = ("enable_ns", "final_iref", "final_vcm", "final_cm0", "final_cm1", "final_cm2", "final_cm3",
+           "final_pinp", "final_pinn")
+COLUMNS = ("time", "iref", "vcm", "cm0", "cm1", "cm2", "cm3", "pinp", "pinn")
+LEADING_NAME = re.compile(r"\s*(\w+)")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SETTLED_LINE = re.compile(rf"\s*(\w+)\s*=\s*({NUMBER})\s*")
+VALUE = re.compile(NUMBER)
+
+# figure, waveforms, tolerance, mode, unit of the band in messages
+FIGURES = (
+    ("ref_settle_ns", ("iref",), 0.02, "relative", "%"),
+    ("vcm_settle_ns", ("vcm",), 5e-3, "absolute", "mV"),
+    ("cm_settle_ns", ("cm0", "cm1", "cm2", "cm3"), 20e-3, "absolute", "mV"),
+    ("pin_settle_ns", ("pinp", "pinn"), 50e-3, "absolute", "mV"),
+)
+
+
+class PostError(Exception):
+    pass
+
+
+def read_settled(folder):
+    # read the log of this run
+    path = folder / "run.log"
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise PostError(f"cannot read {path}: {error.strerror or error}")
+
+    # pick out the enable time and settled values
+    # A line whose first word is one of these names must parse in full, so a garbled value
+    # fails here and is never skipped as an unrelated line.
+    settled = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        leading = LEADING_NAME.match(line)
+        if not leading or leading[1] not in SETTLED:
+            continue
+        name = leading[1]
+        found = SETTLED_LINE.fullmatch(line)
+        if not found:
+            raise PostError(f"{path} line {number}: cannot read {name} from {line.strip()!r}")
+        if name in settled:
+            raise PostError(f"{path} line {number}: {name} is printed more than once")
+        settled[name] = float(found[2])
+        if not math.isfinite(settled[name]):
+            raise PostError(f"{path} line {number}: {name} = {found[2]} is not finite")
+
+    # check every value is there
+    for name in SETTLED:
+        if name not in settled:
+            raise PostError(f"{path} has no {name} line")
+    return settled
+
+
+def read_waveforms(folder):
+    # read the transient data
+    path = folder / "startup.txt"
+    try:
+        lines = path.read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise PostError(f"cannot read {path}: {error.strerror or error}")
+    rows = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip()]
+    if not rows:
+        raise PostError(f"{path} is empty")
+
+    # map the header to columns
+    header = rows[0][1]
+    for name in COLUMNS:
+        if header.count(name) != 1:
+            problem = "no" if name not in header else "more than one"
+            raise PostError(f"{path} has {problem} {name} column (header {' '.join(header)!r})")
+    index = {name: header.index(name) for name in COLUMNS}
+
+    # parse the rows in full
+    waveforms = {name: [] for name in COLUMNS}
+    for number, words in rows[1:]:
+        if len(words) != len(header):
+            raise PostError(f"{path} line {number}: {len(words)} values for {len(header)} columns")
+        for word in words:
+            if not VALUE.fullmatch(word):
+                raise PostError(f"{path} line {number}: cannot read {word!r} as a number")
+        values = [float(word) for word in words]
+        if not all(math.isfinite(value) for value in values):
+            raise PostError(f"{path} line {number}: a value is not finite")
+        for name in COLUMNS:
+            waveforms[name].append(values[index[name]])
+
+    # check the time axis
+    times = waveforms["time"]
+    if len(times) < 2:
+        raise PostError(f"{path} holds {len(times)} data rows, at least two are needed")
+    for position in range(1, len(times)):
+        if times[position] <= times[position - 1]:
+            raise PostError(f"{path}: time does not rise after {times[position - 1]:g} s "
+                            f"(data row {position + 1})")
+    return waveforms
+
+
+def describe(value, final, unit):
+    if unit == "%":
+        return f"ends at {value:.4g} A, {100 * abs(value / final - 1):.3g} % from {final:.4g} A"
+    return f"ends at {value:.4g} V, {1e3 * abs(value - final):.3g} mV from {final:.4g} V"
+
+
+def measure(settled, waveforms):
+    """Each figure in ns after enable, or None with the reasons it voids."""
+    times = waveforms["time"]
+    results = {}
+    for figure, names, tolerance, mode, unit in FIGURES:
+        latest = 0.0
+        reasons = []
+        for name in names:
+            final = settled[f"final_{name}"]
+            values = waveforms[name]
+
+            # void a band that can't be set
+            if mode == "relative" and final == 0:
+                reasons.append(f"final_{name} is 0, so no relative band can be set")
+                continue
+
+            # take the settle time after enable
+            # Settling before en rises reads as 0, never as a negative time.
+            seconds = settle_time(times, values, final, tolerance, mode)
+            if seconds is None:
+                reasons.append(f"{name} {describe(values[-1], final, unit)}")
+                continue
+            latest = max(latest, seconds * 1e9 - settled["enable_ns"])
+        results[figure] = (None, reasons) if reasons else (latest, [])
+    return results
+
+
+def band_text(tolerance, unit):
+    return f"{100 * tolerance:g} %" if unit == "%" else f"{1e3 * tolerance:g} mV"
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise PostError("SIGNOFF_DIR is not set")
+        settled = read_settled(Path(folder))
+        waveforms = read_waveforms(Path(folder))
+        results = measure(settled, waveforms)
+    except PostError as error:
+        print(f"core_startup post: error: {error}", file=sys.stderr)
+        return 1
+
+    # report what was measured
+    times = waveforms["time"]
+    bands = ", ".join(f"{figure} {band_text(tolerance, unit)}" for figure, _, tolerance, _, unit in FIGURES)
+    print(f"core_startup post: {len(times)} samples to {times[-1] * 1e9:g} ns, en rises at "
+          f"{settled['enable_ns']:g} ns, bands {bands} about the settled run", file=sys.stderr)
+
+    # print the figures and the voids
+    for figure, _, tolerance, _, unit in FIGURES:
+        value, reasons = results[figure]
+        if value is None:
+            print(f"core_startup post: {figure} voids: {'; '.join(reasons)} "
+                  f"(band {band_text(tolerance, unit)})", file=sys.stderr)
+        else:
+            print(f"{figure} = {value:#.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
