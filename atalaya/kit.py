@@ -23,9 +23,10 @@ FAILURE = re.compile(r"error|fatal|singular matrix|timestep too small|aborted|"
                      r"no such (vector|variable)|iteration limit|could not find", re.IGNORECASE)
 
 
-# The kit's own ngspice start-up lines: hsa makes a multi-finger device take the model bin
-# of its finger width, as the kit's models are binned.
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+# The kit's ngspice start-up line hsa makes a multi-finger device take the model bin of its
+# finger width, as the kit's models are binned. The kit's ng_nomodcheck is left out, because
+# it hides the model check that reports a bin gone wrong.
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
 
 
 class KitError(Exception):

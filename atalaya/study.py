@@ -472,6 +472,81 @@ def crossing_table(design, corners, results):
     return markdown(header, rows)
 
 
+# Core crossings: the bias cell and four OTAs, run by signoff sim on the extracted cells at a
+# locked corner's process and passives with the crossing's temperature and supply
+CORE_CROSSINGS = {
+    "ss_cold_low": ("ss_hot", -40, 1.425),
+    "ff_hot_low": ("ff_cold", 85, 1.425),
+    "ff_hot_high": ("ff_cold", 85, 1.575),
+}
+CORE_ROWS = ("core_ref_startup", "core_vcm_startup", "core_cm_startup", "core_pin_startup",
+             "core_supply_current", "core_power_down")
+SIGNOFF_TIMEOUT = 1800
+
+
+def core_crossing(name, root, crossing, report=progress):
+    """The core rows at one crossing, from the values.csv that signoff sim leaves."""
+    import csv
+    import shutil
+    import subprocess
+    from pathlib import Path
+
+    corner, temp, vdd = CORE_CROSSINGS[crossing]
+    executable = shutil.which("signoff")
+    if not executable:
+        raise StudyError("signoff is not on PATH")
+    out = Path(root) / "build" / "study" / "core" / crossing
+    command = [executable, "sim", f"signoff/{name}.toml", "core_startup", "core_supply",
+               "--corner", corner, "--at", f"temp={temp:g}", "--at", f"vdd={vdd:g}",
+               "--out", str(out.resolve()), "-j", "1"]
+    try:
+        done = subprocess.run(command, cwd=root, capture_output=True, text=True,
+                              timeout=SIGNOFF_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise StudyError(f"{crossing}: signoff sim ran past {SIGNOFF_TIMEOUT} s") from None
+    if done.returncode not in (0, 1):
+        raise StudyError(f"{crossing}: signoff sim exited with {done.returncode}: "
+                         f"{kit.tail(done.stdout + done.stderr)}")
+    table = out / "spec" / "values.csv"
+    if not table.is_file():
+        raise StudyError(f"{crossing}: signoff sim left no {table}")
+    values = {}
+    with open(table, newline="") as handle:
+        for row in csv.DictReader(handle):
+            if row.get("row") in CORE_ROWS:
+                try:
+                    values[row["row"]] = float(row["value"])
+                except (TypeError, ValueError):
+                    raise StudyError(f"{crossing}: unparsed value {row!r}") from None
+    report(f"{crossing}: {len(values)} of {len(CORE_ROWS)} rows measured")
+    return {"corner": corner, "temp": temp, "vdd": vdd, "values": values}
+
+
+def core_table(results):
+    header = ["crossing", "corner", "temp (C)", "vdda (V)", "reference (ns)", "VCM (ns)",
+              "output cm (ns)", "pins (ns)", "supply (mA)", "power-down (uA)"]
+    rows = []
+    for crossing, result in results.items():
+        cells = [crossing, result["corner"], f"{result['temp']:g}", f"{result['vdd']:.3f}"]
+        for row, digits in zip(CORE_ROWS, (0, 0, 0, 0, 3, 3)):
+            value = result["values"].get(row)
+            cells.append("void" if value is None else f"{value:.{digits}f}")
+        rows.append(cells)
+    return markdown(header, rows)
+
+
+def core(name="npath300", root=".", names=None, report=progress):
+    chosen = list(CORE_CROSSINGS) if names is None else [part.strip() for part in names.split(",")]
+    for crossing in chosen:
+        if crossing not in CORE_CROSSINGS:
+            raise StudyError(f"unknown crossing {crossing!r}; known: {', '.join(CORE_CROSSINGS)}")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {crossing: pool.submit(core_crossing, name, root, crossing, report)
+                   for crossing in chosen}
+        results = {crossing: future.result() for crossing, future in futures.items()}
+    return core_table(results)
+
+
 STUDIES = {
     "headroom": (headroom, headroom_table, "corner"),
     "cmloop": (cm_loop, cm_loop_table, "corner"),
@@ -481,8 +556,10 @@ STUDIES = {
 
 def study(kind, name="npath300", root=".", names=None, report=progress):
     """The markdown table of one study over the locked corners or the crossings."""
+    if kind == "core":
+        return core(name, root, names, report)
     if kind not in STUDIES:
-        raise StudyError(f"unknown study {kind!r}; known: {', '.join(STUDIES)}")
+        raise StudyError(f"unknown study {kind!r}; known: {', '.join(STUDIES)}, core")
     function, table, corner_kind = STUDIES[kind]
     design, locked = load(name, root)
     known = crossing_corners() if corner_kind == "crossing" else locked
@@ -494,7 +571,7 @@ def study(kind, name="npath300", root=".", names=None, report=progress):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m atalaya.study",
                                      description="OTA headroom, common-mode loop and crossing study")
-    parser.add_argument("kind", choices=list(STUDIES))
+    parser.add_argument("kind", choices=list(STUDIES) + ["core"])
     parser.add_argument("--design", default="npath300", help="folder name under designs/")
     parser.add_argument("--root", default=".", help="project root (default: .)")
     parser.add_argument("--corners", help="comma list of locked corners, or crossings for "

@@ -264,7 +264,7 @@ Findings
        divider, which four OTAs moved by up to 70 mV in the reviewer's model.
      - ``cmload`` 40 → 42.5 µm, which ``atalaya size ota`` now finds from the
        CMFB diode's balance. With its sizing the output common mode lies
-       within 5 mV of VCM at the locked corners and within 19 mV over the
+       within 7 mV of VCM at the locked corners and within 20 mV over the
        crossings. The divider and the pin bias belong to the bias cell, which
        is not built.
      - ``doc/ota_study.md``. Pending row ``atalaya:ota_pin_bias``.

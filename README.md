@@ -1,6 +1,6 @@
 # atalaya-npath
 
-atalaya is a gm/ID and equation sizing tool for active harmonic-rejection N-path filters on the sky130 PDK. It is proved on npath300, an 8-phase filter built as four differential paths, each with a telescopic fully differential OTA. Today the tool builds gm/ID tables from the kit's models, sizes the OTA from them and predicts its figures at every locked corner, emits the OTA's views, and the flow draws the OTA and signs it off.
+atalaya is a gm/ID and equation sizing tool for active harmonic-rejection N-path filters on the sky130 PDK. It is proved on npath300, an 8-phase filter built as four differential paths, each with a telescopic fully differential OTA. Today the tool builds gm/ID tables from the kit's models, sizes the OTA and the bias cell from them and predicts their figures at every locked corner, emits their views, and the flow draws both cells and signs them off.
 
 ## Running
 
@@ -8,7 +8,7 @@ You need the tools listed below on your PATH. From the project root, the main jo
 
     make signoff
 
-It installs the package, builds the gm/ID tables, sizes the OTA, emits its views, netlists the schematic with xschem, draws the layout with Magic and runs `signoff run signoff/npath300.toml` on what it has just built.
+It installs the package, builds the gm/ID tables, sizes the OTA and the bias cell, emits their views, netlists the schematics with xschem, draws the layouts with Magic and runs `signoff run signoff/npath300.toml` on what it has just built.
 
 The tests are:
 
@@ -41,8 +41,8 @@ Each row of `signoff/pending` is a check or specification row that is not met ye
 | `make lut` | `atalaya lut` for nfet_01v8_lvt and pfet_01v8_lvt at every locked corner, into `build/lut/` |
 | `make size` | `atalaya size ota --dc-gain 50 --pm 60 --load 1p`, after the tables |
 | `make emit` | `atalaya emit --design npath300`, after the sizing |
-| `make netlist` | xschem writes `build/netlist/ota.spice` from the emitted schematic |
-| `make layout` | Magic runs the emitted script, which writes `build/gds/ota.gds` |
+| `make netlist` | xschem writes `build/netlist/CELL.spice` from each emitted schematic |
+| `make layout` | Magic runs each emitted script, which writes `build/gds/CELL.gds` |
 | `make build` | emit, netlist and layout |
 | `make test` | pytest |
 | `make signoff` | build, then sign-off |
@@ -57,8 +57,8 @@ Set `PDK_ROOT` if your PDK is not under `/opt/pdk`.
 | command | state |
 |---|---|
 | `atalaya lut --device nfet_01v8_lvt --corners tt,ss,ff,sf,fs` | writes the gm/ID tables of each device at each named corner |
-| `atalaya size ota --dc-gain 50 --pm 60 --load 1p` | sizes the OTA, writes it into `designs/npath300/design.toml`, and prints and writes its predictions |
-| `atalaya emit --design npath300` | writes the OTA's xschem schematic and symbol, its testbench and its Magic script |
+| `atalaya size ota --dc-gain 50 --pm 60 --load 1p` | sizes the OTA, its enable kicks and the bias cell, writes them into `designs/npath300/design.toml`, and prints and writes their predictions |
+| `atalaya emit --design npath300` | writes each cell's xschem schematic and symbol, its testbenches and its Magic script |
 | `atalaya size npath`, `atalaya check` | not built yet; each exits with an error |
 
 A corner is named by its locked name (ss_hot) or by its process (ss), which stands for every locked corner with that process, with its temperature and passive corners. A name that `signoff/npath300.limits.toml` does not hold is an error. `--device` takes a comma list, and `--plot` also writes gm/ID, gm/gds and fT curves as PNG beside the tables.
@@ -73,10 +73,11 @@ A corner is named by its locked name (ss_hot) or by its process (ss), which stan
 |---|---|
 | `designs/npath300/design.toml` | sizes, written by `atalaya size ota` |
 | `designs/npath300/predictions.json` | predictions per locked corner, written by `atalaya size ota` |
-| `designs/npath300/xschem/ota.sch` | schematic of kit symbols, each pin joined to its net by a label |
-| `designs/npath300/xschem/ota.sym` | symbol with the cell's pins in port order |
+| `designs/npath300/xschem/CELL.sch` | schematic of kit symbols, each pin joined to its net by a label, for `ota` and `bias` |
+| `designs/npath300/xschem/CELL.sym` | symbol with the cell's pins in port order |
 | `designs/npath300/benches/ota.sp` | OTA testbench deck |
-| `designs/npath300/magic/ota.tcl` | Magic script that draws the OTA and writes its GDS |
+| `designs/npath300/benches/core_startup.sp`, `core_supply.sp` | testbench decks of the bias cell with four OTAs |
+| `designs/npath300/magic/CELL.tcl` | Magic script that draws the cell and writes its GDS |
 
 The generated files are committed, and each says which command wrote it. Change the request or the tool and run `make emit` rather than editing them, because CI compares the committed files with a fresh run of the tables, the sizing and the emission. Tables and GDS go to `build/` and are never committed.
 
@@ -87,8 +88,9 @@ The OTA's output swing, common-mode loop and the crossings of the specification'
     python3 -m atalaya.study headroom --design npath300
     python3 -m atalaya.study cmloop --design npath300
     python3 -m atalaya.study crossings --design npath300
+    python3 -m atalaya.study core --design npath300
 
-Each prints a markdown table. `doc/ota_study.md` gives the latest tables, `doc/ota.md` the OTA's design and its figures on the schematic and the extracted layout, and `doc/design_review.rst` the design-review findings with what covers each.
+Each prints a markdown table. The `core` study runs the bias cell's testbenches through `signoff sim` on the extracted cells, so it needs `make build` first. `doc/ota_study.md` gives the OTA's latest tables, `doc/ota.md` the OTA's design and its figures on the schematic and the extracted layout, `doc/bias.md` the bias cell with its figures and crossings, and `doc/design_review.rst` the design-review findings with what covers each.
 
 ## Design file rules
 
@@ -99,3 +101,8 @@ Each prints a markdown table. `doc/ota_study.md` gives the latest tables, `doc/o
 | `design.vdd`, `design.vcm`, `ota.iref`, `ota.load` | positive and finite, with vcm below vdd |
 | `ota.devices.ROLE` | `w`, `l` and `nf` for every role the OTA sizes, with l of at least 0.35 um, nf a whole number and w/nf of at least 0.42 um |
 | `ota.sense` | `w` of at least 0.35 um, `l` positive, `segments` a whole number, every other entry positive |
+| `ota.kick` | `vnc_side` and `pbias_side` of 2 um to 30 um, the MIM generator's range |
+| `bias.reference_current` | positive and finite |
+| `bias.decoupling_side` | 2 um to 30 um |
+| `bias.devices.ROLE` | as for `ota.devices`, for every role the bias cell sizes |
+| `bias.resistors` | `width` of at least 0.35 um, `reference_segments` a whole number, `reference_length` and `divider_length` positive, `divider_units` two whole numbers (units above and below vcm) |
