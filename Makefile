@@ -27,7 +27,7 @@ build/.installed: pyproject.toml
 install: build/.installed
 
 # gm/ID tables of both devices at every locked corner
-$(LUT_STAMP): build/.installed atalaya/lut.py atalaya/templates/lut.sp.j2 signoff/$(DESIGN).limits.toml
+$(LUT_STAMP): build/.installed atalaya/lut.py atalaya/kit.py atalaya/templates/lut.sp.j2 signoff/$(DESIGN).limits.toml
 	$(PYTHON) -m atalaya.cli lut --device $(DEVICES) --corners $(CORNERS) --design $(DESIGN)
 	@touch $@
 
