@@ -64,17 +64,17 @@ The predictions in `designs/npath300/predictions.json` under `bias` solve the ru
 
 ## Results
 
-The table gives `signoff run signoff/npath300.toml` on the extracted cells of commit 4ce4292, with the predictions that `atalaya size ota` wrote on the same commit.
+The table gives `signoff run signoff/npath300.toml` on the extracted cells of commit 6fed612, with the predictions that `atalaya size ota` wrote on the same commit.
 
 | corner | output current, predicted (µA) | simulated (µA) | VCM (V) | VCM τ, predicted (ns) | supply, predicted (mA) | simulated (mA) | reference (ns) | VCM (ns) | output cm (ns) | pins (ns) | power-down (µA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 10.29 | 10.32 | 0.4967 | 20.3 | 2.247 | 2.247 | 21 | 72 | 327 | 331 | 0.017 |
-| ss_hot | 9.99 | 10.15 | 0.4965 | 25.5 | 2.175 | 2.210 | 51 | 101 | 403 | 312 | 0.044 |
-| ff_cold | 10.09 | 10.19 | 0.4970 | 15.2 | 2.190 | 2.210 | 25 | 81 | 264 | 357 | 0.003 |
+| ss_hot | 9.98 | 10.15 | 0.4965 | 25.5 | 2.172 | 2.210 | 51 | 101 | 403 | 312 | 0.044 |
+| ff_cold | 10.09 | 10.19 | 0.4970 | 15.1 | 2.191 | 2.210 | 25 | 81 | 264 | 357 | 0.003 |
 | sf | 9.93 | 9.89 | 0.4962 | 18.4 | 2.083 | 2.074 | 63 | 104 | 343 | 321 | 0.001 |
 | fs | 10.66 | 10.67 | 0.4970 | 23.4 | 2.391 | 2.386 | 22 | 77 | 321 | 345 | 0.751 |
 
-Every row is met at every locked corner. The output current is predicted within 1.6%, and the supply within 1.6%. VCM settles 3 mV to 4 mV below vdda/3, through the resistance of `mpv` in series with the upper units. The pin nodes settle at the OTA output common mode, 0.486 V to 0.504 V, and no DC current flows from them into the divider.
+Every row is met at every locked corner. The output current is predicted within 1.7%, and the supply within 1.7%. VCM settles 3 mV to 4 mV below vdda/3, through the resistance of `mpv` in series with the upper units. The pin nodes settle at the OTA output common mode, 0.486 V to 0.504 V, and no DC current flows from them into the divider.
 
 The OTA output common mode still overshoots to 0.76 V to 0.96 V during start-up before it settles, which is listed in `signoff/pending` (`atalaya:ota_enable_order`).
 

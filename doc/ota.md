@@ -78,21 +78,21 @@ By hand, with the same points, the DC gain is gm of the pair times the output re
 
 ## Prediction and measurement
 
-The predictions are those of `designs/npath300/predictions.json`, written by `atalaya size ota --dc-gain 50 --pm 60 --load 1p` on commit COMMIT. The extracted figures are from `signoff run signoff/npath300.toml` on the same commit, and the schematic figures from `signoff sim signoff/npath300.toml ota --schematic --corner NAME`.
+The predictions are those of `designs/npath300/predictions.json`, written by `atalaya size ota --dc-gain 50 --pm 60 --load 1p` on commit 6fed612. The extracted figures are from `signoff run signoff/npath300.toml` on the same commit, and the schematic figures from `signoff sim signoff/npath300.toml ota --schematic --corner NAME`. The tables were built with the kit's ngspice start-up line `set ngbehavior=hsa`, which `signoff` also applies.
 
 | corner | DC gain, predicted (dB) | schematic | extracted | UGB, predicted (MHz) | schematic | extracted | PM, predicted (°) | schematic | extracted |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 57.39 | 58.22 | 58.22 | 290.7 | 308.8 | 253.6 | 75.4 | 72.0 | 68.9 |
-| ss_hot | 56.76 | 57.25 | 57.31 | 256.9 | 275.1 | 224.1 | 74.3 | 70.4 | 67.7 |
-| ff_cold | 58.70 | 59.27 | 59.24 | 349.9 | 371.6 | 308.9 | 76.6 | 74.0 | 70.3 |
-| sf | 57.42 | 58.19 | 58.23 | 289.2 | 308.8 | 252.7 | 74.8 | 72.6 | 68.7 |
-| fs | 56.83 | 57.66 | 57.67 | 280.5 | 295.5 | 245.1 | 76.3 | 71.6 | 69.5 |
+| tt | 57.39 | 58.22 | 58.22 | 290.7 | 308.8 | 254.0 | 75.3 | 72.0 | 68.7 |
+| ss_hot | 56.87 | 57.25 | 57.31 | 256.6 | 275.1 | 224.6 | 74.3 | 70.4 | 67.5 |
+| ff_cold | 58.58 | 59.27 | 59.24 | 350.9 | 371.6 | 309.1 | 76.6 | 74.0 | 70.1 |
+| sf | 57.42 | 58.19 | 58.23 | 289.2 | 308.8 | 253.0 | 74.8 | 72.6 | 68.6 |
+| fs | 56.83 | 57.66 | 57.67 | 280.5 | 295.5 | 245.5 | 76.3 | 71.6 | 69.3 |
 
-The rows `ota_gain_prediction` (at most 1.5 dB) and `ota_ugb_prediction` (at most 20%) are judged by `signoff run` on the extracted cell. The gain error is 0.55 dB to 0.84 dB, with the prediction low at every corner. The UGB error is 13.3% to 14.6%, with the prediction high, because the prediction counts the device junctions but not the wiring. In the extracted netlist each output carries 164 fF to 172 fF of wiring capacitance, of which 71 fF to 76 fF couples it to the pair drain through the straps of the PMOS cascodes. Against the schematic, which has no junction areas, the prediction is 5% to 7% low.
+The rows `ota_gain_prediction` (at most 1.5 dB) and `ota_ugb_prediction` (at most 20%) are judged by `signoff run` on the extracted cell. The gain error is 0.44 dB to 0.84 dB, with the prediction low at every corner. The UGB error is 13.5% to 14.5%, with the prediction high, because the prediction counts the device junctions but not the wiring. In the extracted netlist each output carries 164 fF to 172 fF of wiring capacitance, of which 71 fF to 76 fF couples it to the pair drain through the straps of the PMOS cascodes. Against the schematic, which has no junction areas, the prediction is 5% to 7% low.
 
 ## Corners
 
-The rows `ota_dc_gain` (at least 50 dB) and `ota_phase_margin` (at least 60°) are judged by `signoff run signoff/npath300.toml` on the netlist that Magic extracts from the layout. In the run on commit COMMIT, given in the table above, both rows are met at every corner with at least 7.3 dB and 7.7° to spare, the least at ss_hot. The extracted UGB is about 18% below the schematic's, because the layout adds the junctions of the cascode fingers and about 170 fF of wiring to each output.
+The rows `ota_dc_gain` (at least 50 dB) and `ota_phase_margin` (at least 60°) are judged by `signoff run signoff/npath300.toml` on the netlist that Magic extracts from the layout. In the run on commit 6fed612, given in the table above, both rows are met at every corner with at least 7.3 dB and 7.5° to spare, the least at ss_hot. The extracted UGB is about 18% below the schematic's, because the layout adds the junctions of the cascode fingers and about 170 fF of wiring to each output.
 
 The first hand sizing (480 µm pair, 640 µm PMOS cascodes), signed off on commit dc8c96c, gave 57.5 dB to 59.4 dB and 67.1° to 69.8° extracted.
 
