@@ -16,8 +16,9 @@ DEVICES := nfet_01v8_lvt,pfet_01v8_lvt
 CORNERS := tt,ss,ff,sf,fs
 LUT_STAMP := build/lut/.stamp
 OTA_REQUEST := --dc-gain 50 --pm 60 --load 1p
+NPATH_REQUEST := --fclk 300e6 --gain 10 --bw 8e6
 
-.PHONY: install lut size emit netlist layout build test signoff check bench-lut clean
+.PHONY: install lut size emit netlist layout build test signoff check bench-lut bench-size clean
 
 # Python package and its test tools, once per change of pyproject.toml
 build/.installed: pyproject.toml
@@ -35,6 +36,7 @@ lut: $(LUT_STAMP)
 
 size: lut
 	$(PYTHON) -m atalaya.cli size ota $(OTA_REQUEST) --design $(DESIGN)
+	$(PYTHON) -m atalaya.cli size npath $(NPATH_REQUEST) --design $(DESIGN)
 
 emit: size
 	$(PYTHON) -m atalaya.cli emit --design $(DESIGN)
@@ -87,6 +89,11 @@ bench-lut: install
 	@echo "bench-lut: $$(nproc) cores"
 	$(PYTHON) -m atalaya.cli lut --device $(DEVICES) --corners $(CORNERS) --design $(DESIGN)
 	@touch $(LUT_STAMP)
+
+# Benchmark, not a test: size npath once the tables exist, timed by the command's last line
+bench-size: lut
+	@echo "bench-size: $$(nproc) cores"
+	$(PYTHON) -m atalaya.cli size npath $(NPATH_REQUEST) --design $(DESIGN)
 
 clean:
 	rm -rf build spec .pytest_cache

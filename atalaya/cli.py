@@ -103,6 +103,23 @@ def request_words(words):
     return kept
 
 
+def size_npath(arguments):
+    from . import kit, mos, npath
+
+    command = "atalaya size npath " + " ".join(shlex.quote(word) for word in request_words(arguments.words))
+    request = npath.Request(arguments.fclk, arguments.gain, arguments.bw)
+    report = say("size npath")
+    started = time.monotonic()
+    try:
+        _, predictions = npath.run_size(arguments.design, arguments.root, request, command, report)
+    except (npath.NpathError, mos.TableError, kit.KitError, DesignError) as error:
+        return fail("size npath", error)
+    print(npath.prediction_table(predictions))
+    report(f"wrote designs/{arguments.design}/design.toml and predictions.json in "
+           f"{time.monotonic() - started:.1f} s")
+    return 0
+
+
 def not_built(arguments):
     print(f"atalaya {arguments.command}: not built yet", file=sys.stderr)
     return 2
@@ -145,8 +162,13 @@ def parser():
     ota_parser.add_argument("--design", default="npath300", help="folder name under designs/")
     ota_parser.add_argument("--root", default=".", help="project root (default: .)")
     ota_parser.set_defaults(run=size_ota)
-    npath_parser = blocks.add_parser("npath", help="not built yet", add_help=False)
-    npath_parser.set_defaults(run=not_built)
+    npath_parser = blocks.add_parser("npath", help="switches, weights, RF, CF and second pole")
+    npath_parser.add_argument("--fclk", type=spice_number, required=True, help="clock (300e6)")
+    npath_parser.add_argument("--gain", type=float, required=True, help="passband gain in dB")
+    npath_parser.add_argument("--bw", type=spice_number, required=True, help="-3 dB bandwidth (8e6)")
+    npath_parser.add_argument("--design", default="npath300", help="folder name under designs/")
+    npath_parser.add_argument("--root", default=".", help="project root (default: .)")
+    npath_parser.set_defaults(run=size_npath)
 
     # commands still to come
     check_parser = commands.add_parser("check", help="not built yet", add_help=False)

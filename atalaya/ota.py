@@ -325,6 +325,14 @@ class Stack:
                 + self.iref + (self.mos("btail").point(nodes["iref"], nodes["sb"], 0.0).id
                                - 2 * self.points["booster"].id))
 
+    def output_capacitance(self):
+        """Capacitance of one output besides the load: junctions, gate overlaps and bypass."""
+        vdd, vcm = self.vdd, self.vcm
+        points = self.points
+        _, bypass = self.sense()
+        return (self.mos("pcas").drain_junction(vdd - vcm) + self.mos("ncas").drain_junction(vcm)
+                + points["pcas"].cgd + points["ncas"].cgd + bypass)
+
     def sense(self):
         """Resistance of one sense string and its bypass capacitance."""
         sense = self.design["ota"]["sense"]

@@ -41,8 +41,7 @@ def test_design_name_with_a_path_is_refused(project):
         design.load("../npath300", project)
 
 
-@pytest.mark.parametrize("command", [["size", "npath", "--fclk", "300e6"],
-                                     ["check", "--corners", "tt"]])
+@pytest.mark.parametrize("command", [["check", "--corners", "tt"]])
 def test_unbuilt_commands_fail(command):
     result = subprocess.run([sys.executable, "-m", "atalaya.cli", *command], cwd=ROOT,
                             capture_output=True, text=True, timeout=60)

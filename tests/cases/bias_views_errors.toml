@@ -6,8 +6,8 @@
 
 [[case]]
 name = "missing_resistor_width"
-pattern = '(?m)^width = .*\n'
-replacement = ''
+pattern = '(?m)(^\[bias\.resistors\]\n)width = .*\n'
+replacement = '\1'
 says = "bias.resistors.width is missing"
 
 [[case]]

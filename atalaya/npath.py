@@ -1,0 +1,537 @@
+# N-path filter sizing and model
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import kit, lptv, mos
+
+NFET_DEVICE = "nfet_01v8_lvt"
+PHASES = 8
+PATHS = 4
+WEIGHTS = {-1: 1 / math.sqrt(2), 0: 1.0, 1: 1 / math.sqrt(2)}
+
+# Testbench conditions of every filter prediction
+SOURCE = 50.0
+COUPLING = 10e-12
+PIN_LOAD = 50e-15
+VDDD_LOW = 1.425
+
+# Switches: minimum length, the share of each branch that the on-resistance may take at the
+# slowest corner, and the overdrive that down-conversion must keep at VCM with vddd at 1.425 V
+SWITCH_L = 0.35
+SWITCH_FINGER = 5.0
+RON_SHARE = 0.1
+OVERDRIVE = 0.25
+
+# Impedance level from the loop gain: R1 + Ron of the weight-1 branch, and the second pole
+BRANCH = 10e3
+SECOND_POLES = (20e6, 17e6, 15e6, 13e6, 11e6)
+ATTENUATION = 30.0
+
+# Weight resistors as identical unit segments, 12 in a side of the weight-1 branch and 17 in a
+# side of a weight-1/sqrt(2) branch, 0.17% from sqrt(2). The midpoint of the 17 falls after 8.
+UNITS = (12, 17)
+RES_WIDTH = 1.41
+FEEDBACK_WIDTH = 0.35
+FEEDBACK_SEGMENTS = 8
+
+
+class NpathError(Exception):
+    pass
+
+
+@dataclass
+class Macromodel:
+    """The OTA as a transconductor with one further pole, from the tables at a corner."""
+    gm: float
+    rout: float
+    cout: float
+    cin: float
+    pole: float
+
+
+def macromodel(stack):
+    from .ota import FREQUENCIES
+
+    figures = stack.figures()
+    gm = stack.points["input"].gm
+    rout = 10 ** (figures["dc_gain_db"] / 20) / gm
+    cout = stack.output_capacitance()
+    margin = math.radians(figures["pm_deg"])
+    pole = figures["ugb_mhz"] * 1e6 * math.tan(margin)
+    return Macromodel(gm=gm, rout=rout, cout=cout, cin=stack.points["input"].cgg, pole=pole)
+
+
+def phase_high(phase, interval):
+    """Phase k is high in the four intervals k to k + 3 of the eight."""
+    return (interval - phase) % PHASES < PHASES // 2
+
+
+def branch(values, offset, weight):
+    """Resistance, switch resistance and midpoint capacitance of one branch side.
+
+    The drawn side branches are given as r_side, ron_side and cmid_side; without them a side
+    branch is the weight-1 branch scaled by its exact weight.
+    """
+    if offset == 0:
+        return values["r1"], values["ron"], values["cmid"]
+    if "r_side" in values:
+        return values["r_side"], values["ron_side"], values["cmid_side"]
+    return values["r1"] / weight, values["ron"] / weight, values["cmid"] * weight
+
+
+def build(values, macro, fclk, ideal=False):
+    """The four paths, the pins, the source and the output load as one switched network.
+
+    values holds the resistances, capacitances and switch resistances at one corner. With
+    ideal, the OTA is a transconductor of a thousand times its gm with no capacitance.
+    """
+    network = lptv.Network(period=1 / fclk, intervals=PHASES)
+
+    # source and coupling, 100 ohm differential
+    for side, weight in (("p", 0.5), ("n", -0.5)):
+        network.source(f"src{side}", SOURCE, weight)
+        network.capacitor(f"src{side}", f"pin{side}", values["coupling"])
+        network.capacitor(f"pin{side}", "0", values["pin_cap"])
+        network.capacitor(f"out{side}", "0", values["out_cap"])
+    for path in range(PATHS):
+        vg = {side: f"vg{path}{side}" for side in "pn"}
+        out = {side: f"o{path}{side}" for side in "pn"}
+
+        # down-conversion branches on phases path - 1, path and path + 1
+        for offset, weight in WEIGHTS.items():
+            phase = (path + offset) % PHASES
+            resistance, switch, midpoint = branch(values, offset, weight)
+            for side, other in (("p", "n"), ("n", "p")):
+                node = f"a{path}{offset}{side}"
+                straight = [phase_high(phase, k) for k in range(PHASES)]
+                crossed = [phase_high(phase + 4, k) for k in range(PHASES)]
+                network.switch(f"pin{side}", node, switch, straight)
+                network.switch(f"pin{other}", node, switch, crossed)
+                middle = f"m{path}{offset}{side}"
+                share = values.get("split_side", 0.5) if offset else 0.5
+                network.resistor(node, middle, resistance * share)
+                network.resistor(middle, vg[side], resistance * (1 - share))
+                network.capacitor(middle, "0", midpoint)
+
+        # feedback, from each output to the opposite input
+        for side, other in (("p", "n"), ("n", "p")):
+            network.resistor(out[other], vg[side], values["rf"])
+            network.capacitor(out[other], vg[side], values["cf"])
+
+        # OTA: vg p rising pulls outn down and lifts outp, through one further pole at node x
+        gm = macro.gm * (1000 if ideal else 1)
+        for side, other in (("p", "n"), ("n", "p")):
+            x = f"x{path}{side}"
+            network.transconductor(x, "0", vg[other], vg[side], gm / 2)
+            network.resistor(x, "0", 1.0)
+            if not ideal:
+                network.capacitor(x, "0", 1 / (2 * math.pi * macro.pole))
+            network.transconductor("0", out[side], x, "0", 1.0)
+            network.resistor(out[side], "0", macro.rout)
+            if not ideal:
+                network.capacitor(out[side], "0", macro.cout)
+                network.capacitor(vg[side], "0", macro.cin)
+
+        # up-conversion: straight in window path, crossed in window path + 4
+        for side, other in (("p", "n"), ("n", "p")):
+            straight = [k == path for k in range(PHASES)]
+            crossed = [k == path + 4 for k in range(PHASES)]
+            network.switch(out[side], f"out{side}", values["ron_up"], straight)
+            network.switch(out[side], f"out{other}", values["ron_up"], crossed)
+    return network
+
+
+def transfers(network, frequency, orders, fclk):
+    """Pin-referred transfers of a tone at frequency to the output at frequency + n fclk."""
+    solver = lptv.Solver(network)
+    probes = [network.probe("outp", "outn"), network.probe("pinp", "pinn")]
+    found = solver.harmonics(2 * math.pi * frequency, probes, sorted(set(orders) | {0}))
+    pin = found[0][1]
+    if abs(pin) == 0:
+        raise NpathError("no signal reaches the pins")
+    return {order: found[order][0] / pin for order in orders}
+
+
+def ideal_gain(r1, ron, rf):
+    """Passband gain with an ideal OTA: (4/pi) sinc(pi/8) RF / (R1 + Ron)."""
+    angle = math.pi / 8
+    return 4 / math.pi * math.sin(angle) / angle * rf / (r1 + ron)
+
+
+# Figures
+
+def db(value):
+    return 20 * math.log10(abs(value))
+
+
+class Model:
+    """The filter at one corner: its network, solved once, and its figures."""
+
+    def __init__(self, values, macro, fclk, ideal=False):
+        self.values = values
+        self.macro = macro
+        self.fclk = fclk
+        self.network = build(values, macro, fclk, ideal)
+        self.solver = lptv.Solver(self.network)
+        self.probes = [self.network.probe("outp", "outn"), self.network.probe("pinp", "pinn")]
+
+    def transfer(self, frequency, orders=(0,)):
+        found = self.solver.harmonics(2 * math.pi * frequency, self.probes,
+                                      sorted(set(orders) | {0}))
+        pin = found[0][1]
+        return {order: found[order][0] / pin for order in orders}
+
+    def gain(self, frequency=None):
+        return abs(self.transfer(frequency or self.fclk)[0])
+
+    def rejection(self, harmonic):
+        """Gain at fclk over the larger transfer of a tone at harmonic fclk, to itself or to fclk."""
+        found = self.transfer(harmonic * self.fclk, (0, 1 - harmonic))
+        return db(self.gain() / max(abs(found[0]), abs(found[1 - harmonic])))
+
+    def edge(self, sign, passband):
+        """Offset from fclk where the gain has fallen by 3 dB, on one side."""
+        target = passband / math.sqrt(2)
+        low, high = 0.0, 60e6
+        if self.gain(self.fclk + sign * high) > target:
+            raise NpathError(f"the gain is still within 3 dB at {high / 1e6:g} MHz from fclk")
+        for _ in range(30):
+            middle = (low + high) / 2
+            if self.gain(self.fclk + sign * middle) > target:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+    def figures(self):
+        passband = self.gain()
+        bandwidth = self.edge(1, passband) + self.edge(-1, passband)
+        return {"gain_db": db(passband), "bw_mhz": bandwidth / 1e6,
+                "att50_db": db(passband / self.gain(self.fclk + 50e6)),
+                "hr3_db": self.rejection(3), "hr5_db": self.rejection(5)}
+
+
+def loop_figures(values, macro, fclk):
+    """Half-circuit loop gain T0, the output loading |Zout Y| and the loop gain at 2 and 4 fclk."""
+    r_vg = (values["r1"] + values["ron"]) / (1 + math.sqrt(2))
+    beta = r_vg / (r_vg + values["rf"])
+    zout = 1 / (macro.gm * beta + 1 / (values["rf"] + r_vg))
+    load = 2 * fclk * values["out_cap"] * (1 - complex(math.cos(math.pi / 4), math.sin(math.pi / 4)))
+
+    def loop(frequency):
+        s = 2j * math.pi * frequency
+
+        # each branch from the virtual ground: a half, then the midpoint capacitor beside the rest
+        branches = 0
+        for weight in WEIGHTS.values():
+            half = values["r1"] / weight / 2
+            rest = half + values["ron"] / weight
+            midpoint = 1 / (s * values["cmid"] * weight) if values["cmid"] > 0 else math.inf
+            branches += 1 / (half + 1 / (1 / rest + 1 / midpoint))
+        vg = 1 / (branches + s * macro.cin)
+        feedback = 1 / (1 / values["rf"] + s * values["cf"])
+        node = 1 / (1 / macro.rout + s * macro.cout + 1 / (feedback + vg))
+        return macro.gm / (1 + s / (2 * math.pi * macro.pole)) * node * vg / (vg + feedback)
+
+    return {"t0": macro.gm * r_vg, "zout_y": abs(zout * load),
+            "loop_2f": abs(loop(2 * fclk)), "loop_4f": abs(loop(4 * fclk))}
+
+
+# Corner values from the drawn sizes
+
+def switch_resistance(table, size, vgs, vsb):
+    """On-resistance of a switch at zero drain-source voltage."""
+    device = mos.Mos(table, size["w"], size["l"], int(size["nf"]))
+    return 1 / device.point(vgs, 0.0, vsb).gds
+
+
+def capacitor(table, mim):
+    return mim["count"] * table.mim(mim["side"], mim["side"])
+
+
+def corner_values(design, tables, corner, vddd=None):
+    """Resistances, switch resistances and capacitances of the drawn filter at a corner."""
+    n = tables.get(NFET_DEVICE, corner.name)
+    sizes = design["npath"]
+    vddd = corner.vdd if vddd is None else vddd
+    vcm = design["design"]["vcm"] / design["design"]["vdd"] * corner.vdd
+    switches, resistors, capacitors = sizes["switches"], sizes["resistors"], sizes["capacitors"]
+    unit = n.resistance(resistors["width"], resistors["unit_length"])
+    main_units, side_units = (int(count) for count in resistors["units"])
+    values = {
+        "r1": main_units * unit,
+        "r_side": side_units * unit,
+        "split_side": (side_units // 2) / side_units,
+        "ron": switch_resistance(n, switches["down"], vddd - vcm, vcm),
+        "ron_side": switch_resistance(n, switches["side"], vddd - vcm, vcm),
+        "ron_up": 2 * switch_resistance(n, switches["up"], vddd - vcm, vcm),
+        "rf": int(resistors["rf_segments"]) * n.resistance(resistors["rf_width"],
+                                                            resistors["rf_length"]),
+        "cf": capacitor(n, capacitors["cf"]),
+        "cmid": capacitor(n, capacitors["cmid"]),
+        "cmid_side": capacitor(n, capacitors["cmid_side"]),
+        "coupling": COUPLING,
+    }
+
+    # pins: two switches of each of the twelve branches; outputs: two pairs of each path
+    down = mos.Mos(n, **device(switches["down"])).drain_junction(vcm)
+    side = mos.Mos(n, **device(switches["side"])).drain_junction(vcm)
+    up = mos.Mos(n, **device(switches["up"])).drain_junction(vcm)
+    values["pin_cap"] = PATHS * 2 * (down + 2 * side)
+    values["out_cap"] = PIN_LOAD + PATHS * 2 * up
+    return values
+
+
+def device(size):
+    return {"w": size["w"], "l": size["l"], "nf": int(size["nf"])}
+
+
+# Sizing
+
+@dataclass
+class Request:
+    fclk: float
+    gain_db: float
+    bw: float
+
+    def check(self):
+        if not 50e6 <= self.fclk <= 1e9:
+            raise NpathError(f"fclk = {self.fclk:g} Hz lies outside 50 MHz to 1 GHz")
+        if not BANDWIDTH[0] <= self.bw <= BANDWIDTH[1]:
+            raise NpathError(f"bandwidth {self.bw / 1e6:g} MHz lies outside the specification's "
+                             f"{BANDWIDTH[0] / 1e6:g} to {BANDWIDTH[1] / 1e6:g} MHz")
+        if not GAIN_LIMIT <= self.gain_db <= 30:
+            raise NpathError(f"gain {self.gain_db:g} dB lies outside {GAIN_LIMIT:g} to 30 dB")
+
+
+# the specification's binding rows, and the margin kept over the gain row at every corner
+BANDWIDTH = (4e6, 12e6)
+GAIN_LIMIT = 8.0
+GAIN_MARGIN = 0.5
+REJECTION = 30.0
+T0_LIMIT = 8.0
+SETTLING = math.log(100)
+SWING = 0.15
+
+
+def snap(value, step=0.01):
+    return round(round(value / step) * step, 4)
+
+
+def fingers(width, finger):
+    count = max(1, math.ceil(width / finger - 1e-9))
+    return {"w": snap(count * finger), "l": SWITCH_L, "nf": count}
+
+
+def mim(capacitance, table):
+    """Side and count of square MIMs for a capacitance, no side over the generator's 30 um."""
+    largest = table.mim(30, 30)
+    count = max(1, math.ceil(capacitance / largest))
+    side = math.sqrt(capacitance / count / table.mim_area)
+    for _ in range(20):
+        side = side * math.sqrt(capacitance / count / table.mim(side, side))
+    return {"side": snap(side, 0.1), "count": count}
+
+
+def resistor_length(table, width, resistance):
+    sheet, end = table.resistor(width)
+    length = (resistance - end) * width / sheet
+    if length < width:
+        raise NpathError(f"a {resistance:.4g} ohm segment {width:g} um wide would be only "
+                         f"{length:.3g} um long")
+    return snap(length)
+
+
+def size(design, tables, corners, request, report=lambda line: None):
+    """Switches, weight resistors, RF, CF and the second pole, and the predictions."""
+    request.check()
+    typical = next(corner for corner in corners if corner.process == "tt")
+    n = tables.get(NFET_DEVICE, typical.name)
+    vcm = design["design"]["vcm"]
+    period = 1 / request.fclk
+
+    # down-conversion switch: on-resistance at the slowest corner, overdrive at vddd 1.425 V
+    worst = 0.0
+    for corner in corners:
+        table = tables.get(NFET_DEVICE, corner.name)
+        cvcm = vcm / design["design"]["vdd"] * corner.vdd
+        point = table.values(("gds", "vth"), VDDD_LOW - cvcm, 0.0, cvcm, SWITCH_L, SWITCH_FINGER)
+        overdrive = VDDD_LOW - cvcm - point["vth"]
+        if overdrive < OVERDRIVE:
+            raise NpathError(f"switch overdrive {overdrive:.3f} V at {corner.name} with vddd at "
+                             f"{VDDD_LOW} V, under {OVERDRIVE} V")
+        worst = max(worst, 1 / point["gds"])
+    down = fingers(worst / (RON_SHARE * BRANCH), SWITCH_FINGER)
+    side = {"w": snap(down["w"] / math.sqrt(2)), "l": SWITCH_L, "nf": down["nf"]}
+
+    # up-conversion pair: the pin settles to 1% in a window at VCM + 0.15 V
+    limit = period / PHASES / SETTLING
+    up_width = None
+    for corner in corners:
+        table = tables.get(NFET_DEVICE, corner.name)
+        cvcm = vcm / design["design"]["vdd"] * corner.vdd
+        level = cvcm + SWING
+        point = table.values(("gds",), VDDD_LOW - level, 0.0, level, SWITCH_L, SWITCH_FINGER)
+        resistance = 1 / point["gds"]
+        junction = mos.Mos(table, SWITCH_FINGER, SWITCH_L, 1).drain_junction(level) / SWITCH_FINGER
+        spare = limit - 2 * resistance * PATHS * 2 * junction
+        if spare <= 0:
+            raise NpathError(f"up-conversion: the pairs' own junctions at {corner.name} take the "
+                             f"whole {limit * 1e12:.0f} ps settling budget")
+        width = 2 * resistance * PIN_LOAD / spare
+        up_width = width if up_width is None else max(up_width, width)
+    up = fingers(up_width, SWITCH_FINGER)
+
+    # weight resistors, with the typical switch resistance subtracted
+    on = switch_resistance(n, down, typical.vdd - vcm, vcm)
+    main_units, side_units = UNITS
+    unit = (BRANCH - on) / main_units
+    resistors = {"width": RES_WIDTH, "unit_length": resistor_length(n, RES_WIDTH, unit),
+                 "units": [main_units, side_units], "rf_width": FEEDBACK_WIDTH,
+                 "rf_segments": FEEDBACK_SEGMENTS}
+
+    # second pole: the highest on the list that gives the attenuation row at the fast corner
+    # with the bandwidth inside its rows at every corner
+    from . import ota
+
+    macros = {corner.name: macromodel(ota.Stack(design, tables, corner)) for corner in corners}
+    best = None
+    for pole in SECOND_POLES:
+        sized = place(design, tables, typical, request, macros[typical.name], pole, down, side, up,
+                      dict(resistors), on, report)
+        edges = {}
+        for corner in corners:
+            model = Model(corner_values(sized, tables, corner), macros[corner.name], request.fclk)
+            passband = model.gain()
+            edges[corner.name] = (model.edge(1, passband) + model.edge(-1, passband),
+                                  db(passband / model.gain(request.fclk + 50e6)))
+        inside = all(BANDWIDTH[0] <= width <= BANDWIDTH[1] for width, _ in edges.values())
+        least = min(attenuation for _, attenuation in edges.values())
+        report(f"second pole {pole / 1e6:g} MHz: bandwidth {min(w for w, _ in edges.values()) / 1e6:.2f} "
+               f"to {max(w for w, _ in edges.values()) / 1e6:.2f} MHz, attenuation at 50 MHz at least "
+               f"{least:.1f} dB")
+        if inside and (best is None or least > best[1]):
+            best = (sized, least, pole)
+        if inside and least >= ATTENUATION:
+            break
+    if best is None:
+        raise NpathError("no second pole keeps the bandwidth inside its rows at every corner")
+    sized, least, pole = best
+    sized["npath"]["second_pole"] = pole
+    if least < ATTENUATION:
+        report(f"the attenuation at 50 MHz reaches only {least:.1f} dB, under the {ATTENUATION:g} dB "
+               f"stretch row; sized for the binding rows")
+    return sized
+
+
+def place(design, tables, typical, request, macro, pole, down, side, up, resistors, on, report):
+    """Midpoint capacitors for a second pole, then RF and CF for the gain and bandwidth at tt."""
+    n = tables.get(NFET_DEVICE, typical.name)
+    main_units, side_units = UNITS
+    drawn = main_units * n.resistance(RES_WIDTH, resistors["unit_length"])
+    thevenin = 1 / (2 / drawn + 1 / (drawn / 2 + on))
+    midpoint = 1 / (2 * math.pi * pole * thevenin)
+    capacitors = {"cmid": mim(midpoint, n), "cmid_side": mim(midpoint / math.sqrt(2), n)}
+    rf = 10 ** (request.gain_db / 20) / ideal_gain(drawn, on, 1.0)
+    cf = 1 / (math.pi * rf * request.bw)
+    sized = dict(design)
+    for _ in range(8):
+        resistors["rf_length"] = resistor_length(n, FEEDBACK_WIDTH, rf / FEEDBACK_SEGMENTS)
+        capacitors["cf"] = mim(cf, n)
+        sized["npath"] = {"fclk": request.fclk, "switches": {"down": down, "side": side, "up": up},
+                          "resistors": dict(resistors), "capacitors": dict(capacitors)}
+        model = Model(corner_values(sized, tables, typical), macro, request.fclk)
+        passband = model.gain()
+        gain = db(passband)
+        bandwidth = model.edge(1, passband) + model.edge(-1, passband)
+        if abs(gain - request.gain_db) < 0.02 and abs(bandwidth / request.bw - 1) < 0.01:
+            break
+        rf *= 10 ** ((request.gain_db - gain) / 20)
+        cf *= bandwidth / request.bw
+    else:
+        raise NpathError(f"gain {request.gain_db:g} dB and {request.bw / 1e6:g} MHz not reached at "
+                         f"{typical.name}: {gain:.2f} dB and {bandwidth / 1e6:.2f} MHz after eight "
+                         f"steps of RF and CF, so the OTA's loop gain can't give the request")
+    report(f"second pole {pole / 1e6:g} MHz: RF {rf / 1e3:.2f} kOhm, CF {cf * 1e12:.3f} pF give "
+           f"{gain:.2f} dB and {bandwidth / 1e6:.2f} MHz at {typical.name}")
+    return sized
+
+
+def predict(design, tables, corner, fclk):
+    """Every filter prediction at one corner."""
+    from . import ota
+
+    macro = macromodel(ota.Stack(design, tables, corner))
+    values = corner_values(design, tables, corner)
+    found = {}
+    for frequency, name in ((100e6, "gain_100_db"), (300e6, "gain_300_db"), (500e6, "gain_500_db")):
+        found[name] = db(Model(values, macro, frequency).gain())
+    figures = Model(values, macro, fclk).figures()
+    found.update({"bw_mhz": figures["bw_mhz"], "att50_db": figures["att50_db"],
+                  "hr3_db": figures["hr3_db"], "hr5_db": figures["hr5_db"]})
+    found.update(loop_figures(values, macro, fclk))
+    return found
+
+
+# Command
+
+PREDICTION_DIGITS = 3
+
+
+def run_size(name, root, request, command, report=lambda line: None):
+    """Size the N-path part, write it into the design file and write its predictions."""
+    from . import design as design_file
+
+    try:
+        data = design_file.load(name, root)
+    except design_file.DesignError as error:
+        hint = "; run atalaya size ota first" if " ota." in str(error) else ""
+        raise NpathError(f"{error}{hint}") from None
+    corners = list(kit.locked_corners(name, root).values())
+    tables = mos.Tables(root)
+    sized = size(data, tables, corners, request, report)
+    predictions = {}
+    for corner in corners:
+        figures = predict(sized, tables, corner, request.fclk)
+        predictions[corner.name] = {key: round(float(value), PREDICTION_DIGITS)
+                                    for key, value in figures.items()}
+        report(f"{corner.name}: " + ", ".join(f"{key} {value:.2f}"
+                                              for key, value in predictions[corner.name].items()))
+
+    # refuse a sizing that misses a binding row at any corner
+    for corner, figures in predictions.items():
+        for key, limit, label in (("gain_100_db", GAIN_LIMIT + GAIN_MARGIN, "gain at 100 MHz"),
+                                  ("gain_300_db", GAIN_LIMIT + GAIN_MARGIN, "gain at 300 MHz"),
+                                  ("hr3_db", REJECTION, "HR3"), ("hr5_db", REJECTION, "HR5"),
+                                  ("t0", T0_LIMIT, "loop gain T0")):
+            if figures[key] < limit:
+                raise NpathError(f"{label} {figures[key]:.2f} at {corner}, under the {limit:g} "
+                                 f"that the specification and its margin need; nothing written")
+        if not BANDWIDTH[0] <= figures["bw_mhz"] * 1e6 <= BANDWIDTH[1]:
+            raise NpathError(f"bandwidth {figures['bw_mhz']:.2f} MHz at {corner}, outside the "
+                             f"specification's rows; nothing written")
+
+    # check both files before either is replaced
+    written = dict(data, npath=sized["npath"])
+    try:
+        design_file.write(name, root, written, command, check_only=True)
+        file, text = design_file.predictions_text(name, root, "npath", predictions, command)
+        design_file.write(name, root, written, command)
+        design_file.replace_file(file, text)
+    except design_file.DesignError as error:
+        raise NpathError(str(error)) from None
+    return sized, predictions
+
+
+def prediction_table(predictions):
+    names = ("t0", "gain_100_db", "gain_300_db", "gain_500_db", "bw_mhz", "att50_db", "hr3_db",
+             "hr5_db", "zout_y", "loop_2f", "loop_4f")
+    header = ("corner", "T0", "G100 (dB)", "G300 (dB)", "G500 (dB)", "BW (MHz)", "att50 (dB)",
+              "HR3 (dB)", "HR5 (dB)", "|Zout Y|", "T(2f)", "T(4f)")
+    lines = ["  ".join(f"{title:>10}" for title in header)]
+    for corner, figures in predictions.items():
+        lines.append(f"{corner:>10}  " + "  ".join(f"{figures[key]:10.2f}" for key in names))
+    return "\n".join(lines)

@@ -1,0 +1,229 @@
+# N-path sizing command
+
+import difflib
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from atalaya import npath
+from conftest import CASES, DESIGN, ROOT, copy_project, snapshot
+
+DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
+PROCESSES = "tt,ss,ff,sf,fs"
+LOCKED = ("tt", "ss_hot", "ff_cold", "sf", "fs")
+DEFAULT = ("--fclk", "300e6", "--gain", "10", "--bw", "8e6")
+FIGURES = ("t0", "gain_100_db", "gain_300_db", "gain_500_db", "bw_mhz", "att50_db", "hr3_db",
+           "hr5_db", "zout_y", "loop_2f", "loop_4f")
+TIMEOUT = 600
+
+
+def start(root, *words):
+    """Start atalaya size npath in root as a user would, with the copy's own package."""
+    environment = dict(os.environ, PYTHONPATH=str(root))
+    return subprocess.Popen([sys.executable, "-m", "atalaya.cli", "size", "npath", *words],
+                            cwd=root, env=environment, stdout=subprocess.PIPE,
+                            stderr=subprocess.PIPE, text=True)
+
+
+def finish(process):
+    try:
+        stdout, stderr = process.communicate(timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        raise
+    return subprocess.CompletedProcess(process.args, process.returncode, stdout, stderr)
+
+
+def size_npath(root, *words):
+    return finish(start(root, *words))
+
+
+def written_files(root):
+    folder = root / "designs" / DESIGN
+    return tuple((folder / name).read_bytes() for name in ("design.toml", "predictions.json"))
+
+
+def with_tables(target, built):
+    root = copy_project(target)
+    (root / "build").symlink_to(built / "build", target_is_directory=True)
+    return root
+
+
+def error_cases():
+    with open(CASES / "size_npath_errors.toml", "rb") as handle:
+        return tomllib.load(handle)["case"]
+
+
+def first_line(done):
+    lines = done.stderr.strip().splitlines()
+    return lines[0] if lines else "no message"
+
+
+# Shared runs
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """A copy of the project with the tables of both devices at every locked corner."""
+    assert shutil.which("ngspice"), "ngspice is not on PATH, so the tables can't be built"
+    root = copy_project(tmp_path_factory.mktemp("size_npath") / "project")
+    print(f"\nsize npath: building tables of {', '.join(DEVICES)} at {PROCESSES} in {root}")
+    environment = dict(os.environ, PYTHONPATH=str(root))
+    done = subprocess.run([sys.executable, "-m", "atalaya.cli", "lut", "--device", ",".join(DEVICES),
+                           "--corners", PROCESSES, "--root", str(root)], cwd=root, env=environment,
+                          capture_output=True, text=True, timeout=TIMEOUT)
+    assert done.returncode == 0, f"atalaya lut failed:\n{done.stdout}\n{done.stderr}"
+    return root
+
+
+@pytest.fixture(scope="session")
+def runs(built, tmp_path_factory):
+    """The default request twice in the same copy, with a refused request alongside the first."""
+    spare = with_tables(tmp_path_factory.mktemp("size_npath_refusal") / "project", built)
+    found = {"spare_root": spare, "spare_before": snapshot(spare / "designs")}
+
+    print("\nsize npath: default request twice, --bw 3.9e6 alongside")
+    refusal = start(spare, "--fclk", "300e6", "--gain", "10", "--bw", "3.9e6")
+    found["first"] = size_npath(built, *DEFAULT)
+    found["written"] = written_files(built)
+    found["refusal"] = finish(refusal)
+    found["second"] = size_npath(built, *DEFAULT)
+    found["rewritten"] = written_files(built)
+    return found
+
+
+@pytest.fixture(scope="session")
+def written(runs):
+    assert runs["first"].returncode == 0, f"{runs['first'].stdout}\n{runs['first'].stderr}"
+    design = tomllib.loads(runs["written"][0].decode())
+    return design, json.loads(runs["written"][1])
+
+
+# Requests at the limits
+
+@pytest.mark.parametrize("gain, bandwidth, says", [
+    (10, 3.9e6, "bandwidth 3.9 MHz lies outside the specification's 4 to 12 MHz"),
+    (10, 12.1e6, "bandwidth 12.1 MHz lies outside the specification's 4 to 12 MHz"),
+    (7.9, 8e6, "gain 7.9 dB lies outside 8 to 30 dB"),
+])
+def test_request_past_the_limit_is_refused(gain, bandwidth, says):
+    with pytest.raises(npath.NpathError) as refused:
+        npath.Request(300e6, gain, bandwidth).check()
+    print(f"\n--gain {gain:g} --bw {bandwidth:g}: {refused.value}")
+    assert says in str(refused.value)
+
+
+@pytest.mark.parametrize("gain, bandwidth", [(10, 4e6), (10, 12e6), (8, 8e6)])
+def test_request_at_the_limit_passes(gain, bandwidth):
+    npath.Request(300e6, gain, bandwidth).check()
+    print(f"\n--gain {gain:g} --bw {bandwidth:g}: accepted")
+
+
+def test_refused_request_writes_nothing(runs):
+    done = runs["refusal"]
+    print(f"\n--bw 3.9e6: exit {done.returncode}, {first_line(done)}")
+    assert done.returncode != 0
+    assert "lies outside the specification's 4 to 12 MHz" in done.stderr, done.stderr
+    assert "nothing written" in done.stderr
+    assert snapshot(runs["spare_root"] / "designs") == runs["spare_before"]
+
+
+# Loop gain by hand
+
+def test_loop_gain_matches_hand_calculation():
+    gm, branch, ron, rf = 1.3e-3, 2.5e3, 200.0, 8.5e3
+    values = {"r1": branch - ron, "ron": ron, "rf": rf, "cf": 1 / (math.pi * rf * 8e6),
+              "cmid": 0.0, "coupling": npath.COUPLING, "pin_cap": 10e-15, "out_cap": 10e-15,
+              "ron_up": 100.0}
+    macro = npath.Macromodel(gm=gm, rout=1e6, cout=10e-15, cin=10e-15, pole=10e9)
+
+    # find T0 = gm R_vg, with the three branches in parallel at the virtual ground
+    hand = gm * branch / (1 + math.sqrt(2))
+    figures = npath.loop_figures(values, macro, 300e6)
+    print(f"\nT0 by hand {hand:.3f}, from loop_figures {figures['t0']:.3f}")
+    assert abs(figures["t0"] / hand - 1) < 0.01
+
+    # compare the loss (1 - 1/(gm RF)) T0/(1 + T0) with the model against the ideal gain
+    loss = -npath.db((1 - 1 / (gm * rf)) * hand / (1 + hand))
+    ideal = npath.db(npath.ideal_gain(values["r1"], ron, rf))
+    model = npath.db(npath.Model(values, macro, 300e6).gain())
+    print(f"ideal gain {ideal:.2f} dB, model {model:.2f} dB, loss {ideal - model:.2f} dB, "
+          f"by hand {loss:.2f} dB")
+    assert 5 < loss < 7
+    assert 4 < ideal - model < 8
+
+
+# Missing or garbled input
+
+def check_refused(root, says):
+    before = snapshot(root / "designs")
+    done = size_npath(root, *DEFAULT)
+    print(f"\nexit {done.returncode}, {first_line(done)}")
+    assert done.returncode != 0
+    assert "atalaya size npath: error:" in done.stderr and says in done.stderr, done.stderr
+    assert "nothing written" in done.stderr
+    assert snapshot(root / "designs") == before
+
+
+def test_absent_tables_are_refused(tmp_path):
+    check_refused(copy_project(tmp_path / "project"), "no such table; run atalaya lut first")
+
+
+@pytest.mark.parametrize("case", error_cases(), ids=lambda case: case["name"])
+def test_broken_input_is_refused(tmp_path, built, case):
+    root = with_tables(tmp_path / "project", built)
+    path = root / case["file"]
+    edited, count = re.subn(case["pattern"], case["replacement"], path.read_text())
+    assert count == 1, f"case {case['name']}: pattern matched {count} times in {case['file']}"
+    path.write_text(edited)
+    check_refused(root, case["says"])
+
+
+# Determinism and round trip
+
+def test_second_run_writes_the_same_files(runs):
+    print(f"\nfirst run: exit {runs['first'].returncode}, second run: exit {runs['second'].returncode}")
+    assert runs["first"].returncode == 0, runs["first"].stderr
+    assert runs["second"].returncode == 0, runs["second"].stderr
+    assert runs["rewritten"] == runs["written"]
+
+
+@pytest.mark.parametrize("index, name", [(0, "design.toml"), (1, "predictions.json")])
+def test_written_file_matches_the_committed_one(runs, index, name):
+    written = runs["written"][index].decode()
+    committed = (ROOT / "designs" / DESIGN / name).read_text()
+    difference = "".join(difflib.unified_diff(committed.splitlines(True), written.splitlines(True),
+                                              "committed", "written"))
+    print(f"\n{name}: {'same as' if written == committed else 'differs from'} the committed file")
+    assert written == committed, f"rerun make size:\n{difference}"
+
+
+# Predictions and drawn sizes
+
+def test_predictions_cover_every_locked_corner(written):
+    _, predictions = written
+    block = predictions["npath"]
+    assert predictions["generated_by"]["npath"] == "atalaya size npath " + " ".join(DEFAULT)
+    assert sorted(block) == sorted(LOCKED)
+    for corner in LOCKED:
+        missing = [name for name in FIGURES if name not in block[corner]]
+        print(f"{corner}: " + ", ".join(f"{name} {block[corner].get(name)}" for name in FIGURES))
+        assert not missing, f"{corner} has no {', '.join(missing)}"
+
+
+def test_weights_follow_square_root_of_two(written):
+    design, _ = written
+    main_units, side_units = design["npath"]["resistors"]["units"]
+    switches = design["npath"]["switches"]
+    ratio = side_units / main_units
+    width = switches["down"]["w"] / switches["side"]["w"]
+    print(f"\nunits {side_units}:{main_units} = {ratio:.5f}, switch widths {switches['down']['w']} "
+          f"and {switches['side']['w']} um, ratio {width:.4f}, sqrt 2 = {math.sqrt(2):.5f}")
+    assert abs(ratio / math.sqrt(2) - 1) < 0.003
+    assert abs(width / math.sqrt(2) - 1) < 0.01

@@ -39,7 +39,7 @@ Each row of `signoff/pending` is a check or specification row that is not met ye
 | target | does |
 |---|---|
 | `make lut` | `atalaya lut` for nfet_01v8_lvt and pfet_01v8_lvt at every locked corner, into `build/lut/` |
-| `make size` | `atalaya size ota --dc-gain 50 --pm 60 --load 1p`, after the tables |
+| `make size` | `atalaya size ota --dc-gain 50 --pm 60 --load 1p`, then `atalaya size npath --fclk 300e6 --gain 10 --bw 8e6`, after the tables |
 | `make emit` | `atalaya emit --design npath300`, after the sizing |
 | `make netlist` | xschem writes `build/netlist/CELL.spice` from each emitted schematic |
 | `make layout` | Magic runs each emitted script, which writes `build/gds/CELL.gds` |
@@ -48,6 +48,7 @@ Each row of `signoff/pending` is a check or specification row that is not met ye
 | `make signoff` | build, then sign-off |
 | `make check` | build, pytest and sign-off, then the pending list |
 | `make bench-lut` | rebuilds the tables from scratch and prints the time; a benchmark, not a test |
+| `make bench-size` | runs `atalaya size npath` once and prints its time; a benchmark, not a test |
 | `make clean` | removes `build/` |
 
 Set `PDK_ROOT` if your PDK is not under `/opt/pdk`.
@@ -59,20 +60,21 @@ Set `PDK_ROOT` if your PDK is not under `/opt/pdk`.
 | `atalaya lut --device nfet_01v8_lvt --corners tt,ss,ff,sf,fs` | writes the gm/ID tables of each device at each named corner |
 | `atalaya size ota --dc-gain 50 --pm 60 --load 1p` | sizes the OTA, its enable kicks and the bias cell, writes them into `designs/npath300/design.toml`, and prints and writes their predictions |
 | `atalaya emit --design npath300` | writes each cell's xschem schematic and symbol, its testbenches and its Magic script |
-| `atalaya size npath`, `atalaya check` | not built yet; each exits with an error |
+| `atalaya size npath --fclk 300e6 --gain 10 --bw 8e6` | sizes the switches, weight resistors, RF, CF and second pole from the periodic model, writes them into `designs/npath300/design.toml`, and prints and writes the filter's predictions |
+| `atalaya check` | not built yet; it exits with an error |
 
 A corner is named by its locked name (ss_hot) or by its process (ss), which stands for every locked corner with that process, with its temperature and passive corners. A name that `signoff/npath300.limits.toml` does not hold is an error. `--device` takes a comma list, and `--plot` also writes gm/ID, gm/gds and fT curves as PNG beside the tables.
 
 `atalaya lut` runs one single-threaded ngspice process a device and corner, each in its own folder under `build/lut/runs/`, side by side on the cores, and writes `build/lut/DEVICE/CORNER.npz`. Each table holds ID, gm, gds, gmb, V_TH, V_DSAT and the gate capacitances per µm of width against |V_GS|, |V_DS|, V_SB, L (0.35 µm to 8 µm) and finger width (0.5 µm to 12 µm), the drain junction capacitance, and the res_high_po sheet and end resistance and the MIM density of that corner. A table is written whole through a temporary file, so a failed run leaves the old one in place. Both devices at five corners take about 10 s on 8 cores.
 
-`atalaya size ota` needs those tables. It refuses a request that no choice meets and names the constraint that binds, and writes nothing then. The method, its predictions and the extracted figures beside them are in `doc/ota.md`. `designs/npath300/predictions.json` holds every prediction for each locked corner, and the `ota` testbench's post script `benches/post/ota.py` prints `gain_error_db` and `ugb_error_pct` against it for the corner that `signoff` runs.
+`atalaya size ota` needs those tables, and `atalaya size npath` needs them and the OTA that `size ota` wrote. Each refuses a request that it can't meet, names the constraint that binds, and writes nothing then. The OTA's method, its predictions and the extracted figures beside them are in `doc/ota.md`, those of the bias cell in `doc/bias.md`, and the method and predictions of the N-path part in `doc/npath.md`. `designs/npath300/predictions.json` holds every prediction for each locked corner, and the `ota` testbench's post script `benches/post/ota.py` prints `gain_error_db` and `ugb_error_pct` against it for the corner that `signoff` runs.
 
 `atalaya emit` reads `designs/npath300/design.toml` and checks it before it writes anything. A missing field, a garbled value or a kit other than sky130 stops it with a message that names the file and the field, and no file is written. Every output is written whole through a temporary file, and a file whose text has not changed is left alone.
 
 | output | contents |
 |---|---|
-| `designs/npath300/design.toml` | sizes, written by `atalaya size ota` |
-| `designs/npath300/predictions.json` | predictions per locked corner, written by `atalaya size ota` |
+| `designs/npath300/design.toml` | sizes, written by `atalaya size ota` and `atalaya size npath` |
+| `designs/npath300/predictions.json` | predictions per locked corner, written by `atalaya size ota` and `atalaya size npath` |
 | `designs/npath300/xschem/CELL.sch` | schematic of kit symbols, each pin joined to its net by a label, for `ota` and `bias` |
 | `designs/npath300/xschem/CELL.sym` | symbol with the cell's pins in port order |
 | `designs/npath300/benches/ota.sp` | OTA testbench deck |

@@ -1,0 +1,55 @@
+# N-path part
+
+npath300 down-converts its input in four differential paths, filters each path in an OTA with RF‖CF feedback, and up-converts the four paths onto one output. `atalaya size npath --fclk 300e6 --gain 10 --bw 8e6` sizes that part from the gm/ID tables and the OTA that `atalaya size ota` has sized, and predicts the filter's figures at every locked corner from the tool's own periodic model. It writes the sizes into the `[npath]` table of `designs/npath300/design.toml` and the predictions under `npath` in `designs/npath300/predictions.json`. No transistor-level filter exists yet, so nothing here is measured.
+
+## Equations
+
+Each virtual ground sees all three branches of its path, so R_vg = (R1 + Ron)/(1 + √2), and loaded by RF and R_vg the OTA is a transconductor with a loop gain T0 = gm·R_vg. With T0 → ∞ the pin-referred passband gain is
+
+    G∞ = (4/π) · sinc(π/8) · RF / (R1 + Ron)
+
+and the real gain is lower by the finite loop gain and by the load that each T/8 output window puts on a path. The RF bandwidth is about 1/(π·RF·CF). These are the starting points of the sizing. The figures that the tool reports come from the periodic model below, not from the formulas.
+
+## Sizing
+
+| quantity | rule | value |
+|---|---|---|
+| R1 + Ron, weight-1 branch | about 10 kΩ, for T0 of about 11 | 10 kΩ |
+| down-conversion switch | Ron at most 10% of the branch at the slowest corner, with vddd at 1.425 V and the source at VCM; overdrive at least 0.25 V there | 10 µm in 2 fingers, L = 0.35 µm |
+| side-branch switch | the weight-1 switch over √2, so that switch and resistor scale together | 7.07 µm in 2 fingers |
+| up-conversion pair | the output pin, with 50 fF and the pairs' own junctions, settles to 1% within T/8 at VCM + 0.15 V with vddd at 1.425 V, at every locked corner | 60 µm in 12 fingers, each device of the pair |
+| weight resistors | identical res_high_po units, 12 in each side of the weight-1 branch and 17 in a side of a weight-1/√2 branch (0.17% from √2), with the typical Ron subtracted | 1.41 µm × 2.29 µm units |
+| second pole | a MIM at each weight resistor's midpoint, the highest of 20, 17, 15, 13 and 11 MHz that gives 30 dB at 50 MHz from fclk at every corner with the bandwidth inside 4 to 12 MHz | 11 MHz |
+| RF, CF | stepped until the model gives the requested gain and bandwidth at tt | 8 segments of 0.35 µm × 3.12 µm, and a 23.3 µm MIM |
+
+The second pole sits after the commutating switches, where the signal is at baseband, so the loop does not suppress it and it also filters the ripple at 2·fclk and 4·fclk that a 3·fclk tone leaves (design review DR-4 and DR-19). The side branches scale the midpoint capacitor by 1/√2, so every branch has the same pole.
+
+The command refuses a bandwidth outside the specification's 4 to 12 MHz and a gain under its 8 dB, and it refuses a sizing that misses a binding row at any corner in its own prediction. In each case it names the constraint and writes nothing.
+
+## Periodic model
+
+`atalaya/lptv.py` solves a linear network whose switches change state at the eight equal steps of a clock period. In each step the network is a fixed linear system, so the tool takes its exact transition over the step with a matrix exponential. The periodic steady state for a tone e^(jωt) then follows from one linear solve over the period, and the amplitude of every output harmonic at ω + n·ω_clock comes from integrals over each step in closed form, without sampling. A waveform with steps therefore gives its small harmonics exactly.
+
+`atalaya/npath.py` builds the filter in that form: the 100 Ω differential source through 10 pF a pin, the pin junctions of the 24 down-conversion switches a pin, the twelve branches with their switch resistance, resistor halves and midpoint capacitors, RF‖CF, each OTA as a transconductor with its output resistance, output capacitance, input capacitance and one further pole, the up-conversion pairs, and 50 fF with the pairs' junctions on each output pin. The OTA macromodel comes from the tables at each corner: gm of the pair, the DC gain, the output capacitance as the prediction of `atalaya size ota` counts it, and a further pole that gives the predicted phase margin. The gain is the differential output over the differential pin voltage at the tone's own frequency, as the gain testbench will take it (DR-3).
+
+## Predictions
+
+Made by `atalaya size npath --fclk 300e6 --gain 10 --bw 8e6` on commit NPATHCOMMIT.
+
+| corner | T0 | gain at 100 MHz (dB) | at 300 MHz | at 500 MHz | bandwidth (MHz) | attenuation at 50 MHz (dB) | HR3 (dB) | HR5 (dB) | \|Zout·Y\| | loop gain at 2·fclk | at 4·fclk |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 11.45 | 10.89 | 10.00 | 9.21 | 7.98 | 34.83 | 73.14 | 81.18 | 0.24 | 0.60 | 0.23 |
+| ss_hot | 12.12 | 10.62 | 9.54 | 8.62 | 6.31 | 38.81 | 72.64 | 81.44 | 0.28 | 0.50 | 0.18 |
+| ff_cold | 11.20 | 11.20 | 10.54 | 9.90 | 10.38 | 30.34 | 74.48 | 81.43 | 0.18 | 0.79 | 0.34 |
+| sf | 11.20 | 10.95 | 10.21 | 9.55 | 7.92 | 34.89 | 73.08 | 81.18 | 0.20 | 0.59 | 0.23 |
+| fs | 11.37 | 10.78 | 9.73 | 8.79 | 8.04 | 34.77 | 72.78 | 80.96 | 0.28 | 0.59 | 0.23 |
+
+Every binding row of the specification holds in the prediction, and so do the stretch rows on the gain at 500 MHz and the attenuation at 50 MHz. HR3 and HR5 are those of a filter without mismatch or skew, so they show only how well the weights and the windows work. The output loading |Zout·Y| is over the plan's 0.15 at ss_hot, which is listed in `signoff/pending`.
+
+## Comparisons
+
+`tests/test_lptv.py` holds the model, with an ideal OTA, to G∞ within 0.1 dB, and holds it to an ngspice transient of the same switched network (ideal switches with the same on-resistance and the same OTA macromodel) in gain, band edge and HR3. With the side branches' phases exchanged, or one weight set to 1/2, HR3 must move by more than 10 dB in both. `tests/test_size_npath.py` holds the half-circuit loop gain to the worked case of design review DR-1.
+
+## Benchmark
+
+`make bench-size` runs the command once the tables exist and prints its time. It took about 23 s on this machine, most of it in the search over the second pole.
