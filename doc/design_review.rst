@@ -42,9 +42,10 @@ Findings
        CF ≈ 1.2 pF) with gm ≈ 2.5 mS, so that T0 ≥ 8 at every corner and
        ≥ 10 at tt. The gain formula carries the factor
        (1 − 1/(gm·RF))·T0/(1 + T0).
-     - ``size npath`` prints T0 per corner, and a pytest holds the
-       half-circuit formula to the worked case (step 4). ``gain`` row at five
-       corners (step 5).
+     - ``atalaya size npath`` predicts T0 of 11.2 to 12.1 over the locked
+       corners, and ``tests/test_size_npath.py`` holds the half-circuit loop
+       gain and the periodic model's loss to this worked case. ``gain`` row at
+       five corners when the filter exists (step 5).
    * - DR-2
      - serious
      - The feedback factor was taken as R1/(R1 + RF) = 0.25 where it is
@@ -56,8 +57,11 @@ Findings
        predicted from the periodic model with an OTA macromodel. The bench
        loads each pin with 50 fF, and the datasheet also gives 100 fF and
        200 fF.
-     - ``gain_prediction`` row at five corners (step 5). Datasheet gain
-       against load (step 7).
+     - The periodic model of ``atalaya/lptv.py`` with the OTA macromodel and
+       C_o predicts the gain (``doc/npath.md``). It predicts \|Zout·Y\| of
+       0.18 to 0.28, over the 0.15 target at ss_hot, which is listed
+       (``atalaya:zout_loading``). ``gain_prediction`` row at five corners
+       (step 5). Datasheet gain against load (step 7).
    * - DR-3
      - serious
      - The budget 1.24 × 3 = 3.72 is 11.4 dB, and less 1.5 dB of loading it is
@@ -65,8 +69,9 @@ Findings
        50 Ω), so a gain referred to the source EMF loses another 1.5 dB.
      - Gain is referred to the pins, in the bench and in the tool alike. The
        budget was redone.
-     - A pytest that the bench post script and the tool give the same gain
-       on one synthetic case (step 5).
+     - The periodic model refers its gain to the pin voltage
+       (``atalaya/npath.py``). A pytest that the bench post script and the
+       tool give the same gain on one synthetic case (step 5).
    * - DR-4
      - serious
      - A 3·fclk tone leaves ripple at 2·fclk and 4·fclk on the path outputs,
@@ -76,8 +81,11 @@ Findings
      - Loop gain at 2·fclk and 4·fclk is a sizing target, and HR3 and HR5 are
        predicted from the periodic model with the real OTA. With the gm of
        DR-1 the same model gave 47.8 dB.
-     - ``hr3`` and ``hr5`` rows at five corners (step 5). Prediction beside
-       measurement in ``atalaya check`` (step 6).
+     - ``atalaya size npath`` predicts the loop gain at 2·fclk (0.50 to 0.79)
+       and 4·fclk (0.18 to 0.34), and HR3 and HR5 of 72.6 dB and 81.0 dB or
+       more without mismatch, from the periodic model with the OTA
+       macromodel (``doc/npath.md``). ``hr3`` and ``hr5`` rows at five corners
+       (step 5). Prediction beside measurement in ``atalaya check`` (step 6).
    * - DR-5
      - serious
      - Without a PMOS cascode the DC gain is at most the pair's gm/gds (26 dB
@@ -184,9 +192,11 @@ Findings
        start-up run voids when its end state lies outside 0.5 dB or 20 mV of
        that reference. The second run adds about six tones to the CI budget
        (300 ns at five corners).
-     - Pending until the start-up bench exists (step 3). A pytest of its post
-       script on the waveform of this case, which must report 2.19 µs or
-       void.
+     - ``core_startup`` takes its settled values from an enabled operating
+       point and voids a waveform that ends outside its band
+       (``benches/post/core_startup.py``). ``tests/test_core_startup_post.py``
+       gives 2.19 µs on this waveform over 3 µs and voids it over 1.1 µs. The
+       filter's ``startup`` bench is pending (step 5).
    * - DR-17
      - serious
      - The input pins are biased only through R1 and RF, (33 kΩ + 4.14 kΩ)/4
@@ -228,8 +238,10 @@ Findings
        counted, and the loop gain at 2·fclk and 4·fclk (DR-4) and the phase
        margin must be checked with it. No binding row is traded for this
        stretch row.
-     - Pending until ``size npath`` and the ``sweep`` bench exist (steps 4
-       and 5).
+     - ``atalaya size npath`` places the second pole at the midpoint of each
+       weight resistor, at 11 MHz, and predicts 30.3 dB or more at 50 MHz with
+       the bandwidth at 6.3 to 10.4 MHz over the locked corners
+       (``doc/npath.md``). The ``sweep`` bench is pending (step 5).
    * - DR-20
      - serious
      - The plain PMOS cascode gave 39.5 to 47 dB of DC gain across the five
@@ -251,9 +263,10 @@ Findings
        alone, so the booster devices were never checked.
      - Boosters 4 → 12 µm with the replica 3.3 → 10 µm, the fold devices'
        gates moved from ``vss`` to ``rn``, and ``vncdiode`` resized. Every
-       booster and CMFB device is now in the swing check, and every device
-       holds at the five locked corners (least +24 mV). ff and fs at 85 °C
-       still miss (−44 to −106 mV) and are listed.
+       booster and CMFB device is now in the swing check. With the sizing of
+       ``atalaya size ota`` every device holds at the five locked corners
+       (least +18 mV), and ff and fs at 85 °C still miss (−40 to −99 mV) and
+       are listed.
      - ``python3 -m atalaya.study headroom`` and ``crossings``
        (``doc/ota_study.md``). Pending row ``atalaya:ota_swing_crossings``.
    * - DR-22
@@ -265,9 +278,11 @@ Findings
      - ``cmload`` 40 → 42.5 µm, which ``atalaya size ota`` now finds from the
        CMFB diode's balance. With its sizing the output common mode lies
        within 7 mV of VCM at the locked corners and within 20 mV over the
-       crossings. The divider and the pin bias belong to the bias cell, which
-       is not built.
-     - ``doc/ota_study.md``. Pending row ``atalaya:ota_pin_bias``.
+       crossings. In ``core_startup`` the pin nodes settle at the OTA output
+       common mode and VCM at 0.496 V to 0.497 V, with no DC path from the
+       pins into the divider.
+     - ``doc/ota_study.md`` and ``doc/bias.md``. Pending row
+       ``atalaya:ota_pin_bias`` until the filter shows it.
    * - DR-23
      - minor
      - Four OTAs at 556 µA each with the bias and the divider came to
@@ -283,9 +298,13 @@ Findings
        ``pbias`` slews into about 2.2 pF of PMOS gates for about 75 ns. The
        outputs sit near 0 V and then overshoot to 0.6 V. Settling still came
        to 608 to 810 ns, under 1 µs but over the 700 ns target.
-     - None in the OTA. The bias cell must bring ``pbias`` up with ``iref``.
-     - Pending row ``atalaya:ota_enable_order``. ``startup`` row (steps 3
-       and 5).
+     - Two enable-kick MIMs in the OTA, from ``en`` to ``vnc`` and from the
+       OTA's ``enb`` to ``pbias``, each sized by ``atalaya size ota`` to move
+       its node by 75% of its operating level at once. The reference now
+       arrives 21 to 63 ns after ``en`` and the outputs no longer sit at 0 V,
+       but they still overshoot to 0.76 to 0.96 V.
+     - ``core_startup`` rows on the extracted cells (``doc/bias.md``). The
+       overshoot stays listed (``atalaya:ota_enable_order``).
    * - DR-25
      - minor
      - The CMFB tail ``cmtail`` was in triode at −40 °C and 1.425 V with the
