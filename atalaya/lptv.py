@@ -234,12 +234,13 @@ def probe_expression(vector, names):
     return text[2:] if text.startswith("+ ") else text
 
 
-def deck(network, frequency, probes, settle, window, amplitude=1.0, title=None):
+def deck(network, frequency, probes, settle, window, amplitude=1.0, title=None,
+         steps=STEPS_PER_PERIOD):
     """ngspice transient deck of the network driven by the real tone amplitude cos(2 pi f t).
 
     The run settles for settle clock periods and then records the probes, which are vectors
     as network.probe gives them, over window periods into RECORD. The tone must make a whole
-    number of cycles in the window.
+    number of cycles in the window. No time step is longer than the period over steps.
     """
     import jinja2
     from pathlib import Path
@@ -288,8 +289,10 @@ def deck(network, frequency, probes, settle, window, amplitude=1.0, title=None):
         pulses = control_pulses(closed, step, period)
         chain = [name] + [claim(f"{name}_{k}", taken) for k in range(1, len(pulses))] + ["0"]
         clocks.append({"pattern": "".join("1" if state else "0" for state in closed),
-                       "sources": [(chain[k], chain[k + 1], pulse) for k, pulse in enumerate(pulses)]})
+                       "sources": [(chain[k], chain[k + 1], pulse)
+                                   for k, pulse in enumerate(pulses)]})
 
+    # render the deck
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
         undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
@@ -300,7 +303,7 @@ def deck(network, frequency, probes, settle, window, amplitude=1.0, title=None):
         switches=switches, models=[(name, number(value), number(1 / SWITCH_OFF))
                                    for value, name in models.items()],
         probes=[probe_expression(vector, names) for vector in probes], record=RECORD,
-        step=number(period / STEPS_PER_PERIOD),
+        step=number(period / steps),
         start=number(max(settle * period - step, 0.0)), stop=number((settle + window) * period))
 
 
@@ -379,7 +382,8 @@ def cosine_harmonics(solver, omega, probes, orders):
             for order in orders}
 
 
-def transient(network, frequency, probes, orders, settle, window, amplitude=1.0, folder=None):
+def transient(network, frequency, probes, orders, settle, window, amplitude=1.0, folder=None,
+              steps=STEPS_PER_PERIOD):
     """Harmonics as Solver.harmonics gives them, from an ngspice transient of the network.
 
     The tone is real, so every order must fall above DC, and the result is that of
@@ -392,7 +396,7 @@ def transient(network, frequency, probes, orders, settle, window, amplitude=1.0,
     if min(outputs) <= 0:
         raise ModelError(f"an order of {frequency / 1e6:g} MHz falls at or below DC, where a "
                          f"real tone can't be told from its image")
-    text = deck(network, frequency, probes, settle, window, amplitude)
+    text = deck(network, frequency, probes, settle, window, amplitude, steps=steps)
     _, files = kit.ngspice(text, f"transient at {frequency / 1e6:g} MHz", folder, files=[RECORD])
     times, values = read_record(files[RECORD], len(probes))
     start = settle * network.period

@@ -38,6 +38,13 @@ FEEDBACK_WIDTH = 0.35
 FEEDBACK_SEGMENTS = 8
 
 
+# Clock drivers: an even number of inverters, so each keeps its phase, tapered by about four
+# from a first stage of 1 um NMOS and 2 um PMOS
+DRIVER_FIRST = {"n": 1.0, "p": 2.0}
+DRIVER_TAPER = 4.0
+PFET_DEVICE = "pfet_01v8_lvt"
+
+
 class NpathError(Exception):
     pass
 
@@ -421,6 +428,9 @@ def size(design, tables, corners, request, report=lambda line: None):
         raise NpathError("no second pole keeps the bandwidth inside its rows at every corner")
     sized, least, pole = best
     sized["npath"]["second_pole"] = pole
+    sized["npath"]["driver"] = driver(tables, typical, sized["npath"]["switches"], vcm)
+    report("driver: {stages} inverters tapered by {taper:g} into {load_ff:g} fF".format(
+        **sized["npath"]["driver"]))
     if least < ATTENUATION:
         report(f"the attenuation at 50 MHz reaches only {least:.1f} dB, under the {ATTENUATION:g} dB "
                f"stretch row; sized for the binding rows")
@@ -458,6 +468,29 @@ def place(design, tables, typical, request, macro, pole, down, side, up, resisto
     report(f"second pole {pole / 1e6:g} MHz: RF {rf / 1e3:.2f} kOhm, CF {cf * 1e12:.3f} pF give "
            f"{gain:.2f} dB and {bandwidth / 1e6:.2f} MHz at {typical.name}")
     return sized
+
+
+def gate_capacitance(table, size, vgs, vsb):
+    device = mos.Mos(table, size["w"], size["l"], int(size["nf"]))
+    return device.point(vgs, 0.0, vsb).cgg
+
+
+def driver(tables, typical, switches, vcm):
+    """Stages of the tapered inverter chain that drives one phase's switch gates."""
+    n = tables.get(NFET_DEVICE, typical.name)
+    p = tables.get(PFET_DEVICE, typical.name)
+    vdd = typical.vdd
+
+    # each phase drives two weight-1 switches, four side switches and four up-conversion devices
+    load = (2 * gate_capacitance(n, switches["down"], vdd - vcm, vcm)
+            + 4 * gate_capacitance(n, switches["side"], vdd - vcm, vcm)
+            + 4 * gate_capacitance(n, switches["up"], vdd - vcm, vcm))
+    first = (mos.Mos(n, DRIVER_FIRST["n"], SWITCH_L, 1).point(vdd / 2, vdd / 2, 0.0).cgg
+             + mos.Mos(p, DRIVER_FIRST["p"], SWITCH_L, 1).point(vdd / 2, vdd / 2, 0.0).cgg)
+    stages = max(2, 2 * round(math.log(load / first) / math.log(DRIVER_TAPER) / 2))
+    taper = (load / first) ** (1 / stages)
+    return {"stages": stages, "taper": round(taper, 3), "load_ff": round(load * 1e15, 2),
+            "first_n": DRIVER_FIRST["n"], "first_p": DRIVER_FIRST["p"], "length": SWITCH_L}
 
 
 def predict(design, tables, corner, fclk):
