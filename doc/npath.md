@@ -21,6 +21,7 @@ and the real gain is lower by the finite loop gain and by the load that each T/8
 | weight resistors | identical res_high_po units, 12 in each side of the weight-1 branch and 17 in a side of a weight-1/√2 branch (0.17% from √2), with the typical Ron subtracted | 1.41 µm × 2.29 µm units |
 | second pole | a MIM at each weight resistor's midpoint, the highest of 20, 17, 15, 13 and 11 MHz that gives 30 dB at 50 MHz from fclk at every corner with the bandwidth inside 4 to 12 MHz | 11 MHz |
 | RF, CF | stepped until the model gives the requested gain and bandwidth at tt | 8 segments of 0.35 µm × 3.12 µm, and a 23.3 µm MIM |
+| clock driver | an even number of inverters from 1 µm NMOS and 2 µm PMOS, tapered by about four into the gates of two weight-1 switches, four side switches and four up-conversion devices a phase | 4 stages tapered by 3.35 into 831 fF |
 
 The second pole sits after the commutating switches, where the signal is at baseband, so the loop does not suppress it and it also filters the ripple at 2·fclk and 4·fclk that a 3·fclk tone leaves (design review DR-4 and DR-19). The side branches scale the midpoint capacitor by 1/√2, so every branch has the same pole.
 
@@ -48,8 +49,21 @@ Every binding row of the specification holds in the prediction, and so do the st
 
 ## Comparisons
 
-`tests/test_lptv.py` holds the model, with an ideal OTA, to G∞ within 0.1 dB, and holds it to an ngspice transient of the same switched network (ideal switches with the same on-resistance and the same OTA macromodel) in gain, band edge and HR3. With the side branches' phases exchanged, or one weight set to 1/2, HR3 must move by more than 10 dB in both. `tests/test_size_npath.py` holds the half-circuit loop gain to the worked case of design review DR-1.
+`tests/test_lptv.py` renders the same network as an ngspice deck (`lptv.deck`, template `atalaya/templates/network.sp.j2`), with ideal switches of the same on-resistance driven by pulses in their closed intervals and the same OTA macromodel, and runs a coherent transient of 90 clock periods to settle and 75 to record. The figures below are from that test with a hand macromodel (gm 2.76 mS) at fclk 300 MHz.
+
+| case | model | ngspice |
+|---|---|---|
+| ideal OTA, against G∞ = 12.244 dB | 12.237 dB | 12.234 dB |
+| gain at fclk | 10.293 dB | 10.290 dB |
+| gain at fclk − 4 MHz | 7.883 dB | 7.881 dB |
+| gain at fclk + 4 MHz | 6.861 dB | 6.858 dB |
+| HR3 | 72.40 dB | 72.39 dB |
+| HR3 with one side branch at weight 1/2 | 33.97 dB | 33.98 dB |
+
+The test requires 0.1 dB against G∞, 0.2 dB in gain and at the band edges, 2 dB in HR3, and that one weight at 1/2 moves HR3 by more than 10 dB in both. Exchanging the phases of the two side branches gives the mirror image of the filter, which leaves HR3 where it was by symmetry (within 0.1 dB), so the test holds that exchange by the phase of the gain at fclk instead, which it turns by about 9° when the two side weights differ. `tests/test_size_npath.py` holds the half-circuit loop gain to the worked case of design review DR-1.
 
 ## Benchmark
 
 `make bench-size` runs the command once the tables exist and prints its time. It took about 23 s on this machine, most of it in the search over the second pole.
+
+Note that with both side weights at 1/2, the fault that `weight_half` will plant, the model gives HR3 of 29.8 dB to 30.7 dB over the locked corners, at the 30 dB limit. That fault may therefore fail the `hr3` row at ff_cold alone, which is listed in `signoff/pending` until the filter can show it.
