@@ -3,7 +3,8 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 DESIGN := npath300
-CELLS := ota bias
+CELLS := ota bias branch branch_side driver path npath300
+LAID := ota bias
 
 export PDK_ROOT
 
@@ -11,7 +12,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 VIEWS := designs/$(DESIGN)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LAYOUTS := $(LAID:%=build/gds/%.gds)
 DEVICES := nfet_01v8_lvt,pfet_01v8_lvt
 CORNERS := tt,ss,ff,sf,fs
 LUT_STAMP := build/lut/.stamp
@@ -41,14 +42,16 @@ size: lut
 emit: size
 	$(PYTHON) -m atalaya.cli emit --design $(DESIGN)
 
-# xschem exits 1 without a netlist on some runs where HOME has no .xschem, so make it first
-build/netlist/%.spice: $(VIEWS)/xschem/%.sch $(VIEWS)/xschem/%.sym
+# xschem exits 1 without a netlist on some runs where HOME has no .xschem, so make it first.
+# The design's own folder joins the symbol path, so that a cell finds its subcells' symbols.
+build/netlist/%.spice: $(VIEWS)/xschem/%.sch $(VIEWS)/xschem/%.sym $(wildcard $(VIEWS)/xschem/*)
 	@mkdir -p $(dir $@) "$(HOME)/.xschem"
 	rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-		--tcl 'set undo_type memory; set top_subckt 1; set lvs_netlist 1' \
+		--tcl 'set undo_type memory; set top_subckt 1; set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :$(abspath $(VIEWS)/xschem)' \
 		-o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@test -s $@ || { echo "netlist: xschem wrote no $@" >&2; exit 1; }
+	@! grep -q "IS MISSING" $@ || { echo "netlist: $@ misses a subcell" >&2; exit 1; }
 
 netlist: $(NETLISTS)
 

@@ -25,12 +25,17 @@ class Device:
     l: float
     nf: int = 1
     group: str = ""
+    cell: object = None
 
     @property
     def kind(self):
+        if self.cell is not None:
+            return "cell"
         return {NFET: "nfet", PFET: "pfet", RES: "res", MIM: "mim"}[self.model]
 
     def spice(self):
+        if self.cell is not None:
+            return f"X{self.name} {' '.join(self.nets[port] for port in self.cell.ports)} {self.model}"
         nets = " ".join(self.nets[pin] for pin in PINS[self.model])
         if self.kind in ("nfet", "pfet"):
             return f"X{self.name} {nets} {self.model} w={self.w:g} l={self.l:g} nf={self.nf}"
@@ -50,6 +55,28 @@ class Cell:
             raise ValueError(f"{self.name}.{name}: {len(nets)} nets for {len(pins)} pins")
         self.devices.append(Device(name, model, dict(zip(pins, nets)), float(size["w"]),
                                    float(size["l"]), int(size.get("nf", 1)), group))
+
+    def add_cell(self, name, subcell, nets, group=""):
+        """An instance of another cell, its nets given in that cell's port order."""
+        if len(nets) != len(subcell.ports):
+            raise ValueError(f"{self.name}.{name}: {len(nets)} nets for the {len(subcell.ports)} "
+                             f"ports of {subcell.name}")
+        self.devices.append(Device(name, subcell.name, dict(zip(subcell.ports, nets)), 0.0, 0.0,
+                                   1, group, subcell))
+
+    def subcells(self):
+        """Every cell that this one instantiates, at any depth, each once, leaves first."""
+        found = []
+        for device in self.devices:
+            if device.cell is not None:
+                for cell in device.cell.subcells() + [device.cell]:
+                    if cell.name not in [known.name for known in found]:
+                        found.append(cell)
+        return found
+
+    def netlist(self):
+        """This cell's subcircuit with every subcircuit it needs."""
+        return "".join(cell.spice() for cell in self.subcells() + [self])
 
     def nets(self):
         seen = []

@@ -22,6 +22,8 @@ VDDD_LOW = 1.425
 # slowest corner, and the overdrive that down-conversion must keep at VCM with vddd at 1.425 V
 SWITCH_L = 0.35
 SWITCH_FINGER = 5.0
+UP_FINGER = 2.5
+UP_WIDTHS = (2.5, 5.0, 7.5, 10.0, 15.0, 20.0)
 RON_SHARE = 0.1
 OVERDRIVE = 0.25
 
@@ -148,6 +150,7 @@ def build(values, macro, fclk, ideal=False):
             crossed = [k == path + 4 for k in range(PHASES)]
             network.switch(out[side], f"out{side}", values["ron_up"], straight)
             network.switch(out[side], f"out{other}", values["ron_up"], crossed)
+            network.capacitor(out[side], "0", values.get("o_cap", 0.0))
     return network
 
 
@@ -283,13 +286,24 @@ def corner_values(design, tables, corner, vddd=None):
         "coupling": COUPLING,
     }
 
-    # pins: two switches of each of the twelve branches; outputs: two pairs of each path
-    down = mos.Mos(n, **device(switches["down"])).drain_junction(vcm)
-    side = mos.Mos(n, **device(switches["side"])).drain_junction(vcm)
-    up = mos.Mos(n, **device(switches["up"])).drain_junction(vcm)
+    # Each switch terminal carries its junction and half of the gate capacitance, on for half
+    # of each period, so the mean of the on and off gate capacitance. The pins see two switches
+    # of each of the twelve branches, each output pin eight up-conversion devices, and each
+    # path output two.
+    down = terminal_capacitance(n, switches["down"], vddd, vcm)
+    side = terminal_capacitance(n, switches["side"], vddd, vcm)
+    up = terminal_capacitance(n, switches["up"], vddd, vcm)
     values["pin_cap"] = PATHS * 2 * (down + 2 * side)
     values["out_cap"] = PIN_LOAD + PATHS * 2 * up
+    values["o_cap"] = 2 * up
     return values
+
+
+def terminal_capacitance(table, size, vddd, vcm):
+    switch = mos.Mos(table, **device(size))
+    on = switch.point(vddd - vcm, 0.0, vcm).cgg
+    off = switch.point(0.0, 0.0, vcm).cgg
+    return switch.drain_junction(vcm) + (on + off) / 4
 
 
 def device(size):
@@ -374,23 +388,7 @@ def size(design, tables, corners, request, report=lambda line: None):
     down = fingers(worst / (RON_SHARE * BRANCH), SWITCH_FINGER)
     side = {"w": snap(down["w"] / math.sqrt(2)), "l": SWITCH_L, "nf": down["nf"]}
 
-    # up-conversion pair: the pin settles to 1% in a window at VCM + 0.15 V
-    limit = period / PHASES / SETTLING
-    up_width = None
-    for corner in corners:
-        table = tables.get(NFET_DEVICE, corner.name)
-        cvcm = vcm / design["design"]["vdd"] * corner.vdd
-        level = cvcm + SWING
-        point = table.values(("gds",), VDDD_LOW - level, 0.0, level, SWITCH_L, SWITCH_FINGER)
-        resistance = 1 / point["gds"]
-        junction = mos.Mos(table, SWITCH_FINGER, SWITCH_L, 1).drain_junction(level) / SWITCH_FINGER
-        spare = limit - 2 * resistance * PATHS * 2 * junction
-        if spare <= 0:
-            raise NpathError(f"up-conversion: the pairs' own junctions at {corner.name} take the "
-                             f"whole {limit * 1e12:.0f} ps settling budget")
-        width = 2 * resistance * PIN_LOAD / spare
-        up_width = width if up_width is None else max(up_width, width)
-    up = fingers(up_width, SWITCH_FINGER)
+    up = None
 
     # weight resistors, with the typical switch resistance subtracted
     on = switch_resistance(n, down, typical.vdd - vcm, vcm)
@@ -400,14 +398,32 @@ def size(design, tables, corners, request, report=lambda line: None):
                  "units": [main_units, side_units], "rf_width": FEEDBACK_WIDTH,
                  "rf_segments": FEEDBACK_SEGMENTS}
 
-    # second pole: the highest on the list that gives the attenuation row at the fast corner
-    # with the bandwidth inside its rows at every corner
+    # Up-conversion pair: the width with the most gain at tt in the model. A wider pair settles
+    # the pin faster in its window but loads it with eight devices' gates and junctions, and
+    # past a few um the loading costs more than the settling gains.
     from . import ota
 
+    typical_macro = macromodel(ota.Stack(design, tables, typical))
+    trial = dict(design)
+    best_gain = None
+    for width in UP_WIDTHS:
+        candidate = fingers(width, UP_FINGER)
+        place(trial, tables, typical, request, typical_macro, SECOND_POLES[0], down, side,
+              candidate, dict(resistors), on, lambda line: None, steps=1)
+        gain = db(Model(corner_values(trial, tables, typical), typical_macro, request.fclk).gain())
+        report(f"up-conversion pairs of {candidate['w']:g} um: {gain:.2f} dB at {typical.name}")
+        if best_gain is None or gain > best_gain + 0.01:
+            best_gain, up = gain, candidate
+    settling = settling_time(trial, tables, corners, up, vcm)
+    report(f"up-conversion pairs of {up['w']:g} um settle the pin with tau up to "
+           f"{settling * 1e12:.0f} ps, against {period / PHASES / SETTLING * 1e12:.0f} ps for 1% in T/8")
+
+    # second pole: the highest on the list that gives the attenuation row at the fast corner
+    # with the bandwidth inside its rows at every corner
     macros = {corner.name: macromodel(ota.Stack(design, tables, corner)) for corner in corners}
     best = None
     for pole in SECOND_POLES:
-        sized = place(design, tables, typical, request, macros[typical.name], pole, down, side, up,
+        sized = place(dict(design), tables, typical, request, macros[typical.name], pole, down, side, up,
                       dict(resistors), on, report)
         edges = {}
         for corner in corners:
@@ -437,7 +453,20 @@ def size(design, tables, corners, request, report=lambda line: None):
     return sized
 
 
-def place(design, tables, typical, request, macro, pole, down, side, up, resistors, on, report):
+def settling_time(design, tables, corners, up, vcm):
+    """The longest time constant of an output pin through a pair, at VCM + 0.15 V."""
+    longest = 0.0
+    for corner in corners:
+        table = tables.get(NFET_DEVICE, corner.name)
+        level = vcm / design["design"]["vdd"] * corner.vdd + SWING
+        pair = 2 * switch_resistance(table, up, corner.vdd - level, level)
+        load = PIN_LOAD + PATHS * 2 * terminal_capacitance(table, up, corner.vdd, level)
+        longest = max(longest, pair * load)
+    return longest
+
+
+def place(design, tables, typical, request, macro, pole, down, side, up, resistors, on, report,
+          steps=8):
     """Midpoint capacitors for a second pole, then RF and CF for the gain and bandwidth at tt."""
     n = tables.get(NFET_DEVICE, typical.name)
     main_units, side_units = UNITS
@@ -447,8 +476,8 @@ def place(design, tables, typical, request, macro, pole, down, side, up, resisto
     capacitors = {"cmid": mim(midpoint, n), "cmid_side": mim(midpoint / math.sqrt(2), n)}
     rf = 10 ** (request.gain_db / 20) / ideal_gain(drawn, on, 1.0)
     cf = 1 / (math.pi * rf * request.bw)
-    sized = dict(design)
-    for _ in range(8):
+    sized = design
+    for _ in range(steps):
         resistors["rf_length"] = resistor_length(n, FEEDBACK_WIDTH, rf / FEEDBACK_SEGMENTS)
         capacitors["cf"] = mim(cf, n)
         sized["npath"] = {"fclk": request.fclk, "switches": {"down": down, "side": side, "up": up},
@@ -462,6 +491,8 @@ def place(design, tables, typical, request, macro, pole, down, side, up, resisto
         rf *= 10 ** ((request.gain_db - gain) / 20)
         cf *= bandwidth / request.bw
     else:
+        if steps == 1:
+            return sized
         raise NpathError(f"gain {request.gain_db:g} dB and {request.bw / 1e6:g} MHz not reached at "
                          f"{typical.name}: {gain:.2f} dB and {bandwidth / 1e6:.2f} MHz after eight "
                          f"steps of RF and CF, so the OTA's loop gain can't give the request")

@@ -632,8 +632,9 @@ def size(design, tables, corners, request, report=lambda line: None):
 
 # Enable kicks
 
-# Share of its operating level that each kick gives a bias node, short of all of it so that
-# the node is never pushed past its level at a corner where the MIM runs high.
+# Share of its operating level that each kick gives a bias node at tt. The kick is sized with
+# the node starting from 0 V and with its operating-point capacitance, so at hot and fast
+# crossings, where vnc rests above 0 V in power-down, it can still pass its level (DR-28).
 KICK_SHARE = 0.75
 MIM_SIDES = (2.0, 30.0)
 

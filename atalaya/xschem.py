@@ -43,6 +43,8 @@ def direction(port, outputs=()):
 
 def attributes(device):
     """Instance properties for the kit symbol, in the form its netlist format reads."""
+    if device.cell is not None:
+        return {"name": f"X{device.name}"}
     model = device.model.removeprefix("sky130_fd_pr__")
     if device.model in (NFET, PFET):
         return {"name": device.name, "L": number(device.l), "W": number(device.w),
@@ -60,22 +62,36 @@ def schematic(cell):
     for device in cell.devices:
         groups.setdefault(device.group, []).append(device)
 
-    # place devices and their labels
+    # place devices and their labels, a subcell's symbol given room for its size
     instances = []
     labels = []
-    row = 0
+    y = 0
     for members in groups.values():
+        row_height = PITCH_Y
+        x = 0
         for index, device in enumerate(members):
-            if index and index % COLUMNS == 0:
-                row += 1
-            x = (index % COLUMNS) * PITCH_X
-            y = row * PITCH_Y
-            symbol, offsets = SYMBOLS[device.model]
-            instances.append({"symbol": symbol, "x": x, "y": y, "attributes": attributes(device)})
+            if device.cell is not None:
+                drawn = symbol(device.cell)
+                symbol_name = f"{device.cell.name}.sym"
+                offsets = {pin["name"]: (pin["x"], pin["y"]) for pin in drawn["pins"]}
+                width = drawn["right"] - drawn["left"] + 2 * PIN_LENGTH + 120
+                height = drawn["bottom"] - drawn["top"] + 2 * PIN_LENGTH + 80
+                top_offset = -drawn["top"] + PIN_LENGTH
+            else:
+                symbol_name, offsets = SYMBOLS[device.model]
+                width, height, top_offset = PITCH_X, PITCH_Y, 0
+            if index and (index % COLUMNS == 0):
+                y += row_height
+                row_height = PITCH_Y
+                x = 0
+            instances.append({"symbol": symbol_name, "x": x, "y": y + top_offset,
+                              "attributes": attributes(device)})
             for pin, (dx, dy) in offsets.items():
-                labels.append({"x": x + dx, "y": y + dy, "flip": 1 if dx >= 0 else 0,
+                labels.append({"x": x + dx, "y": y + top_offset + dy, "flip": 1 if dx >= 0 else 0,
                                "net": device.nets[pin]})
-        row += 1
+            x += width
+            row_height = max(row_height, height)
+        y += row_height
 
     # place ports in the cell's order, left of the devices
     pins = []

@@ -313,6 +313,48 @@ Findings
        ss and −19 mV at sf. The reviewer's beta-multiplier model gave 0.77 to
        0.81 of the current there, and +7 to +20 mV.
      - ``crossings`` table. Pending row ``atalaya:ota_swing_crossings``.
+   * - DR-26
+     - minor
+     - At cold crossings VCM misses its 130 ns budget in ``core_startup``:
+       133 to 138 ns at ss −40 °C 1.425 V over the passive corners, 160 ns
+       and 179 ns at sf −40 °C 1.425 V. VCM is within 5 mV by about 105 ns,
+       and then the OTA outputs' start-up overshoot (0.86 V to 0.97 V)
+       lifts it by 7 to 10 mV through the four OTAs' gates on ``vcm``.
+     - None yet: the cause is the overshoot of DR-24, and a larger
+       ``cvcm`` with half the divider still gave 169 ns at sf −40 °C.
+     - Pending rows ``atalaya:bias_vcm_crossing`` and
+       ``atalaya:ota_enable_order``.
+   * - DR-27
+     - minor (stretch row)
+     - The power-down current of the bias cell and four OTAs is 5.22 µA at
+       fs 85 °C 1.575 V with low resistors, over the 5 µA stretch row, before
+       the filter's switches are added. ``mpv`` leaks 3.3 µA through the
+       divider, and ``mse`` and ``msi`` leak 0.85 µA into ``nb``, which
+       ``mnoff`` sinks, so the start-up branch is not free of static
+       current in power-down there.
+     - Not yet applied: ``mpv`` and ``mse`` at L = 1 µm gave 1.05 µA on the
+       schematic there, with ``mpv`` widened to 20 µm to hold VCM.
+     - The stretch row ``core_power_down`` at the locked corners. Pending row
+       ``atalaya:bias_power_down_crossing``.
+   * - DR-28
+     - minor
+     - The ``vnc`` kick passes its operating level at hot crossings: 0.941 V
+       against 0.839 V at ff 85 °C 1.575 V, and 1.126 V against 0.917 V at
+       fs 85 °C 1.575 V from a real power-down state, because ``vnc`` rests
+       at 0.17 V to 0.39 V there and the kick is sized from 0 V. ``pbias``
+       passes its level by 4 mV to 12 mV. No settling row was affected.
+     - The sizing comment now says so. The kick could be sized from the
+       highest resting level of ``vnc``.
+     - The ``core_startup`` rows at the five locked corners.
+
+DR-26 to DR-28 come from a review of the bias cell and the enable kicks by a
+reviewer who had no part in them and had the requirements, the plan, the
+design and the sign-off results. The reviewer ran ``core_startup`` on the
+extracted cells at 16 crossings, slow enable edges, short enable pulses, a
+supply ramp, 225 operating points of the supply and 30 mismatch seeds, and
+found no fault that fails a binding or project row at the locked corners. The
+mismatch runs gave a supply of 3.34 ± 0.26 mA at ss 85 °C 1.575 V with low
+resistors, at most 3.80 mA, so the margin to the 4 mA row is thin there.
 
 OTA bench
 ---------

@@ -1,0 +1,358 @@
+# Filter gain post script tests
+
+import json
+import math
+import os
+import random
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "post" / "gain.py"
+RUN_LOG = (ROOT / "tests" / "cases" / "gain_run.txt").read_text()
+PREDICTIONS = "designs/npath300/predictions.json"
+
+FCLK = 300e6
+PERIODS = 20
+SETTLING_PERIODS = 60
+PIN = 0.1
+OUT = PIN * 10 ** (10 / 20)
+RIPPLE = {2: 0.05, 3: 0.05, 4: 0.05, 8: 0.05}
+PREDICTED = {"gain_100_db": 10.3, "gain_300_db": 10.2, "gain_500_db": 9.4}
+
+
+def window(fclk=FCLK, periods=PERIODS):
+    start = SETTLING_PERIODS / fclk
+    return start, start + periods / fclk
+
+
+def uneven_grid(begin, end, fclk=FCLK, per_period=200, seed=1):
+    """Steps spread from half to one and a half times the mean, ending exactly at end."""
+    generator = random.Random(seed)
+    mean = 1 / (fclk * per_period)
+    times = [begin]
+    while times[-1] + 1.5 * mean < end:
+        times.append(times[-1] + mean * generator.uniform(0.5, 1.5))
+    times.append(end)
+    return times
+
+
+def tone(times, amplitude, harmonic=1, phase=0.0, fclk=FCLK):
+    omega = 2 * math.pi * harmonic * fclk
+    return [amplitude * math.cos(omega * time + phase) for time in times]
+
+
+def filtered(times, amplitude=OUT, ripple=RIPPLE, fclk=FCLK):
+    """Output tone with an offset and ripple at the clock harmonics."""
+    columns = [tone(times, amplitude, 1, 0.7, fclk)]
+    columns += [tone(times, size, harmonic, 0.3 * harmonic, fclk) for harmonic, size in ripple.items()]
+    return [0.01 + sum(values) for values in zip(*columns)]
+
+
+def wrdata(times, pin, out, names=("time", "pin", "out")):
+    """Columns written as ngspice wrdata does with wr_singlescale and wr_vecnames."""
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    for row in zip(times, pin, out):
+        lines.append(" ".join(f"{value: .8e}" for value in row[:len(names)]) + " ")
+    return "\n".join(lines) + "\n"
+
+
+def run_log(fclk=FCLK, start=None, stop=None):
+    """The case log with the clock and window printed to five digits, as the deck does."""
+    default_start, default_stop = window(fclk)
+    values = {"fclk": fclk, "window_start": default_start if start is None else start,
+              "window_stop": default_stop if stop is None else stop}
+    text = RUN_LOG
+    for name, value in values.items():
+        text, count = re.subn(rf"(?m)^{name} = .*$", f"{name} = {value:.5g}", text)
+        assert count == 1
+    return text
+
+
+def predictions(entry=PREDICTED, corner="tt"):
+    return json.dumps({"generated_by": {"npath": "atalaya size npath"},
+                       "npath": {corner: entry, "ss_hot": PREDICTED}})
+
+
+def standard_data(fclk=FCLK, periods=PERIODS, out_amplitude=OUT):
+    start, stop = window(fclk, periods)
+    times = uneven_grid(start, stop, fclk)
+    return wrdata(times, tone(times, PIN, fclk=fclk), filtered(times, out_amplitude, fclk=fclk))
+
+
+DEFAULT_DATA = standard_data()
+
+
+def run_post(folder, data=DEFAULT_DATA, log=None, table=None, corner="tt", fclk="3e+08",
+             arguments=None, signoff_dir=True):
+    """Run the script on folder as signoff would. A data or table of None leaves that file out."""
+    if data is not None:
+        (folder / "gain.txt").write_text(data)
+    if log is None:
+        log = run_log()
+    if log is not False:
+        (folder / "run.log").write_text(log)
+    table = predictions() if table is None else table
+    if table is not False:
+        (folder / "predictions.json").write_text(table)
+    if arguments is None:
+        arguments = [str(folder / "predictions.json")]
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    if signoff_dir:
+        environment["SIGNOFF_DIR"] = str(folder)
+    if corner is not None:
+        environment["SIGNOFF_CORNER"] = corner
+    if fclk is not None:
+        environment["SIGNOFF_FCLK"] = fclk
+    done = subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    figures = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+    print(f"  exit {done.returncode}, {figures or 'no figures'}")
+    for line in done.stderr.splitlines():
+        print(f"  {line}")
+    return done, figures
+
+
+# measurement
+
+def test_one_point(tmp_path):
+    # expect 10 dB with ripple of 0.05 V at 2, 3, 4 and 8 fclk on out
+    print("\n  pin 0.1 V, out 0.316 V at 300 MHz, ripple at 2, 3, 4, 8 fclk, uneven steps")
+    done, figures = run_post(tmp_path)
+    assert done.returncode == 0
+    assert set(figures) == {"gain_db", "gain_error_db"}
+    assert figures["gain_db"] == pytest.approx(10.0, abs=0.01)
+    assert figures["gain_error_db"] == pytest.approx(0.2, abs=0.01)
+    assert "void" not in done.stderr
+
+
+def test_project_predictions(tmp_path):
+    # expect the project's own file, read from the root as the bench line gives it
+    entry = json.loads((ROOT / PREDICTIONS).read_text())["npath"]["tt"]
+    print(f"\n  {PREDICTIONS}, tt predicts {entry['gain_300_db']} dB at 300 MHz")
+    done, figures = run_post(tmp_path, table=False, arguments=[PREDICTIONS])
+    assert done.returncode == 0
+    assert figures["gain_error_db"] == pytest.approx(abs(entry["gain_300_db"] - 10.0), abs=0.01)
+
+
+def test_wrong_bin(tmp_path):
+    # expect -60 dB from a 0.1 mV tone, never the -6 dB of the ripple at 2 fclk and above
+    # The grid is finer here because the straight lines through 50 mV at 8 fclk put some
+    # microvolts into the fclk bin at 200 steps a period, which would move the halves apart.
+    start, stop = window()
+    times = uneven_grid(start, stop, per_period=1000)
+    data = wrdata(times, tone(times, PIN), filtered(times, 1e-4))
+    print("\n  out holds 0.1 mV at fclk and 50 mV at 2, 3, 4 and 8 fclk")
+    done, figures = run_post(tmp_path, data=data)
+    assert done.returncode == 0
+    assert figures["gain_db"] < -50
+    assert figures["gain_db"] == pytest.approx(-60.0, abs=0.1)
+
+
+def test_data_before_window(tmp_path):
+    # expect only the window to count when the file holds the whole transient
+    start, stop = window()
+    times = uneven_grid(0.0, stop)
+    out = [value if time >= start else 0.0 for time, value in zip(times, filtered(times))]
+    print("\n  data from 0 s, out silent before window_start")
+    done, figures = run_post(tmp_path, data=wrdata(times, tone(times, PIN), out))
+    assert done.returncode == 0
+    assert figures["gain_db"] == pytest.approx(10.0, abs=0.01)
+
+
+@pytest.mark.parametrize("pin_sign, out_sign", [(1, -1), (-1, 1), (-1, -1)],
+                         ids=["out inverted", "pin inverted", "both inverted"])
+def test_inverted(tmp_path, pin_sign, out_sign):
+    # expect the magnitude, whatever the sign of either side
+    start, stop = window()
+    times = uneven_grid(start, stop, seed=3)
+    data = wrdata(times, tone(times, pin_sign * PIN), filtered(times, out_sign * OUT))
+    print(f"\n  pin sign {pin_sign:+d}, out sign {out_sign:+d}")
+    done, figures = run_post(tmp_path, data=data)
+    assert done.returncode == 0
+    assert figures["gain_db"] == pytest.approx(10.0, abs=0.01)
+
+
+@pytest.mark.parametrize("fclk, key", [(100e6, "gain_100_db"), (300e6, "gain_300_db"),
+                                       (500e6, "gain_500_db")])
+def test_prediction_per_clock(tmp_path, fclk, key):
+    # expect each clock to take its own key
+    print(f"\n  fclk {fclk / 1e6:g} MHz against {key} = {PREDICTED[key]}")
+    done, figures = run_post(tmp_path, data=standard_data(fclk), log=run_log(fclk), fclk=f"{fclk:g}")
+    assert done.returncode == 0
+    assert figures["gain_db"] == pytest.approx(10.0, abs=0.01)
+    assert figures["gain_error_db"] == pytest.approx(abs(PREDICTED[key] - 10.0), abs=0.01)
+
+
+@pytest.mark.parametrize("offset", [1.51, -1.51], ids=["predicted above", "predicted below"])
+def test_error_magnitude(tmp_path, offset):
+    # expect 1.51 printed either way, because signoff judges it against 1.5
+    table = predictions({**PREDICTED, "gain_300_db": 10.0 + offset})
+    print(f"\n  prediction {10.0 + offset:g} dB against 10 dB")
+    done, figures = run_post(tmp_path, table=table)
+    assert done.returncode == 0
+    assert figures["gain_error_db"] == pytest.approx(1.51, abs=0.005)
+
+
+def test_other_clock(tmp_path):
+    # expect gain_db alone at a clock with no prediction
+    fclk = 200e6
+    print("\n  fclk 200 MHz")
+    done, figures = run_post(tmp_path, data=standard_data(fclk), log=run_log(fclk), fclk="2e+08")
+    assert done.returncode == 0
+    assert set(figures) == {"gain_db"}
+    assert figures["gain_db"] == pytest.approx(10.0, abs=0.01)
+    assert "gain_error_db skipped" in done.stderr
+
+
+def test_clock_within_tolerance(tmp_path):
+    # expect a parameter 0.05 % from the printed clock to pass
+    print("\n  SIGNOFF_FCLK 300.15 MHz, run prints 300 MHz")
+    done, figures = run_post(tmp_path, fclk="3.0015e+08")
+    assert done.returncode == 0
+    assert figures["gain_db"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_odd_periods(tmp_path):
+    # expect 21 periods to measure, with halves of 10 periods each
+    start, stop = window(periods=21)
+    print("\n  window of 21 periods")
+    done, figures = run_post(tmp_path, data=standard_data(periods=21), log=run_log(stop=stop))
+    assert done.returncode == 0
+    assert figures["gain_db"] == pytest.approx(10.0, abs=0.01)
+    assert "first 10 periods" in done.stderr and "last 10 periods" in done.stderr
+
+
+def test_window_not_whole(tmp_path):
+    # expect an error for 20.5 periods
+    start, stop = window(periods=20.5)
+    print("\n  window of 20.5 periods")
+    done, figures = run_post(tmp_path, data=standard_data(periods=20.5), log=run_log(stop=stop))
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert "not a whole number" in done.stderr
+
+
+# settling
+
+def rising(times, begin, end, rise):
+    """Output tone whose amplitude rises along a line by rise over the window."""
+    carrier = tone(times, OUT, 1, 0.7)
+    return [(1 + rise * (time - begin) / (end - begin)) * value for time, value in zip(times, carrier)]
+
+
+@pytest.mark.parametrize("rise", [0.015, 0.02], ids=["1.5 %", "2 %"])
+def test_unsettled(tmp_path, rise):
+    # expect both figures void, the halves being rise / 2 apart (0.065 and 0.086 dB)
+    start, stop = window()
+    times = uneven_grid(start, stop)
+    data = wrdata(times, tone(times, PIN), rising(times, start, stop, rise))
+    print(f"\n  out rising {100 * rise:g} % along a line over the window")
+    done, figures = run_post(tmp_path, data=data)
+    assert done.returncode == 0
+    assert done.stdout == ""
+    assert "gain_db and gain_error_db void" in done.stderr
+    assert "has not settled" in done.stderr
+
+
+def test_slow_drift(tmp_path):
+    # expect a drift of 0.2 % over the window to pass, halves 0.009 dB apart
+    start, stop = window()
+    times = uneven_grid(start, stop)
+    data = wrdata(times, tone(times, PIN), rising(times, start, stop, 0.002))
+    print("\n  out rising 0.2 % along a line over the window")
+    done, figures = run_post(tmp_path, data=data)
+    assert done.returncode == 0
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(OUT * 1.001 / PIN), abs=0.005)
+
+
+# failures
+
+def short_row(text):
+    lines = text.splitlines(keepends=True)
+    lines[50] = " ".join(lines[50].split()[:-1]) + "\n"
+    return "".join(lines)
+
+
+def falling_time(text):
+    lines = text.splitlines(keepends=True)
+    lines[100], lines[101] = lines[101], lines[100]
+    return "".join(lines)
+
+
+def replace_value(text, row, old, new):
+    lines = text.splitlines(keepends=True)
+    lines[row] = lines[row].replace(old, new, 1)
+    return "".join(lines)
+
+
+def short_data():
+    start, stop = window()
+    times = uneven_grid(start, stop - 3 / FCLK)
+    return wrdata(times, tone(times, PIN), filtered(times))
+
+
+def silent_pin():
+    start, stop = window()
+    times = uneven_grid(start, stop)
+    return wrdata(times, [0.0] * len(times), filtered(times))
+
+
+def one_period():
+    start, stop = window(periods=1)
+    times = uneven_grid(start, stop)
+    return dict(data=wrdata(times, tone(times, PIN), filtered(times)), log=run_log(stop=stop))
+
+
+FIRST_VALUE = DEFAULT_DATA.splitlines()[40].split()[1]
+HEADER = DEFAULT_DATA.splitlines(keepends=True)[0]
+STRIPPED = {name: value for name, value in PREDICTED.items() if name != "gain_300_db"}
+FAILURES = {
+    "no gain.txt": dict(data=None),
+    "empty file": dict(data=""),
+    "header only": dict(data=HEADER),
+    "missing column": dict(data=DEFAULT_DATA.replace("out", "vout", 1)),
+    "repeated column": dict(data=DEFAULT_DATA.replace("pin", "out", 1)),
+    "short row": dict(data=short_row(DEFAULT_DATA)),
+    "garbled row": dict(data=replace_value(DEFAULT_DATA, 40, FIRST_VALUE, FIRST_VALUE.replace("e", "x"))),
+    "value not finite": dict(data=replace_value(DEFAULT_DATA, 40, FIRST_VALUE, "1e999")),
+    "nan value": dict(data=replace_value(DEFAULT_DATA, 40, FIRST_VALUE, "nan")),
+    "non-rising time": dict(data=falling_time(DEFAULT_DATA)),
+    "data short of window": dict(data=short_data()),
+    "one period": one_period(),
+    "stop before start": dict(log=run_log(start=3e-7)),
+    "silent pin": dict(data=silent_pin()),
+    "no run.log": dict(log=False),
+    "missing fclk": dict(log=re.sub(r"(?m)^fclk = .*\n", "", run_log())),
+    "missing window_start": dict(log=re.sub(r"(?m)^window_start = .*\n", "", run_log())),
+    "missing window_stop": dict(log=re.sub(r"(?m)^window_stop = .*\n", "", run_log())),
+    "garbled fclk": dict(log=run_log().replace("fclk = 3e+08", "fclk = 3e+0.8")),
+    "fclk twice": dict(log=run_log() + "fclk = 3e+08\n"),
+    "SIGNOFF_FCLK unset": dict(fclk=None),
+    "SIGNOFF_FCLK garbled": dict(fclk="300 MHz"),
+    "SIGNOFF_FCLK 0.2 % off": dict(fclk="3.006e+08"),
+    "SIGNOFF_FCLK other clock": dict(fclk="1e+08"),
+    "SIGNOFF_DIR unset": dict(signoff_dir=False),
+    "SIGNOFF_CORNER unset": dict(corner=None),
+    "no predictions": dict(table=False),
+    "garbled predictions": dict(table=predictions()[:-2]),
+    "no npath table": dict(table=json.dumps({"ota": {"tt": {}}})),
+    "unknown corner": dict(corner="ff_hot"),
+    "missing key": dict(table=predictions(STRIPPED)),
+    "key not a number": dict(table=predictions({**PREDICTED, "gain_300_db": "10.2"})),
+    "key true": dict(table=predictions({**PREDICTED, "gain_300_db": True})),
+    "no argument": dict(arguments=[]),
+}
+
+
+@pytest.mark.parametrize("name", FAILURES)
+def test_failure(tmp_path, name):
+    print(f"\n  {name}:")
+    done, figures = run_post(tmp_path, **FAILURES[name])
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert done.stderr.startswith("gain post: error: ")

@@ -75,11 +75,12 @@ A corner is named by its locked name (ss_hot) or by its process (ss), which stan
 |---|---|
 | `designs/npath300/design.toml` | sizes, written by `atalaya size ota` and `atalaya size npath` |
 | `designs/npath300/predictions.json` | predictions per locked corner, written by `atalaya size ota` and `atalaya size npath` |
-| `designs/npath300/xschem/CELL.sch` | schematic of kit symbols, each pin joined to its net by a label, for `ota` and `bias` |
+| `designs/npath300/xschem/CELL.sch` | schematic of kit symbols and subcell symbols, each pin joined to its net by a label, for `ota`, `bias`, `branch`, `branch_side`, `driver`, `path` and `npath300` |
 | `designs/npath300/xschem/CELL.sym` | symbol with the cell's pins in port order |
 | `designs/npath300/benches/ota.sp` | OTA testbench deck |
 | `designs/npath300/benches/core_startup.sp`, `core_supply.sp` | testbench decks of the bias cell with four OTAs |
-| `designs/npath300/magic/CELL.tcl` | Magic script that draws the cell and writes its GDS |
+| `designs/npath300/benches/gain.sp` | gain testbench of the whole filter, on the schematic until it is drawn |
+| `designs/npath300/magic/CELL.tcl` | Magic script that draws the cell and writes its GDS, for `ota` and `bias` |
 
 The generated files are committed, and each says which command wrote it. Change the request or the tool and run `make emit` rather than editing them, because CI compares the committed files with a fresh run of the tables, the sizing and the emission. Tables and GDS go to `build/` and are never committed.
 

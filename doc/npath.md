@@ -17,11 +17,13 @@ and the real gain is lower by the finite loop gain and by the load that each T/8
 | R1 + Ron, weight-1 branch | about 10 kΩ, for T0 of about 11 | 10 kΩ |
 | down-conversion switch | Ron at most 10% of the branch at the slowest corner, with vddd at 1.425 V and the source at VCM; overdrive at least 0.25 V there | 10 µm in 2 fingers, L = 0.35 µm |
 | side-branch switch | the weight-1 switch over √2, so that switch and resistor scale together | 7.07 µm in 2 fingers |
-| up-conversion pair | the output pin, with 50 fF and the pairs' own junctions, settles to 1% within T/8 at VCM + 0.15 V with vddd at 1.425 V, at every locked corner | 60 µm in 12 fingers, each device of the pair |
+| up-conversion pair | the width, from 2.5 µm to 20 µm, with the most gain at tt in the model, whose pins carry the junctions and gate capacitance of eight devices | 5 µm in 2 fingers, each device of the pair |
 | weight resistors | identical res_high_po units, 12 in each side of the weight-1 branch and 17 in a side of a weight-1/√2 branch (0.17% from √2), with the typical Ron subtracted | 1.41 µm × 2.29 µm units |
 | second pole | a MIM at each weight resistor's midpoint, the highest of 20, 17, 15, 13 and 11 MHz that gives 30 dB at 50 MHz from fclk at every corner with the bandwidth inside 4 to 12 MHz | 11 MHz |
-| RF, CF | stepped until the model gives the requested gain and bandwidth at tt | 8 segments of 0.35 µm × 3.12 µm, and a 23.3 µm MIM |
-| clock driver | an even number of inverters from 1 µm NMOS and 2 µm PMOS, tapered by about four into the gates of two weight-1 switches, four side switches and four up-conversion devices a phase | 4 stages tapered by 3.35 into 831 fF |
+| RF, CF | stepped until the model gives the requested gain and bandwidth at tt | 8 segments of 0.35 µm × 3.02 µm, and a 23.2 µm MIM |
+| clock driver | an even number of inverters from 1 µm NMOS and 2 µm PMOS, tapered by about four into the gates of two weight-1 switches, four side switches and four up-conversion devices a phase | 2 stages tapered by 5.44 into 196 fF |
+
+The plan asked the up-conversion pair to settle each output pin to 1% within its T/8 window at VCM + 0.15 V. A pair wide enough for that loads the pins with the gates of eight devices, and the first transistor-level filter, with pairs of 60 µm sized by that rule, gave 3.5 dB at tt against 10 dB predicted, because the model then counted only the junctions. With ideal switches in place of the transistors the same filter gave 9.9 dB. The model now counts the devices' gate capacitance on every switch terminal, at the mean of its on and off values, and the pair is sized for gain. The 5 µm pairs settle a pin with a time constant of up to 343 ps, against 90 ps for 1% in T/8, which is listed in `signoff/pending`.
 
 The second pole sits after the commutating switches, where the signal is at baseband, so the loop does not suppress it and it also filters the ripple at 2·fclk and 4·fclk that a 3·fclk tone leaves (design review DR-4 and DR-19). The side branches scale the midpoint capacitor by 1/√2, so every branch has the same pole.
 
@@ -39,13 +41,13 @@ Made by `atalaya size npath --fclk 300e6 --gain 10 --bw 8e6` on commit 8bc9e19.
 
 | corner | T0 | gain at 100 MHz (dB) | at 300 MHz | at 500 MHz | bandwidth (MHz) | attenuation at 50 MHz (dB) | HR3 (dB) | HR5 (dB) | \|Zout·Y\| | loop gain at 2·fclk | at 4·fclk |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 11.45 | 10.89 | 10.00 | 9.21 | 7.98 | 34.83 | 73.14 | 81.18 | 0.24 | 0.60 | 0.23 |
-| ss_hot | 12.12 | 10.62 | 9.54 | 8.62 | 6.31 | 38.81 | 72.64 | 81.44 | 0.28 | 0.50 | 0.18 |
-| ff_cold | 11.20 | 11.20 | 10.54 | 9.90 | 10.38 | 30.34 | 74.48 | 81.43 | 0.18 | 0.79 | 0.34 |
-| sf | 11.20 | 10.95 | 10.21 | 9.55 | 7.92 | 34.89 | 73.08 | 81.18 | 0.20 | 0.59 | 0.23 |
-| fs | 11.37 | 10.78 | 9.73 | 8.79 | 8.04 | 34.77 | 72.78 | 80.96 | 0.28 | 0.59 | 0.23 |
+| tt | 11.45 | 10.77 | 10.00 | 9.08 | 7.99 | 34.87 | 73.61 | 83.72 | 0.13 | 0.60 | 0.23 |
+| ss_hot | 12.12 | 10.52 | 9.51 | 8.23 | 6.27 | 39.03 | 73.43 | 84.80 | 0.14 | 0.49 | 0.18 |
+| ff_cold | 11.20 | 11.05 | 10.48 | 9.86 | 10.49 | 30.24 | 74.74 | 83.05 | 0.11 | 0.79 | 0.33 |
+| sf | 11.20 | 10.79 | 10.09 | 9.29 | 7.99 | 34.84 | 73.70 | 83.58 | 0.13 | 0.59 | 0.23 |
+| fs | 11.37 | 10.70 | 9.82 | 8.75 | 7.99 | 34.92 | 73.20 | 83.72 | 0.14 | 0.59 | 0.23 |
 
-Every binding row of the specification holds in the prediction, and so do the stretch rows on the gain at 500 MHz and the attenuation at 50 MHz. HR3 and HR5 are those of a filter without mismatch or skew, so they show only how well the weights and the windows work. The output loading |Zout·Y| is over the plan's 0.15 at ss_hot, which is listed in `signoff/pending`.
+Every binding row of the specification holds in the prediction, and so do the stretch rows on the gain at 500 MHz and the attenuation at 50 MHz. HR3 and HR5 are those of a filter without mismatch or skew, so they show only how well the weights and the windows work. The output loading |Zout·Y| stays within the plan's 0.15.
 
 ## Comparisons
 
@@ -61,6 +63,26 @@ Every binding row of the specification holds in the prediction, and so do the st
 | HR3 with one side branch at weight 1/2 | 33.97 dB | 33.98 dB |
 
 The test requires 0.1 dB against G∞, 0.2 dB in gain and at the band edges, 2 dB in HR3, and that one weight at 1/2 moves HR3 by more than 10 dB in both. Exchanging the phases of the two side branches gives the mirror image of the filter, which leaves HR3 where it was by symmetry (within 0.1 dB), so the test holds that exchange by the phase of the gain at fclk instead, which it turns by about 9° when the two side weights differ. `tests/test_size_npath.py` holds the half-circuit loop gain to the worked case of design review DR-1.
+
+## The filter on the schematic
+
+The cells `branch` (weight 1), `branch_side` (weight 1/√2), `driver`, `path` and `npath300` are emitted by `atalaya emit` as xschem schematics and symbols from the `[npath]` table, and `signoff` lists them with no layout yet. Each path holds one OTA, its three branches, RF‖CF on each side and four up-conversion pairs, and `npath300` holds the four paths, the bias cell and eight drivers.
+
+The `gain` testbench drives the filter's `ph0` to `ph7` with ideal 50% phases, each delayed by k·T/8, through the transistor-level drivers. The source is 100 Ω differential through 10 pF a pin, and each output pin carries 50 fF. The run starts with the pins at VCM, settles for 300 ns (six RF·CF at ss_hot), and records 20 clock periods. `benches/post/gain.py` takes the differential output over the differential pin voltage at fclk by the exact Fourier integral over that window, and voids the run when the two halves of the window differ by more than 0.05 dB.
+
+The table gives `signoff run signoff/npath300.toml` on the schematic at commit GAINCOMMIT beside the predictions of `atalaya size npath` on the same commit, in dB.
+
+| corner | 100 MHz, predicted | simulated | 300 MHz, predicted | simulated | 500 MHz, predicted | simulated |
+|---|---|---|---|---|---|---|
+| tt | 10.77 | 10.83 | 10.00 | 9.31 | 9.08 | 7.19 |
+| ss_hot | 10.52 | 10.40 | 9.51 | 8.44 | 8.23 | 5.09 |
+| ff_cold | 11.05 | 11.09 | 10.48 | 9.99 | 9.86 | 8.77 |
+| sf | 10.79 | 10.74 | 10.09 | 9.45 | 9.29 | 7.74 |
+| fs | 10.70 | 10.72 | 9.82 | 9.01 | 8.75 | 6.07 |
+
+The rows `gain` (at least 8 dB) and `gain_prediction` (at most 1.5 dB) hold on the schematic at every corner, the least gain 8.44 dB at ss_hot and 300 MHz and the largest error 1.07 dB there. They stay pending until the filter is drawn. The stretch row on the gain at 500 MHz is missed at four corners (5.09 dB at ss_hot), where the model is 1.1 dB to 3.1 dB high, because the loading that it averages over each period grows with fclk.
+
+One tone of this testbench at tt and 300 MHz takes 48 s of CPU on the schematic (300 ns of settling and 20 periods at 80 steps a period), over the 30 s a tone that the CI budget allows for the extracted filter. The short form must therefore take fewer steps or a shorter settling once the filter is extracted.
 
 ## Benchmark
 
