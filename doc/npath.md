@@ -70,7 +70,7 @@ The cells `branch` (weight 1), `branch_side` (weight 1/√2), `driver`, `path` a
 
 The `gain` testbench drives the filter's `ph0` to `ph7` with ideal 50% phases, each delayed by k·T/8, through the transistor-level drivers. The source is 100 Ω differential through 10 pF a pin, and each output pin carries 50 fF. The run starts with the pins at VCM, settles for 300 ns (six RF·CF at ss_hot), and records 20 clock periods. `benches/post/gain.py` takes the differential output over the differential pin voltage at fclk by the exact Fourier integral over that window, and voids the run when the two halves of the window differ by more than 0.05 dB.
 
-The table gives `signoff run signoff/npath300.toml` on the schematic at commit GAINCOMMIT beside the predictions of `atalaya size npath` on the same commit, in dB.
+The table gives `signoff run signoff/npath300.toml` on the schematic at commit 06a936e beside the predictions of `atalaya size npath` on the same commit, in dB.
 
 | corner | 100 MHz, predicted | simulated | 300 MHz, predicted | simulated | 500 MHz, predicted | simulated |
 |---|---|---|---|---|---|---|
