@@ -37,7 +37,7 @@ The command refuses a bandwidth outside the specification's 4 to 12 MHz and a ga
 
 ## Predictions
 
-Made by `atalaya size npath --fclk 300e6 --gain 10 --bw 8e6` on commit 8bc9e19.
+Made by `atalaya size npath --fclk 300e6 --gain 10 --bw 8e6` on commit 06a936e.
 
 | corner | T0 | gain at 100 MHz (dB) | at 300 MHz | at 500 MHz | bandwidth (MHz) | attenuation at 50 MHz (dB) | HR3 (dB) | HR5 (dB) | \|Zout·Y\| | loop gain at 2·fclk | at 4·fclk |
 |---|---|---|---|---|---|---|---|---|---|---|---|
