@@ -44,8 +44,10 @@ Findings
        (1 − 1/(gm·RF))·T0/(1 + T0).
      - ``atalaya size npath`` predicts T0 of 11.2 to 12.1 over the locked
        corners, and ``tests/test_size_npath.py`` holds the half-circuit loop
-       gain and the periodic model's loss to this worked case. ``gain`` row at
-       five corners when the filter exists (step 5).
+       gain and the periodic model's loss to this worked case. The ``gain``
+       row holds on the filter's schematic at five corners, least 8.44 dB at
+       ss_hot and 300 MHz (``doc/npath.md``), and stays pending until the
+       filter is drawn.
    * - DR-2
      - serious
      - The feedback factor was taken as R1/(R1 + RF) = 0.25 where it is
@@ -60,8 +62,10 @@ Findings
      - The periodic model of ``atalaya/lptv.py`` with the OTA macromodel and
        C_o predicts the gain (``doc/npath.md``). It predicts \|Zout·Y\| of
        0.18 to 0.28, over the 0.15 target at ss_hot, which is listed
-       (``atalaya:zout_loading``). ``gain_prediction`` row at five corners
-       (step 5). Datasheet gain against load (step 7).
+       (``atalaya:zout_loading``) until the up-conversion pairs were sized
+       for gain with their gate load counted; it is now 0.11 to 0.14. The
+       ``gain_prediction`` row holds on the schematic at five corners within
+       1.07 dB. Datasheet gain against load (step 7).
    * - DR-3
      - serious
      - The budget 1.24 × 3 = 3.72 is 11.4 dB, and less 1.5 dB of loading it is
@@ -70,8 +74,10 @@ Findings
      - Gain is referred to the pins, in the bench and in the tool alike. The
        budget was redone.
      - The periodic model refers its gain to the pin voltage
-       (``atalaya/npath.py``). A pytest that the bench post script and the
-       tool give the same gain on one synthetic case (step 5).
+       (``atalaya/npath.py``), and so does the ``gain`` bench.
+       ``tests/test_gain_bench_model.py`` runs the bench's post script on an
+       ngspice transient of the model's own network and gets the model's gain
+       within 0.05 dB.
    * - DR-4
      - serious
      - A 3·fclk tone leaves ripple at 2·fclk and 4·fclk on the path outputs,
@@ -210,8 +216,10 @@ Findings
        is counted after the CMFB in the start-up chain (876 ns serial, under
        the 1 µs limit). The start-up bench runs with that capacitor and
        discharged pins.
-     - Pending until the pin table, the datasheet and the start-up bench on
-       the filter exist (steps 5 and 7).
+     - ``core_startup`` runs with 10 pF pin nodes discharged at the start,
+       and the filter's ``gain`` bench couples its source through 10 pF a
+       pin. The pin table, the datasheet and the filter's start-up bench are
+       pending (steps 5 and 7).
    * - DR-18
      - serious
      - The noise bench relies on transient noise, in which ngspice resistors
