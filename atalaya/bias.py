@@ -30,13 +30,15 @@ DIVIDER_UNITS = (4, 2)
 VCM_TAU = 20e-9
 RES_WIDTH = 0.35
 
-# Switches, the start-up injector and its sense copy are fixed.
+# Switches, the start-up injector and its sense copy are fixed. The divider switch and the
+# injector's switch are 1 um long, because at 0.35 um their leakage at 85 C took the
+# power-down current past 5 uA (design review DR-27).
 FIXED = {
     "switch_n": {"w": 1.0, "l": 0.35, "nf": 1},
     "switch_p": {"w": 1.0, "l": 0.35, "nf": 1},
-    "divider_switch": {"w": 10.0, "l": 0.35, "nf": 2},
+    "divider_switch": {"w": 20.0, "l": 1.0, "nf": 4},
     "inject": {"w": 1.0, "l": 1.0, "nf": 1},
-    "inject_switch": {"w": 2.0, "l": 0.35, "nf": 1},
+    "inject_switch": {"w": 2.0, "l": 1.0, "nf": 1},
 }
 
 
