@@ -340,10 +340,12 @@ Findings
        divider, and ``mse`` and ``msi`` leak 0.85 µA into ``nb``, which
        ``mnoff`` sinks, so the start-up branch is not free of static
        current in power-down there.
-     - Not yet applied: ``mpv`` and ``mse`` at L = 1 µm gave 1.05 µA on the
-       schematic there, with ``mpv`` widened to 20 µm to hold VCM.
-     - The stretch row ``core_power_down`` at the locked corners. Pending row
-       ``atalaya:bias_power_down_crossing``.
+     - ``mpv`` and ``mse`` at L = 1 µm, with ``mpv`` widened to 20 µm to
+       hold VCM. The schematic then draws 1.09 µA there in power-down, and
+       the extracted cells 0.0004 µA to 0.07 µA at the locked corners, where
+       every ``core_startup`` row still holds.
+     - The stretch row ``core_power_down`` at the locked corners
+       (``doc/bias.md``).
    * - DR-28
      - minor
      - The ``vnc`` kick passes its operating level at hot crossings: 0.941 V

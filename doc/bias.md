@@ -45,7 +45,7 @@ Two MIMs in the OTA now push both nodes most of the way at once. `ckickvnc` coup
 | `mp1`, `mp2`, `mpo0` to `mpo3` | gm/ID 8 at L = 1 µm, 4 µm fingers |
 | divider | 75 kΩ in six units of 12.5 kΩ, 20 µA at 1.5 V |
 | `cvcm` | the divider's 16.7 kΩ times `cvcm` and the gates of four OTAs on `vcm` gives 20 ns |
-| switches, `msi`, `mse` | fixed |
+| switches, `msi`, `mse` | fixed; `mpv` (20 µm) and `mse` at L = 1 µm, because at 0.35 µm their leakage at 85 °C took the power-down current past 5 µA (design review DR-27) |
 
 The predictions in `designs/npath300/predictions.json` under `bias` solve the running state of the reference at every locked corner from the tables, with the corner's resistor, and then the current of one output into an OTA's reference diode. The supply current is that of the reference, the divider and four OTAs fed by the outputs.
 
@@ -64,17 +64,17 @@ The predictions in `designs/npath300/predictions.json` under `bias` solve the ru
 
 ## Results
 
-The table gives `signoff run signoff/npath300.toml` on the extracted cells of commit 6fed612, with the predictions that `atalaya size ota` wrote on the same commit.
+The table gives `signoff run signoff/npath300.toml` on the extracted cells of commit 1dad717, with the predictions that `atalaya size ota` wrote on the same commit.
 
 | corner | output current, predicted (µA) | simulated (µA) | VCM (V) | VCM τ, predicted (ns) | supply, predicted (mA) | simulated (mA) | reference (ns) | VCM (ns) | output cm (ns) | pins (ns) | power-down (µA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10.29 | 10.32 | 0.4967 | 20.3 | 2.247 | 2.247 | 21 | 72 | 327 | 331 | 0.017 |
-| ss_hot | 9.98 | 10.15 | 0.4965 | 25.5 | 2.172 | 2.210 | 51 | 101 | 403 | 312 | 0.044 |
-| ff_cold | 10.09 | 10.19 | 0.4970 | 15.1 | 2.191 | 2.210 | 25 | 81 | 264 | 357 | 0.003 |
-| sf | 9.93 | 9.89 | 0.4962 | 18.4 | 2.083 | 2.074 | 63 | 104 | 343 | 321 | 0.001 |
-| fs | 10.66 | 10.67 | 0.4970 | 23.4 | 2.391 | 2.386 | 22 | 77 | 321 | 345 | 0.751 |
+| tt | 10.29 | 10.32 | 0.4956 | 20.3 | 2.247 | 2.248 | 51 | 75 | 332 | 335 | 0.0020 |
+| ss_hot | 9.98 | 10.15 | 0.4953 | 25.5 | 2.172 | 2.210 | 66 | 92 | 408 | 317 | 0.0117 |
+| ff_cold | 10.09 | 10.19 | 0.4961 | 15.1 | 2.191 | 2.211 | 43 | 86 | 267 | 360 | 0.0004 |
+| sf | 9.93 | 9.89 | 0.4948 | 18.4 | 2.083 | 2.075 | 69 | 111 | 348 | 326 | 0.0011 |
+| fs | 10.66 | 10.67 | 0.4961 | 23.4 | 2.391 | 2.386 | 55 | 77 | 326 | 350 | 0.0696 |
 
-Every row is met at every locked corner. The output current is predicted within 1.7%, and the supply within 1.7%. VCM settles 3 mV to 4 mV below vdda/3, through the resistance of `mpv` in series with the upper units. The pin nodes settle at the OTA output common mode, 0.486 V to 0.504 V, and no DC current flows from them into the divider.
+Every row is met at every locked corner. The output current is predicted within 1.7%, and the supply within 1.7%. VCM settles 4 mV to 5 mV below vdda/3, through the resistance of `mpv` in series with the upper units. The pin nodes settle at the OTA output common mode, 0.486 V to 0.504 V, and no DC current flows from them into the divider.
 
 The OTA output common mode still overshoots to 0.76 V to 0.96 V during start-up before it settles, which is listed in `signoff/pending` (`atalaya:ota_enable_order`).
 
@@ -84,12 +84,12 @@ The study runs both testbenches on the extracted cells at crossings of the speci
 
     python3 -m atalaya.study core --design npath300
 
-Each crossing takes the process and passive corners of a locked corner and sets its own temperature and supply. The table was made on commit 4ce4292.
+Each crossing takes the process and passive corners of a locked corner and sets its own temperature and supply. The table was made on commit 1dad717.
 
 | crossing | corner | temp (C) | vdda (V) | reference (ns) | VCM (ns) | output cm (ns) | pins (ns) | supply (mA) | power-down (µA) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_low | ss_hot | −40 | 1.425 | 39 | 138 | 412 | 324 | 1.391 | 0.000 |
-| ff_hot_low | ff_cold | 85 | 1.425 | 44 | 61 | 250 | 341 | 3.014 | 2.214 |
-| ff_hot_high | ff_cold | 85 | 1.575 | 36 | 63 | 255 | 361 | 3.210 | 2.398 |
+| ss_cold_low | ss_hot | −40 | 1.425 | 37 | 144 | 417 | 329 | 1.391 | 0.000 |
+| ff_hot_low | ff_cold | 85 | 1.425 | 52 | 63 | 255 | 346 | 3.014 | 0.333 |
+| ff_hot_high | ff_cold | 85 | 1.575 | 46 | 64 | 259 | 365 | 3.210 | 0.347 |
 
-The supply stays under 4 mA at the hot, fast, low-resistor crossing at 1.575 V, where it is highest. At ss_cold_low, VCM misses its 130 ns budget. It is within 5 mV by 105 ns, and then the OTA outputs' start-up overshoot lifts it by 10 mV. A smaller `cvcm` (16 ns) gave 140 ns there, so the miss is not the divider's time constant, and it stays listed (`atalaya:bias_vcm_crossing`) with the overshoot.
+The supply stays under 4 mA at the hot, fast, low-resistor crossing at 1.575 V, where it is highest. At ss_cold_low, VCM misses its 130 ns budget (144 ns). It is within 5 mV by about 105 ns, and then the OTA outputs' start-up overshoot lifts it by 10 mV. A smaller `cvcm` (16 ns) gave 140 ns there on an earlier sizing, so the miss is not the divider's time constant, and it stays listed (`atalaya:bias_vcm_crossing`) with the overshoot.
