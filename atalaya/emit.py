@@ -1,9 +1,7 @@
 # Emission of schematics, testbenches and layout scripts
 
 import importlib
-import os
 import re
-import tempfile
 from pathlib import Path
 
 import jinja2
@@ -132,16 +130,7 @@ def write(root, outputs, report=print):
         if target.is_file() and target.read_text(encoding="utf-8") == text:
             report(f"unchanged {relative}")
             continue
-        target.parent.mkdir(parents=True, exist_ok=True)
-        handle, temporary = tempfile.mkstemp(dir=target.parent, prefix=f".{target.name}.")
-        try:
-            with os.fdopen(handle, "w", encoding="utf-8") as stream:
-                stream.write(text)
-            os.chmod(temporary, 0o644)
-            os.replace(temporary, target)
-        except BaseException:
-            os.unlink(temporary)
-            raise
+        design_file.replace_file(target, text)
         report(f"wrote {relative}")
 
 

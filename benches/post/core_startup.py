@@ -7,6 +7,7 @@ import re
 import sys
 from pathlib import Path
 
+from records import read_table
 from settling import settle_time
 
 SETTLED = ("enable_ns", "final_iref", "final_vcm", "final_cm0", "final_cm1", "final_cm2", "final_cm3",
@@ -15,7 +16,6 @@ COLUMNS = ("time", "iref", "vcm", "cm0", "cm1", "cm2", "cm3", "pinp", "pinn")
 LEADING_NAME = re.compile(r"\s*(\w+)")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SETTLED_LINE = re.compile(rf"\s*(\w+)\s*=\s*({NUMBER})\s*")
-VALUE = re.compile(NUMBER)
 
 # figure, waveforms, tolerance, mode, unit of the band in messages
 FIGURES = (
@@ -64,46 +64,8 @@ def read_settled(folder):
 
 
 def read_waveforms(folder):
-    # read the transient data
     path = folder / "startup.txt"
-    try:
-        lines = path.read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise PostError(f"cannot read {path}: {error.strerror or error}")
-    rows = [(number, line.split()) for number, line in enumerate(lines, start=1) if line.strip()]
-    if not rows:
-        raise PostError(f"{path} is empty")
-
-    # map the header to columns
-    header = rows[0][1]
-    for name in COLUMNS:
-        if header.count(name) != 1:
-            problem = "no" if name not in header else "more than one"
-            raise PostError(f"{path} has {problem} {name} column (header {' '.join(header)!r})")
-    index = {name: header.index(name) for name in COLUMNS}
-
-    # parse the rows in full
-    waveforms = {name: [] for name in COLUMNS}
-    for number, words in rows[1:]:
-        if len(words) != len(header):
-            raise PostError(f"{path} line {number}: {len(words)} values for {len(header)} columns")
-        for word in words:
-            if not VALUE.fullmatch(word):
-                raise PostError(f"{path} line {number}: cannot read {word!r} as a number")
-        values = [float(word) for word in words]
-        if not all(math.isfinite(value) for value in values):
-            raise PostError(f"{path} line {number}: a value is not finite")
-        for name in COLUMNS:
-            waveforms[name].append(values[index[name]])
-
-    # check the time axis
-    times = waveforms["time"]
-    if len(times) < 2:
-        raise PostError(f"{path} holds {len(times)} data rows, at least two are needed")
-    for position in range(1, len(times)):
-        if times[position] <= times[position - 1]:
-            raise PostError(f"{path}: time does not rise after {times[position - 1]:g} s "
-                            f"(data row {position + 1})")
+    waveforms = read_table(path, COLUMNS, PostError)
     return waveforms
 
 
