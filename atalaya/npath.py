@@ -375,16 +375,7 @@ def size(design, tables, corners, request, report=lambda line: None):
     period = 1 / request.fclk
 
     # down-conversion switch: on-resistance at the slowest corner, overdrive at vddd 1.425 V
-    worst = 0.0
-    for corner in corners:
-        table = tables.get(NFET_DEVICE, corner.name)
-        cvcm = vcm / design["design"]["vdd"] * corner.vdd
-        point = table.values(("gds", "vth"), VDDD_LOW - cvcm, 0.0, cvcm, SWITCH_L, SWITCH_FINGER)
-        overdrive = VDDD_LOW - cvcm - point["vth"]
-        if overdrive < OVERDRIVE:
-            raise NpathError(f"switch overdrive {overdrive:.3f} V at {corner.name} with vddd at "
-                             f"{VDDD_LOW} V, under {OVERDRIVE} V")
-        worst = max(worst, 1 / point["gds"])
+    worst, _ = slowest_switch(tables, corners, vcm / design["design"]["vdd"])
     down = fingers(worst / (RON_SHARE * BRANCH), SWITCH_FINGER)
     side = {"w": snap(down["w"] / math.sqrt(2)), "l": SWITCH_L, "nf": down["nf"]}
 
@@ -451,6 +442,23 @@ def size(design, tables, corners, request, report=lambda line: None):
         report(f"the attenuation at 50 MHz reaches only {least:.1f} dB, under the {ATTENUATION:g} dB "
                f"stretch row; sized for the binding rows")
     return sized
+
+
+def slowest_switch(tables, corners, share):
+    """The largest on-resistance of a um of switch over the corners, with vddd at 1.425 V and
+    the source at VCM, and the corner where it falls. A corner without the overdrive is refused."""
+    worst, where = None, None
+    for corner in corners:
+        table = tables.get(NFET_DEVICE, corner.name)
+        cvcm = share * corner.vdd
+        point = table.values(("gds", "vth"), VDDD_LOW - cvcm, 0.0, cvcm, SWITCH_L, SWITCH_FINGER)
+        overdrive = VDDD_LOW - cvcm - point["vth"]
+        if overdrive < OVERDRIVE:
+            raise NpathError(f"switch overdrive {overdrive:.3f} V at {corner.name} with vddd at "
+                             f"{VDDD_LOW} V, under {OVERDRIVE} V")
+        if worst is None or 1 / point["gds"] > worst:
+            worst, where = 1 / point["gds"], corner.name
+    return worst, where
 
 
 def settling_time(design, tables, corners, up, vcm):

@@ -227,3 +227,48 @@ def test_weights_follow_square_root_of_two(written):
           f"and {switches['side']['w']} um, ratio {width:.4f}, sqrt 2 = {math.sqrt(2):.5f}")
     assert abs(ratio / math.sqrt(2) - 1) < 0.003
     assert abs(width / math.sqrt(2) - 1) < 0.01
+
+
+# Worst corner in both orders
+
+class FakeTable:
+    def __init__(self, gds, vth):
+        self.gds, self.vth = gds, vth
+
+    def values(self, quantities, vgs, vds, vsb, l, w):
+        return {"gds": self.gds, "vth": self.vth}
+
+
+class FakeTables:
+    def __init__(self, tables):
+        self.tables = tables
+
+    def get(self, device, corner_name):
+        return self.tables[corner_name]
+
+
+def test_slowest_switch_is_picked_in_both_orders():
+    from atalaya import kit, npath
+
+    corners = [kit.Corner("a", "tt", 27, 1.5), kit.Corner("b", "ss", 85, 1.5)]
+    for slow in ("a", "b"):
+        tables = FakeTables({name: FakeTable(1e-4 if name == slow else 3e-4, 0.4)
+                             for name in ("a", "b")})
+        worst, where = npath.slowest_switch(tables, corners, 1 / 3)
+        print(f"  slow corner {slow}: {worst:.0f} ohm um at {where}")
+        assert where == slow and abs(worst - 1e4) < 1e-6
+
+
+def test_switch_just_under_the_overdrive_is_refused():
+    from atalaya import kit, npath
+
+    corners = [kit.Corner("a", "tt", 27, 1.5)]
+    # vddd 1.425 V less VCM 0.5 V is 0.925 V, so a threshold of 0.676 V leaves 0.249 V
+    for vth, refused in ((0.674, False), (0.676, True)):
+        tables = FakeTables({"a": FakeTable(1e-4, vth)})
+        if refused:
+            with pytest.raises(npath.NpathError, match="overdrive"):
+                npath.slowest_switch(tables, corners, 1 / 3)
+        else:
+            npath.slowest_switch(tables, corners, 1 / 3)
+        print(f"  threshold {vth} V: {'refused' if refused else 'kept'}")
