@@ -1,21 +1,16 @@
 #!/usr/bin/env python3
 # Core start-up post script
 
-import math
 import os
-import re
 import sys
 from pathlib import Path
 
-from records import read_table
+from records import read_logged, read_table
 from settling import settle_time
 
 SETTLED = ("enable_ns", "final_iref", "final_vcm", "final_cm0", "final_cm1", "final_cm2", "final_cm3",
            "final_pinp", "final_pinn")
 COLUMNS = ("time", "iref", "vcm", "cm0", "cm1", "cm2", "cm3", "pinp", "pinn")
-LEADING_NAME = re.compile(r"\s*(\w+)")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-SETTLED_LINE = re.compile(rf"\s*(\w+)\s*=\s*({NUMBER})\s*")
 
 # figure, waveforms, tolerance, mode, unit of the band in messages
 FIGURES = (
@@ -31,36 +26,8 @@ class PostError(Exception):
 
 
 def read_settled(folder):
-    # read the log of this run
-    path = folder / "run.log"
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise PostError(f"cannot read {path}: {error.strerror or error}")
-
-    # pick out the enable time and settled values
-    # A line whose first word is one of these names must parse in full, so a garbled value
-    # fails here and is never skipped as an unrelated line.
-    settled = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        leading = LEADING_NAME.match(line)
-        if not leading or leading[1] not in SETTLED:
-            continue
-        name = leading[1]
-        found = SETTLED_LINE.fullmatch(line)
-        if not found:
-            raise PostError(f"{path} line {number}: cannot read {name} from {line.strip()!r}")
-        if name in settled:
-            raise PostError(f"{path} line {number}: {name} is printed more than once")
-        settled[name] = float(found[2])
-        if not math.isfinite(settled[name]):
-            raise PostError(f"{path} line {number}: {name} = {found[2]} is not finite")
-
-    # check every value is there
-    for name in SETTLED:
-        if name not in settled:
-            raise PostError(f"{path} has no {name} line")
-    return settled
+    # read the enable time and settled values of this run
+    return read_logged(folder / "run.log", SETTLED, PostError)
 
 
 def read_waveforms(folder):

@@ -3,20 +3,15 @@
 
 import bisect
 import cmath
-import json
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
-from records import read_table
+from records import read_logged, read_predictions, read_table
 
 COLUMNS = ("time", "pin", "out")
 LOGGED = ("fclk", "window_start", "window_stop")
-LEADING_NAME = re.compile(r"\s*(\w+)")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-LOGGED_LINE = re.compile(rf"\s*(\w+)\s*=\s*({NUMBER})\s*")
 
 # prediction key for each clock
 KEYS = ((100e6, "gain_100_db"), (300e6, "gain_300_db"), (500e6, "gain_500_db"))
@@ -33,34 +28,8 @@ class PostError(Exception):
     pass
 
 
-def reject_constant(word):
-    raise ValueError(f"{word} is not a number")
-
-
 def read_predicted(arguments, corner):
-    # find the predictions file and corner
-    if len(arguments) != 1:
-        raise PostError("usage: gain.py PREDICTIONS_JSON")
-    if not corner:
-        raise PostError("SIGNOFF_CORNER is not set")
-    path = Path(arguments[0])
-
-    # load the predictions
-    try:
-        predictions = json.loads(path.read_text(), parse_constant=reject_constant)
-    except OSError as error:
-        raise PostError(f"cannot read {path}: {error.strerror or error}")
-    except ValueError as error:
-        raise PostError(f"{path} is not valid JSON: {error}")
-
-    # take the entry for this corner
-    table = predictions.get("npath") if isinstance(predictions, dict) else None
-    if not isinstance(table, dict):
-        raise PostError(f"{path} has no npath table")
-    entry = table.get(corner)
-    if not isinstance(entry, dict):
-        raise PostError(f"{path} has no npath prediction for corner {corner}")
-    return path, entry
+    return read_predictions(arguments, corner, "npath", "gain.py", PostError)
 
 
 def prediction_key(fclk):
@@ -78,36 +47,10 @@ def predicted_gain(path, entry, corner, key):
     return float(value)
 
 
-def read_logged(folder):
-    # read the log of this run
+def read_log(folder):
+    # read the clock and window lines of this run
     path = folder / "run.log"
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise PostError(f"cannot read {path}: {error.strerror or error}")
-
-    # pick out the clock and window lines
-    # A line whose first word is one of these names must parse in full, so a garbled value
-    # fails here and is never skipped as an unrelated line.
-    logged = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        leading = LEADING_NAME.match(line)
-        if not leading or leading[1] not in LOGGED:
-            continue
-        name = leading[1]
-        found = LOGGED_LINE.fullmatch(line)
-        if not found:
-            raise PostError(f"{path} line {number}: cannot read {name} from {line.strip()!r}")
-        if name in logged:
-            raise PostError(f"{path} line {number}: {name} is printed more than once")
-        logged[name] = float(found[2])
-        if not math.isfinite(logged[name]):
-            raise PostError(f"{path} line {number}: {name} = {found[2]} is not finite")
-
-    # check every value is there and usable
-    for name in LOGGED:
-        if name not in logged:
-            raise PostError(f"{path} has no {name} line")
+    logged = read_logged(path, LOGGED, PostError)
     if logged["fclk"] <= 0:
         raise PostError(f"{path}: fclk = {logged['fclk']:g} is not positive")
     if logged["window_stop"] <= logged["window_start"]:
@@ -231,7 +174,7 @@ def main():
         path, entry = read_predicted(sys.argv[1:], corner)
         if not folder:
             raise PostError("SIGNOFF_DIR is not set")
-        logged = read_logged(Path(folder))
+        logged = read_log(Path(folder))
         check_clock(logged, os.environ.get("SIGNOFF_FCLK"))
         data, waveforms = read_waveforms(Path(folder))
         begin, end, count = measurement_span(data, waveforms["time"], logged)

@@ -1,16 +1,14 @@
 #!/usr/bin/env python3
 # OTA bench post script
 
-import json
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
+from records import STRICT, read_logged, read_predictions
+
 FIGURES = ("dc_gain_db", "ugb_mhz")
-LEADING_NAME = re.compile(r"\s*(\w+)")
-FIGURE_LINE = re.compile(r"(\w+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 
 
 class PostError(Exception):
@@ -18,30 +16,11 @@ class PostError(Exception):
 
 
 def read_simulated(folder):
-    # read the log of this run
+    # read the figure lines of this run
     if not folder:
         raise PostError("SIGNOFF_DIR is not set")
     path = Path(folder) / "run.log"
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise PostError(f"cannot read {path}: {error.strerror or error}")
-
-    # pick out the figure lines
-    # A line whose first word is a figure name must parse in full, so a garbled value fails
-    # here and is never skipped as an unrelated line.
-    simulated = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        leading = LEADING_NAME.match(line)
-        if not leading or leading[1] not in FIGURES:
-            continue
-        name = leading[1]
-        figure = FIGURE_LINE.fullmatch(line.rstrip())
-        if not figure:
-            raise PostError(f"{path} line {number}: cannot read {name} from {line.strip()!r}")
-        if name in simulated:
-            raise PostError(f"{path} line {number}: {name} is printed more than once")
-        simulated[name] = float(figure[2])
+    simulated = read_logged(path, FIGURES, PostError, STRICT)
 
     # check every figure is there and usable
     for name in FIGURES:
@@ -54,33 +33,8 @@ def read_simulated(folder):
     return simulated
 
 
-def reject_constant(word):
-    raise ValueError(f"{word} is not a number")
-
-
 def read_predicted(arguments, corner):
-    # find the predictions file and corner
-    if len(arguments) != 1:
-        raise PostError("usage: ota.py PREDICTIONS_JSON")
-    if not corner:
-        raise PostError("SIGNOFF_CORNER is not set")
-    path = Path(arguments[0])
-
-    # load the predictions
-    try:
-        predictions = json.loads(path.read_text(), parse_constant=reject_constant)
-    except OSError as error:
-        raise PostError(f"cannot read {path}: {error.strerror or error}")
-    except ValueError as error:
-        raise PostError(f"{path} is not valid JSON: {error}")
-
-    # take the entry for this corner
-    table = predictions.get("ota") if isinstance(predictions, dict) else None
-    if not isinstance(table, dict):
-        raise PostError(f"{path} has no ota table")
-    entry = table.get(corner)
-    if not isinstance(entry, dict):
-        raise PostError(f"{path} has no ota prediction for corner {corner}")
+    path, entry = read_predictions(arguments, corner, "ota", "ota.py", PostError)
 
     # check the fields
     # JSON true and false are ints in Python, so they are refused by name.

@@ -52,3 +52,74 @@ def read_table(path, columns, error):
             raise error(f"{path}: time does not rise after {times[position - 1]:g} s "
                         f"(data row {position + 1})")
     return waveforms
+
+
+# Figure lines of run.log: a strict form for the figures that the deck prints itself, and a
+# form with free spacing for the timing lines
+LEADING_NAME = re.compile(r"\s*(\w+)")
+STRICT = re.compile(rf"(\w+) = ({NUMBER})")
+LOOSE = re.compile(rf"\s*(\w+)\s*=\s*({NUMBER})\s*")
+
+
+def read_logged(path, names, error, form=LOOSE):
+    """The value of each named line of a log, each exactly once and finite.
+
+    A line whose first word is one of the names must parse in full, so a garbled value fails
+    and is never skipped as an unrelated line.
+    """
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as failure:
+        raise error(f"cannot read {path}: {failure.strerror or failure}")
+    logged = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        leading = LEADING_NAME.match(line)
+        if not leading or leading[1] not in names:
+            continue
+        name = leading[1]
+        found = form.fullmatch(line.rstrip() if form is STRICT else line)
+        if not found:
+            raise error(f"{path} line {number}: cannot read {name} from {line.strip()!r}")
+        if name in logged:
+            raise error(f"{path} line {number}: {name} is printed more than once")
+        logged[name] = float(found[2])
+        if not math.isfinite(logged[name]):
+            raise error(f"{path} line {number}: {name} = {found[2]} is not finite")
+    for name in names:
+        if name not in logged:
+            raise error(f"{path} has no {name} line")
+    return logged
+
+
+def reject_constant(word):
+    raise ValueError(f"{word} is not a number")
+
+
+def read_predictions(arguments, corner, block, script, error):
+    """The predictions of one corner from the block of predictions.json given as argument."""
+    import json
+    from pathlib import Path
+
+    # find the predictions file and corner
+    if len(arguments) != 1:
+        raise error(f"usage: {script} PREDICTIONS_JSON")
+    if not corner:
+        raise error("SIGNOFF_CORNER is not set")
+    path = Path(arguments[0])
+
+    # load the predictions
+    try:
+        predictions = json.loads(path.read_text(), parse_constant=reject_constant)
+    except OSError as failure:
+        raise error(f"cannot read {path}: {failure.strerror or failure}")
+    except ValueError as failure:
+        raise error(f"{path} is not valid JSON: {failure}")
+
+    # take the entry for this corner
+    table = predictions.get(block) if isinstance(predictions, dict) else None
+    if not isinstance(table, dict):
+        raise error(f"{path} has no {block} table")
+    entry = table.get(corner)
+    if not isinstance(entry, dict):
+        raise error(f"{path} has no {block} prediction for corner {corner}")
+    return path, entry
