@@ -54,7 +54,7 @@ class BiasError(Exception):
     pass
 
 
-def bench_context(design):
+def bench_context(design, bench):
     return dict(CORE_BENCH, vdd=design["design"]["vdd"], outputs=OUTPUTS)
 
 

@@ -13,7 +13,7 @@ LAYOUT = False
 VARIANTS = {"branch": ("down", "cmid", 0), "branch_side": ("side", "cmid_side", 1)}
 
 
-def bench_context(design):
+def bench_context(design, bench):
     return {}
 
 

@@ -9,7 +9,7 @@ LAYOUT = False
 FINGER = 4.0
 
 
-def bench_context(design):
+def bench_context(design, bench):
     return {}
 
 

@@ -8,17 +8,39 @@ PATHS = 4
 PORTS = ["vdda", "vddd", "vss", "inp", "inn", "outp", "outn"] + \
     [f"ph{k}" for k in range(PHASES)] + ["en"]
 MATCHED = ()
-BENCHES = {"gain": "gain.sp.j2"}
+BENCHES = {"gain": "gain.sp.j2", "harmonics": "harmonics.sp.j2", "sweep": "sweep.sp.j2"}
 LAYOUT = False
 
-# Gain testbench: the source, its coupling, the pin load and the settling before the window
-GAIN_BENCH = {"source": 100.0, "coupling": "10p", "load": "50f", "settle_ns": 300,
-              "window_periods": 20, "steps_per_period": 80, "amplitude": 0.01}
+# Tone testbenches: the source, its coupling, the pin load and the time step. Each window holds
+# three equal parts for the settled check.
+TONE_BENCH = {"source": 100.0, "coupling": "10p", "load": "50f", "steps_per_period": 80}
+GAIN_BENCH = {"settle_ns": 300, "window_periods": 12, "amplitude": 0.01}
+HARMONICS_BENCH = {"settle_ns": 150, "window_periods": 12, "amplitude": 0.01,
+                   "harmonics": (1, 3, 5)}
+
+# Sweep tones on a 2 MHz grid, positive offsets at 2 mod 4 and negative ones at 0 mod 4, so no
+# image falls on a tone, and the 50 MHz tone of the attenuation row. The window holds one grid
+# period and two shifts, for three coherent windows in the settled check.
+SWEEP_BENCH = {"settle_ns": 200, "amplitude": 0.0025, "grid_mhz": 2, "shift_periods": 5,
+               "offsets_mhz": (0, 2, -4, 6, -8, 10, -12, 50)}
 
 
-def bench_context(design):
-    return dict(GAIN_BENCH, vdd=design["design"]["vdd"], vcm=design["design"]["vcm"],
-                phases=PHASES, fclk=design["npath"]["fclk"])
+def bench_context(design, bench):
+    fclk = design["npath"]["fclk"]
+    common = dict(TONE_BENCH, vdd=design["design"]["vdd"], vcm=design["design"]["vcm"],
+                  phases=PHASES, fclk=fclk)
+    if bench == "gain":
+        return dict(common, **GAIN_BENCH)
+    if bench == "harmonics":
+        return dict(common, **HARMONICS_BENCH)
+
+    # the sweep's window is one period of its grid, a whole number of clock periods
+    periods = fclk / (SWEEP_BENCH["grid_mhz"] * 1e6)
+    if abs(periods - round(periods)) > 1e-9 * periods:
+        raise ValueError(f"fclk {fclk:g} Hz is no whole multiple of the sweep's "
+                         f"{SWEEP_BENCH['grid_mhz']} MHz grid, so its window can't be coherent")
+    return dict(common, **SWEEP_BENCH,
+                window_periods=round(periods) + 2 * SWEEP_BENCH["shift_periods"])
 
 
 def cell(design):

@@ -18,7 +18,7 @@ MATCHED = ("pair", "cmpair")
 BENCHES = {"ota": "ota_bench.sp.j2"}
 
 
-def bench_context(design):
+def bench_context(design, bench):
     return {}
 
 

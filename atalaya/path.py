@@ -10,7 +10,7 @@ BENCHES = {}
 LAYOUT = False
 
 
-def bench_context(design):
+def bench_context(design, bench):
     return {}
 
 

@@ -18,7 +18,9 @@ worked out without simulation. Each of them was recomputed or simulated for
 this page, as described under `Runs behind DR-16 to DR-20`_, and each holds.
 Their rules are not yet part of the plan. DR-20 is an architecture change of
 the OTA that was made after both reviews, and DR-21 to DR-25 come from the
-review of that change.
+review of that change. DR-29 to DR-33 come from the review of the plan after
+the first filter on the schematic, DR-34 from the second simulations of the
+harmonics bench, and DR-35 from its first mismatch samples.
 
 Findings
 --------
@@ -356,6 +358,86 @@ Findings
      - The sizing comment now says so. The kick could be sized from the
        highest resting level of ``vnc``.
      - The ``core_startup`` rows at the five locked corners.
+
+   * - DR-29
+     - serious
+     - Tones at fclk and 3·fclk in one run: any asymmetry (16 ps of skew on
+       one side branch, a mismatch sample) opens the 3·fclk tone's transfer
+       to fclk, which then lies on the fclk tone's own bin and is lost, so
+       HR3 reads 6 to 7 dB high. Offsets placed symmetrically about fclk fail
+       the same way through their images.
+     - The ``harmonics`` bench runs the tones at fclk, 3·fclk and 5·fclk
+       each alone. The ``sweep`` bench puts its offsets on a 2 MHz grid,
+       positive at 2 mod 4 MHz and negative at 0 mod 4 MHz, so every image
+       lands on an empty bin.
+     - The ``harmonics`` and ``sweep`` benches. The shared sweep run against
+       one run a tone on a mismatch sample (``python3 -m atalaya.tone_study
+       images``, ``doc/npath.md``).
+   * - DR-30
+     - serious
+     - A 2-core CI machine: 175 tones at 30 s are 87.5 core-minutes before
+       DRC, LVS and extraction, and the start-up references, the clocked
+       supply run and the faults' rebuilds were not counted.
+     - Every run counted against 75 core-minutes for the whole
+       ``signoff run``. Each tone bench prints ``cpu_s``, ngspice's own
+       analysis time, and ``make check`` prints the CPU of the whole run.
+     - The CPU table of ``doc/npath.md``. Not met yet: pending row
+       ``atalaya:ci_budget``.
+   * - DR-31
+     - serious
+     - ``weight_half`` gives HR3 of 32.1 dB at tt and 31.1 dB at ff_cold on
+       the schematic, so ``spec:hr3`` (30 dB) can't catch it.
+     - The fault stays against ``spec:hr3``, listed as not caught. A second
+       entry, ``weight_half_design``, holds the same patch to the 40 dB
+       ``hr3_design`` row.
+     - Both fault entries and the pending row of the first.
+   * - DR-32
+     - medium
+     - The path loop crosses over near 300 to 470 MHz while its load
+       switches at 2·fclk, so a held-clock AC probe describes neither state.
+     - Once, at ss_hot and ff_cold, the held figure is compared with the
+       clocked filter, and the worse is reported.
+     - Not yet covered: the ``loop`` bench is the next step of the order of
+       work (pending row ``atalaya:bench_loop``).
+   * - DR-33
+     - medium
+     - The midpoint MIMs put the filter near 0.2 mm², and 400 to 800 µm of
+       met3 on the output nets adds 35 to 70 fF to each 50 fF load, which
+       the model puts at 0.7 dB and 1.5 dB at ss_hot and 300 MHz, where
+       0.44 dB of gain margin is left.
+     - Midpoint MIMs counted in the area, up-conversion pairs gathered at
+       the output pins, output and phase wiring carried into the model.
+     - Not yet covered: the model and layout steps of the order of work
+       (pending rows ``atalaya:cell_path`` and ``atalaya:cell_npath300``).
+   * - DR-34
+     - medium
+     - On the schematic the transfer of a 3·fclk or 5·fclk tone to fclk
+       reads −50 to −58 dB and moves with the time step and tolerance (−56.3
+       dB at T/80, −47.6 dB at T/60, −58.7 dB at T/160 with a relative
+       tolerance of 1e-4, for the 3·fclk tone at tt). It is a numerical
+       floor, and it sets HR5 at tt and ss_hot.
+     - The bench prints each transfer beside the rejection, and the level of
+       the empty bins of each run (``hr3_floor_db``, ``hr5_floor_db``).
+       Error that repeats every period lands on the multiples of fclk and
+       does not show in the empty bins, so the step study of
+       ``doc/npath.md`` stands for it.
+     - ``doc/npath.md``, section on the harmonics bench.
+   * - DR-35
+     - serious
+     - Found on the first mismatch samples: the paths' DC offsets (10 to
+       30 mV at the OTA outputs) are up-converted by the output windows into
+       a tone at fclk, 3·fclk and 5·fclk of their own. It read −9.5 to
+       +6.1 dB of the fclk tone's output at fclk, so HR3 read −6 to 22 dB in
+       ten samples at tt, where the transfers themselves give 47 to 51 dB.
+     - The ``harmonics`` bench runs a fourth time without a tone and takes
+       that output off each tone's output before the transfers are formed.
+       It prints the level as ``spur_fclk_dbc``. The ``gain`` and ``sweep``
+       benches do not do so yet. On the schematic at the locked corners the
+       level is under −200 dBc, but an extracted filter with a systematic
+       offset will need it.
+     - ``spur_fclk_dbc`` of the ``harmonics`` bench. Pending row
+       ``atalaya:bench_offset_spur`` for the gain and sweep benches and for
+       the spur as a figure of the filter.
 
 DR-26 to DR-28 come from a review of the bias cell and the enable kicks by a
 reviewer who had no part in them and had the requirements, the plan, the

@@ -17,12 +17,14 @@ RUN_LOG = (ROOT / "tests" / "cases" / "gain_run.txt").read_text()
 PREDICTIONS = "designs/npath300/predictions.json"
 
 FCLK = 300e6
-PERIODS = 20
-SETTLING_PERIODS = 60
+PERIODS = 21
+SETTLING_PERIODS = 90
 PIN = 0.1
 OUT = PIN * 10 ** (10 / 20)
 RIPPLE = {2: 0.05, 3: 0.05, 4: 0.05, 8: 0.05}
 PREDICTED = {"gain_100_db": 10.3, "gain_300_db": 10.2, "gain_500_db": 9.4}
+SETTLED_DB = 0.05
+CPU = "cpu_s = 48.10\n"
 
 
 def window(fclk=FCLK, periods=PERIODS):
@@ -62,13 +64,13 @@ def wrdata(times, pin, out, names=("time", "pin", "out")):
 
 
 def run_log(fclk=FCLK, start=None, stop=None):
-    """The case log with the clock and window printed to five digits, as the deck does."""
+    """The case log with the clock and window printed to six digits, as ngspice does."""
     default_start, default_stop = window(fclk)
     values = {"fclk": fclk, "window_start": default_start if start is None else start,
               "window_stop": default_stop if stop is None else stop}
     text = RUN_LOG
     for name, value in values.items():
-        text, count = re.subn(rf"(?m)^{name} = .*$", f"{name} = {value:.5g}", text)
+        text, count = re.subn(rf"(?m)^{name} = .*$", f"{name} = {value:.6G}", text)
         assert count == 1
     return text
 
@@ -124,7 +126,9 @@ def test_one_point(tmp_path):
     print("\n  pin 0.1 V, out 0.316 V at 300 MHz, ripple at 2, 3, 4, 8 fclk, uneven steps")
     done, figures = run_post(tmp_path)
     assert done.returncode == 0
-    assert set(figures) == {"gain_db", "gain_error_db"}
+    assert set(figures) == {"cpu_s", "gain_db", "gain_error_db"}
+    assert done.stdout.startswith(CPU)
+    assert figures["cpu_s"] == 48.1
     assert figures["gain_db"] == pytest.approx(10.0, abs=0.01)
     assert figures["gain_error_db"] == pytest.approx(0.2, abs=0.01)
     assert "void" not in done.stderr
@@ -142,9 +146,9 @@ def test_project_predictions(tmp_path):
 def test_wrong_bin(tmp_path):
     # expect -60 dB from a 0.1 mV tone, never the -6 dB of the ripple at 2 fclk and above
     # The grid is finer here because the straight lines through 50 mV at 8 fclk put some
-    # microvolts into the fclk bin at 200 steps a period, which would move the halves apart.
+    # microvolts into the fclk bin at 200 steps a period, which would move the parts apart.
     start, stop = window()
-    times = uneven_grid(start, stop, per_period=1000)
+    times = uneven_grid(start, stop, per_period=2000)
     data = wrdata(times, tone(times, PIN), filtered(times, 1e-4))
     print("\n  out holds 0.1 mV at fclk and 50 mV at 2, 3, 4 and 8 fclk")
     done, figures = run_post(tmp_path, data=data)
@@ -177,6 +181,15 @@ def test_inverted(tmp_path, pin_sign, out_sign):
     assert figures["gain_db"] == pytest.approx(10.0, abs=0.01)
 
 
+def test_double_amplitude(tmp_path):
+    # expect twice the out tone to add 20 log10(2) dB
+    print("\n  out 0.316 V, then 0.632 V")
+    done, single = run_post(tmp_path)
+    doubled, double = run_post(tmp_path, data=standard_data(out_amplitude=2 * OUT))
+    assert done.returncode == 0 and doubled.returncode == 0
+    assert double["gain_db"] - single["gain_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
+
+
 @pytest.mark.parametrize("fclk, key", [(100e6, "gain_100_db"), (300e6, "gain_300_db"),
                                        (500e6, "gain_500_db")])
 def test_prediction_per_clock(tmp_path, fclk, key):
@@ -204,7 +217,7 @@ def test_other_clock(tmp_path):
     print("\n  fclk 200 MHz")
     done, figures = run_post(tmp_path, data=standard_data(fclk), log=run_log(fclk), fclk="2e+08")
     assert done.returncode == 0
-    assert set(figures) == {"gain_db"}
+    assert set(figures) == {"cpu_s", "gain_db"}
     assert figures["gain_db"] == pytest.approx(10.0, abs=0.01)
     assert "gain_error_db skipped" in done.stderr
 
@@ -217,21 +230,23 @@ def test_clock_within_tolerance(tmp_path):
     assert figures["gain_db"] == pytest.approx(10.0, abs=0.01)
 
 
-def test_odd_periods(tmp_path):
-    # expect 21 periods to measure, with halves of 10 periods each
-    start, stop = window(periods=21)
-    print("\n  window of 21 periods")
-    done, figures = run_post(tmp_path, data=standard_data(periods=21), log=run_log(stop=stop))
+@pytest.mark.parametrize("periods", [3, 12, 27])
+def test_other_window(tmp_path, periods):
+    # expect any multiple of 3 periods to measure, in three parts of equal gain
+    start, stop = window(periods=periods)
+    print(f"\n  window of {periods} periods")
+    done, figures = run_post(tmp_path, data=standard_data(periods=periods), log=run_log(stop=stop))
     assert done.returncode == 0
     assert figures["gain_db"] == pytest.approx(10.0, abs=0.01)
-    assert "first 10 periods" in done.stderr and "last 10 periods" in done.stderr
+    assert f"{periods} periods from" in done.stderr
+    assert re.search(r"parts 10\.00\d\d, 10\.00\d\d, 10\.00\d\d dB", done.stderr)
 
 
 def test_window_not_whole(tmp_path):
-    # expect an error for 20.5 periods
-    start, stop = window(periods=20.5)
-    print("\n  window of 20.5 periods")
-    done, figures = run_post(tmp_path, data=standard_data(periods=20.5), log=run_log(stop=stop))
+    # expect an error for 21.5 periods
+    start, stop = window(periods=21.5)
+    print("\n  window of 21.5 periods")
+    done, figures = run_post(tmp_path, data=standard_data(periods=21.5), log=run_log(stop=stop))
     assert done.returncode == 1
     assert done.stdout == ""
     assert "not a whole number" in done.stderr
@@ -239,35 +254,106 @@ def test_window_not_whole(tmp_path):
 
 # settling
 
+def settling_db(stderr):
+    """The settling bound that the script reports on stderr, or None."""
+    found = re.search(r"settling within (\S+) dB", stderr)
+    return float(found[1]) if found else None
+
+
 def rising(times, begin, end, rise):
     """Output tone whose amplitude rises along a line by rise over the window."""
     carrier = tone(times, OUT, 1, 0.7)
     return [(1 + rise * (time - begin) / (end - begin)) * value for time, value in zip(times, carrier)]
 
 
-@pytest.mark.parametrize("rise", [0.015, 0.02], ids=["1.5 %", "2 %"])
+def line_bound_db(rise):
+    """Settling bound in dB of a gain that rises along a line by rise over the window.
+
+    The parts step by rise / 3 each, so the ratio is capped at 0.9 and the first step taken as
+    the second over 0.9.
+    """
+    first = rise / 3 / 0.9
+    bound = first * (1 + 0.9 + 0.81) / (3 * (1 - 0.9))
+    return 20 * math.log10(1 + bound / (1 + rise / 2))
+
+
+@pytest.mark.parametrize("rise", [0.002, 0.015, 0.02], ids=["0.2 %", "1.5 %", "2 %"])
 def test_unsettled(tmp_path, rise):
-    # expect both figures void, the halves being rise / 2 apart (0.065 and 0.086 dB)
+    # expect both figures void and cpu_s alone on stdout
     start, stop = window()
     times = uneven_grid(start, stop)
     data = wrdata(times, tone(times, PIN), rising(times, start, stop, rise))
-    print(f"\n  out rising {100 * rise:g} % along a line over the window")
+    print(f"\n  out rising {100 * rise:g} % along a line over the window, bound "
+          f"{line_bound_db(rise):.4f} dB")
     done, figures = run_post(tmp_path, data=data)
     assert done.returncode == 0
-    assert done.stdout == ""
+    assert done.stdout == CPU
+    assert settling_db(done.stderr) == pytest.approx(line_bound_db(rise), rel=0.02)
+    assert settling_db(done.stderr) > SETTLED_DB
     assert "gain_db and gain_error_db void" in done.stderr
     assert "has not settled" in done.stderr
 
 
 def test_slow_drift(tmp_path):
-    # expect a drift of 0.2 % over the window to pass, halves 0.009 dB apart
+    # expect a drift of 0.1 % over the window to pass with a bound of 0.029 dB
+    # The tone's negative-frequency half moves each part a little, so the bound is held to 2 %.
     start, stop = window()
     times = uneven_grid(start, stop)
-    data = wrdata(times, tone(times, PIN), rising(times, start, stop, 0.002))
-    print("\n  out rising 0.2 % along a line over the window")
+    data = wrdata(times, tone(times, PIN), rising(times, start, stop, 0.001))
+    print(f"\n  out rising 0.1 % along a line over the window, bound {line_bound_db(0.001):.4f} dB")
     done, figures = run_post(tmp_path, data=data)
     assert done.returncode == 0
-    assert figures["gain_db"] == pytest.approx(20 * math.log10(OUT * 1.001 / PIN), abs=0.005)
+    assert settling_db(done.stderr) == pytest.approx(line_bound_db(0.001), rel=0.02)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(OUT * 1.0005 / PIN), abs=0.005)
+
+
+def decaying(times, begin, size, tau):
+    """Output tone with ripple, its amplitude settling as 1 - size exp(-(t - begin) / tau)."""
+    carrier = tone(times, OUT, 1, 0.7)
+    return [other + (1 - size * math.exp(-(time - begin) / tau)) * value
+            for time, value, other in zip(times, carrier, filtered(times, 0.0))]
+
+
+def settling_run(folder, ratio, left_db):
+    """Run an out tone that decays by ratio a part, its window mean left_db below its limit."""
+    start, stop = window()
+    width = stop - start
+    tau = width / 3 / math.log(1 / ratio)
+
+    # size the decay so the window mean lies left_db below the limit
+    shortfall = 1 - 10 ** (-left_db / 20)
+    size = shortfall / (tau / width * (1 - math.exp(-width / tau)))
+    times = uneven_grid(start, stop)
+    data = wrdata(times, tone(times, PIN), decaying(times, start, size, tau))
+    print(f"\n  tau {tau * 1e9:.2f} ns (ratio {ratio:g} a part), size {size:.5f}, "
+          f"window mean {left_db:g} dB below the limit")
+    done, figures = run_post(folder, data=data)
+    estimate = settling_db(done.stderr)
+    print(f"  bound {estimate} dB, true {left_db:g} dB, limit {SETTLED_DB:g} dB")
+    return done, figures, estimate
+
+
+@pytest.mark.parametrize("ratio", [0.2, 0.8])
+def test_settling_above_limit(tmp_path, ratio):
+    # expect a void with 0.055 dB left to settle
+    # The bound can read up to 3 % low here, from the tone's negative-frequency half at the
+    # short tau and from the uneven grid at the ratio of 0.8.
+    done, figures, estimate = settling_run(tmp_path, ratio, 0.055)
+    assert done.returncode == 0
+    assert estimate == pytest.approx(0.055, abs=0.003)
+    assert done.stdout == CPU
+    assert "gain_db and gain_error_db void" in done.stderr
+
+
+@pytest.mark.parametrize("ratio", [0.2, 0.8])
+def test_settling_below_limit(tmp_path, ratio):
+    # expect the window's own gain, 0.045 dB under the settled 10 dB
+    done, figures, estimate = settling_run(tmp_path, ratio, 0.045)
+    assert done.returncode == 0
+    assert estimate == pytest.approx(0.045, abs=0.003)
+    assert set(figures) == {"cpu_s", "gain_db", "gain_error_db"}
+    assert figures["gain_db"] == pytest.approx(10.0 - 0.045, abs=0.005)
+    assert figures["gain_db"] > 10.0 - SETTLED_DB
 
 
 # failures
@@ -302,10 +388,17 @@ def silent_pin():
     return wrdata(times, [0.0] * len(times), filtered(times))
 
 
-def one_period():
-    start, stop = window(periods=1)
+def periods_only(periods):
+    start, stop = window(periods=periods)
     times = uneven_grid(start, stop)
     return dict(data=wrdata(times, tone(times, PIN), filtered(times)), log=run_log(stop=stop))
+
+
+def analysis_time(value):
+    """The case log with its analysis time line given a new value."""
+    text, count = re.subn(r"(?m)^(Total analysis time \(seconds\) = ).*$", rf"\g<1>{value}", run_log())
+    assert count == 1
+    return text
 
 
 FIRST_VALUE = DEFAULT_DATA.splitlines()[40].split()[1]
@@ -323,15 +416,20 @@ FAILURES = {
     "nan value": dict(data=replace_value(DEFAULT_DATA, 40, FIRST_VALUE, "nan")),
     "non-rising time": dict(data=falling_time(DEFAULT_DATA)),
     "data short of window": dict(data=short_data()),
-    "one period": one_period(),
-    "stop before start": dict(log=run_log(start=3e-7)),
+    "one period": periods_only(1),
+    "20 periods": periods_only(20),
+    "stop before start": dict(log=run_log(start=4e-7)),
     "silent pin": dict(data=silent_pin()),
     "no run.log": dict(log=False),
     "missing fclk": dict(log=re.sub(r"(?m)^fclk = .*\n", "", run_log())),
     "missing window_start": dict(log=re.sub(r"(?m)^window_start = .*\n", "", run_log())),
     "missing window_stop": dict(log=re.sub(r"(?m)^window_stop = .*\n", "", run_log())),
-    "garbled fclk": dict(log=run_log().replace("fclk = 3e+08", "fclk = 3e+0.8")),
-    "fclk twice": dict(log=run_log() + "fclk = 3e+08\n"),
+    "garbled fclk": dict(log=run_log().replace("fclk = 3E+08", "fclk = 3E+0.8")),
+    "fclk twice": dict(log=run_log() + "fclk = 3E+08\n"),
+    "no analysis time": dict(log=re.sub(r"(?m)^Total analysis time.*\n", "", run_log())),
+    "analysis time twice": dict(log=run_log() + "Total analysis time (seconds) = 12.5\n"),
+    "garbled analysis time": dict(log=analysis_time("48..1")),
+    "negative analysis time": dict(log=analysis_time("-48.1")),
     "SIGNOFF_FCLK unset": dict(fclk=None),
     "SIGNOFF_FCLK garbled": dict(fclk="300 MHz"),
     "SIGNOFF_FCLK 0.2 % off": dict(fclk="3.006e+08"),

@@ -80,6 +80,8 @@ A corner is named by its locked name (ss_hot) or by its process (ss), which stan
 | `designs/npath300/benches/ota.sp` | OTA testbench deck |
 | `designs/npath300/benches/core_startup.sp`, `core_supply.sp` | testbench decks of the bias cell with four OTAs |
 | `designs/npath300/benches/gain.sp` | gain testbench of the whole filter, on the schematic until it is drawn |
+| `designs/npath300/benches/harmonics.sp` | harmonic-rejection testbench of the filter: tones at fclk, 3·fclk and 5·fclk, each in a run of its own, and a run without a tone |
+| `designs/npath300/benches/sweep.sp` | response of the filter around fclk: offset tones on a 2 MHz grid and the 50 MHz tone, in one run |
 | `designs/npath300/magic/CELL.tcl` | Magic script that draws the cell and writes its GDS, for `ota` and `bias` |
 
 The generated files are committed, and each says which command wrote it. Change the request or the tool and run `make emit` rather than editing them, because CI compares the committed files with a fresh run of the tables, the sizing and the emission. Tables and GDS go to `build/` and are never committed.
@@ -93,7 +95,11 @@ The OTA's output swing, common-mode loop and the crossings of the specification'
     python3 -m atalaya.study crossings --design npath300
     python3 -m atalaya.study core --design npath300
 
-Each prints a markdown table. The `core` study runs the bias cell's testbenches through `signoff sim` on the extracted cells, so it needs `make build` first. `doc/ota_study.md` gives the OTA's latest tables, `doc/ota.md` the OTA's design and its figures on the schematic and the extracted layout, `doc/bias.md` the bias cell with its figures and crossings, and `doc/design_review.rst` the design-review findings with what covers each.
+Each prints a markdown table. The tone testbenches of the filter have a second simulation of their own, which runs the shared sweep run against one run a tone on a mismatch sample at tt and prints the difference at each offset:
+
+    python3 -m atalaya.tone_study images --seed 7
+
+The `core` study runs the bias cell's testbenches through `signoff sim` on the extracted cells, so it needs `make build` first. `doc/ota_study.md` gives the OTA's latest tables, `doc/ota.md` the OTA's design and its figures on the schematic and the extracted layout, `doc/bias.md` the bias cell with its figures and crossings, and `doc/design_review.rst` the design-review findings with what covers each.
 
 ## Design file rules
 

@@ -68,24 +68,74 @@ The test requires 0.1 dB against G∞, 0.2 dB in gain and at the band edges, 2 d
 
 The cells `branch` (weight 1), `branch_side` (weight 1/√2), `driver`, `path` and `npath300` are emitted by `atalaya emit` as xschem schematics and symbols from the `[npath]` table, and `signoff` lists them with no layout yet. Each path holds one OTA, its three branches, RF‖CF on each side and four up-conversion pairs, and `npath300` holds the four paths, the bias cell and eight drivers.
 
-The `gain` testbench drives the filter's `ph0` to `ph7` with ideal 50% phases, each delayed by k·T/8, through the transistor-level drivers. The source is 100 Ω differential through 10 pF a pin, and each output pin carries 50 fF. The run starts with the pins at VCM, settles for 300 ns (six RF·CF at ss_hot), and records 20 clock periods. `benches/post/gain.py` takes the differential output over the differential pin voltage at fclk by the exact Fourier integral over that window, and voids the run when the two halves of the window differ by more than 0.05 dB.
+## Tone testbenches
 
-The table gives `signoff run signoff/npath300.toml` on the schematic at commit 06a936e beside the predictions of `atalaya size npath` on the same commit, in dB.
+The `gain`, `harmonics` and `sweep` testbenches share their conditions. Each drives `ph0` to `ph7` with ideal 50% phases, each delayed by k·T/8, through the transistor-level drivers. Phases 4 to 7 start high, as they stand at the start of every period once the filter has settled, so the first period does not kick the baseband nodes. The source is 100 Ω differential through 10 pF a pin, each output pin carries 50 fF, the pins start at VCM and the time step is at most T/80. Every figure is the differential output over the differential pin voltage (design review DR-3), taken by the exact Fourier integral of the straight lines through the samples. Each post script prints `cpu_s`, the analysis seconds that ngspice gives for its runs.
 
-| corner | 100 MHz, predicted | simulated | 300 MHz, predicted | simulated | 500 MHz, predicted | simulated |
-|---|---|---|---|---|---|---|
-| tt | 10.77 | 10.83 | 10.00 | 9.31 | 9.08 | 7.19 |
-| ss_hot | 10.52 | 10.40 | 9.51 | 8.44 | 8.23 | 5.09 |
-| ff_cold | 11.05 | 11.09 | 10.48 | 9.99 | 9.86 | 8.77 |
-| sf | 10.79 | 10.74 | 10.09 | 9.45 | 9.29 | 7.74 |
-| fs | 10.70 | 10.72 | 9.82 | 9.01 | 8.75 | 6.07 |
+| testbench | runs | settling | window | figures |
+|---|---|---|---|---|
+| `gain` | one tone at fclk, 10 mV | 300 ns | 12 clock periods | `gain_db`, `gain_error_db` |
+| `harmonics` | tones at fclk, 3·fclk and 5·fclk, 10 mV, each alone, and one run without a tone | 150 ns | 12 clock periods | `hr3_db`, `hr5_db`, each transfer, the empty-bin level and `spur_fclk_dbc` |
+| `sweep` | tones of 2.5 mV at fclk + 0, +2, −4, +6, −8, +10, −12 and +50 MHz together | 200 ns | one period of the 2 MHz grid and two shifts of 5 clock periods (533 ns) | `bw_mhz`, `att50_db`, `bw_error_pct` |
 
-The rows `gain` (at least 8 dB) and `gain_prediction` (at most 1.5 dB) hold on the schematic at every corner, the least gain 8.44 dB at ss_hot and 300 MHz and the largest error 1.07 dB there. They stay pending until the filter is drawn. The stretch row on the gain at 500 MHz is missed at four corners (5.09 dB at ss_hot), where the model is 1.1 dB to 3.1 dB high, because the loading that it averages over each period grows with fclk.
+### Settled check
 
-One tone of this testbench at tt and 300 MHz takes 48 s of CPU on the schematic (300 ns of settling and 20 periods at 80 steps a period), over the 30 s a tone that the CI budget allows for the extracted filter. The short form must therefore take fewer steps or a shorter settling once the filter is extracted.
+Each window is cut into three equal parts, or for the sweep into three windows of one grid period that are each shifted by 5 clock periods from the last, so that every part holds whole periods of every tone. A settling term that changes by a factor q from one part to the next leaves the mean of the three |d1|·|1 + q + q²|/(3·|1 − q|) from its settled value, where d1 is the step from the first part to the second and q the second step over the first, a complex ratio that also covers a ringing term. The post scripts take q from the three parts, cut its size to 0.9 where no decay shows, and count at least half the larger step, so scatter that no decaying term explains still weighs. The earlier check, the two halves of the window within 0.05 dB, understated the error of a wrong start by about 2.6 times. On the schematic at tt, a gain run with 200 ns of settling read 9.293 dB, 0.021 dB under a run with 600 ns, and the three-part bound gave 0.023 dB.
+
+The bound assumes one decaying term. `tests/test_tones.py` keeps two cases where it falls short as listed misses: a fast and a slow term together, where the bound read 0.19 against a true 0.30, and a term that decays by more than 0.9 a part.
+
+| testbench | what the bound does |
+|---|---|
+| `gain` | voids `gain_db` and `gain_error_db` when the gain may still move by more than 0.05 dB |
+| `harmonics` | lowers the gain and raises each transfer by its bound, so `hr3_db` and `hr5_db` are the least rejection that the run allows |
+| `sweep` | voids `bw_mhz` and `bw_error_pct` when moving every level by its bound and the fclk tone's moves the bandwidth by more than 2%, and voids `att50_db` when the two bounds of its tones add to more than 0.5 dB |
+
+### Harmonic rejection
+
+HR3 is the gain at fclk over the larger of the 3·fclk tone's transfers to 3·fclk and to fclk, and HR5 likewise. The three tones run alone, in three transients of one deck (`alterparam` and `reset`), because any asymmetry of the filter (a skewed phase line, a mismatch sample, an extracted path) puts the 3·fclk tone's transfer to fclk on the fclk tone's own bin (design review DR-29).
+
+The paths' DC offsets are up-converted by the output windows into a tone at fclk and its odd harmonics of their own. On the mismatch samples it read −9.5 dB to +6.1 dB of the fclk tone's output at fclk, so HR3 read −6 dB to 22 dB there before it was taken off, where the transfers give 47 dB to 51 dB (DR-35). The deck therefore runs a fourth time without a tone, and the post script takes that run's output off each tone run's output before the transfers are formed. It prints the level as `spur_fclk_dbc`. The same subtraction takes off the start-up transient that all four runs share.
+
+On the schematic the transfer of a 3·fclk or 5·fclk tone to fclk is a numerical floor rather than a figure of the circuit (DR-34). The 3·fclk tone at tt gave these transfers, with 300 ns of settling and 21 periods in each run:
+
+| time step, tolerance | to 3·fclk (dB) | to fclk (dB) | to 7·fclk (dB) | CPU (s) |
+|---|---|---|---|---|
+| T/160, reltol 1e-4 | −60.3 | −58.7 | −82.2 | 120 |
+| T/80, default | −60.7 | −56.3 | −80.1 | 58 |
+| T/60, edges of T/40 | −59.2 | −47.6 | −71.4 | 32 |
+
+The transfer to itself stays within 1.5 dB while the transfer to fclk moves by 11 dB, so the bench keeps T/80. The post script prints each transfer (`hr3_self_db`, `hr3_fclk_db` and likewise for HR5) and the largest level of the empty bins between fclk and 2·fclk and between the tone and the next multiple of fclk (`hr3_floor_db`, `hr5_floor_db`). Error that repeats every period lands on the multiples of fclk and does not show there, so this table stands for it.
+
+### Bandwidth and attenuation
+
+The sweep tones run together in one transient. They sit on one 2 MHz grid, positive offsets at 2 mod 4 MHz and negative ones at 0 mod 4 MHz, so that the image of each (at fclk minus its offset) lands on a bin with no tone. Each level is taken against the gain at fclk. Each band edge is the first −3.01 dB crossing going outwards from fclk, found on the cubic through the two points that bracket it and one neighbour on each side. A side with no bracketing pair voids `bw_mhz`. `att50_db` is the level at fclk + 50 MHz, and `bw_error_pct` is the distance of `bw_mhz` from the prediction of `atalaya size npath`, over the measured bandwidth.
+
+The points are 4 MHz apart on each side, so the cubic has an error of its own. On the periodic model's response at the five corners it read the bandwidth 1.05% high at tt, sf and fs, 0.60% high at ff_cold and 0.32% low at ss_hot.
+
+## Figures on the schematic
+
+RUN3_FIGURES
+
+## Faults
+
+| fault | patch | must fail | result on the schematic |
+|---|---|---|---|
+| `weight_half` | 24 resistor units a side in each side branch in place of 17, a weight of 0.505 | `spec:hr3` (30 dB) | RUN3_WH |
+| `weight_half_design` | the same patch | `spec:hr3_design` (40 dB) | RUN3_WHD |
+| `rf_half` | 4 RF segments in place of 8, CF unchanged | `spec:bandwidth` (4 to 12 MHz) | RUN3_RF |
+
+`tests/test_faults.py` holds that the `rf_half` patch halves RF·CF exactly at three corners with CF unchanged, that `weight_half` sets the side weight to 0.50 within 3%, and that the model's HR3 of that filter is under 35 dB. It also holds the refusal of `atalaya size npath` at the rejection row. With 24 side units and RF and CF sized again the model gives 30.03 dB at ff_cold and the sizing is kept, and with 25 units it refuses, naming HR3 of 29.89 dB at tt against the 30 dB row.
+
+## Second simulations
+
+RUN3_SECOND
+
+## CPU
+
+RUN3_CPU
 
 ## Benchmark
 
 `make bench-size` runs the command once the tables exist and prints its time. It took about 23 s on this machine, most of it in the search over the second pole.
 
-Note that with both side weights at 1/2, the fault that `weight_half` will plant, the model gives HR3 of 29.8 dB to 30.7 dB over the locked corners, at the 30 dB limit. That fault may therefore fail the `hr3` row at ff_cold alone, which is listed in `signoff/pending` until the filter can show it.
+
