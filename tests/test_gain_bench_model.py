@@ -13,7 +13,7 @@ from conftest import ROOT
 SCRIPT = ROOT / "benches" / "post" / "gain.py"
 FCLK = 300e6
 SETTLE = 90
-WINDOW = 20
+WINDOW = 21
 
 
 def say(line):
@@ -33,12 +33,12 @@ def test_post_script_reads_the_model_gain(tmp_path):
     network = model.network
     probes = [network.probe("pinp", "pinn"), network.probe("outp", "outn")]
     deck = lptv.deck(network, FCLK, probes, SETTLE, WINDOW, amplitude=0.01)
-    _, files = kit.ngspice(deck, "model network", tmp_path / "run", files=[lptv.RECORD])
+    output, files = kit.ngspice(deck, "model network", tmp_path / "run", files=[lptv.RECORD])
     times, columns = lptv.read_record(files[lptv.RECORD], 2)
     rows = "\n".join(f"{t:.15e} {a:.15e} {b:.15e}" for t, (a, b) in zip(times, columns))
     (tmp_path / "gain.txt").write_text("time pin out\n" + rows + "\n")
     start, stop = SETTLE / FCLK, (SETTLE + WINDOW) / FCLK
-    (tmp_path / "run.log").write_text(f"fclk = {FCLK:g}\nwindow_start = {start:.9e}\n"
+    (tmp_path / "run.log").write_text(output + f"fclk = {FCLK:g}\nwindow_start = {start:.9e}\n"
                                       f"window_stop = {stop:.9e}\n")
     predictions = tmp_path / "predictions.json"
     predictions.write_text('{"npath": {"tt": {"gain_300_db": %.6f}}}' % expected)
@@ -49,6 +49,7 @@ def test_post_script_reads_the_model_gain(tmp_path):
     say(done.stderr.strip())
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.strip().splitlines())
+    assert float(figures["cpu_s"]) > 0
     measured = float(figures["gain_db"])
     say(f"model {expected:.3f} dB, post script on the ngspice run {measured:.3f} dB")
     assert abs(measured - expected) < 0.05

@@ -274,7 +274,7 @@ def line_bound_db(rise):
     """
     first = rise / 3 / 0.9
     bound = first * (1 + 0.9 + 0.81) / (3 * (1 - 0.9))
-    return 20 * math.log10(1 + bound / (1 + rise / 2))
+    return -20 * math.log10(1 - bound / (1 + rise / 2))
 
 
 @pytest.mark.parametrize("rise", [0.002, 0.015, 0.02], ids=["0.2 %", "1.5 %", "2 %"])

@@ -15,7 +15,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post" / "harmonics.py"
 RUN_LOG = (ROOT / "tests" / "cases" / "harmonics_run.txt").read_text()
-CPU_S = 52.9096 + 45.712 + 46.7994 + 44.3307
+CPU_S = 40.0 + 45.0 + 50.0 + 55.0
 
 FCLK = 300e6
 PERIOD = 1 / FCLK
@@ -58,33 +58,47 @@ def volts(level_db):
     return 10 ** (level_db / 20)
 
 
-# The paths' offsets put out a tone at fclk and at 3 fclk in every run, tone or none.
+def db(value):
+    return 20 * math.log10(value)
+
+
+# The paths' offsets put out a tone at fclk and at 3 fclk in every run, tone or none, and kick
+# part of it back to the pin.
 SPUR = (Tone(FCLK, PIN * volts(-40.0), 2.6), Tone(3 * FCLK, PIN * volts(-50.0), -1.1))
+KICKBACK = (Tone(FCLK, 0.02 * PIN, 0.9), Tone(3 * FCLK, 0.01 * PIN, 1.0))
 
 
-def runs(gain_db=GAIN_DB, transfers=TRANSFERS, spur=SPUR, quiet_spur=None):
-    """Pin and out tones of the three tone runs and the quiet run, with kickback on the pin,
-    ripple on out and the offset spur on out in every run. quiet_spur, where given, replaces
-    the spur of the quiet run alone."""
-    spur = list(spur)
-    found = {1: {"pin": [Tone(FCLK, PIN, 0.3), Tone(3 * FCLK, 0.02 * PIN, 1.0)],
+def runs(gain_db=GAIN_DB, transfers=TRANSFERS, spur=SPUR, quiet_spur=None, kickback=KICKBACK,
+         quiet_kickback=None):
+    """Pin and out tones of the three tone runs and the quiet run, with the offset spur on out
+    and its kickback on the pin in every run, and ripple on out. quiet_spur and quiet_kickback,
+    where given, replace those of the quiet run alone."""
+    spur, kickback = list(spur), list(kickback)
+    found = {1: {"pin": [Tone(FCLK, PIN, 0.3), Tone(3 * FCLK, 0.02 * PIN, 1.0), *kickback],
                  "out": [Tone(FCLK, PIN * volts(gain_db), 1.2), Tone(2 * FCLK, 0.1 * PIN, 0.4),
                          Tone(4 * FCLK, 0.05 * PIN, 2.2), *spur]}}
     for harmonic, (own, back) in transfers.items():
         tone = harmonic * FCLK
-        found[harmonic] = {"pin": [Tone(tone, PIN, 0.5), Tone(FCLK, 0.02 * PIN, 0.9)],
+        found[harmonic] = {"pin": [Tone(tone, PIN, 0.5), *kickback],
                            "out": [Tone(tone, PIN * volts(own), 2.0), Tone(FCLK, PIN * volts(back), -0.7),
                                    Tone(2 * FCLK, PIN * 1e-4, 0.2), *spur]}
-    found["quiet"] = {"pin": [Tone(FCLK, 0.02 * PIN, 0.9), Tone(3 * FCLK, 0.01 * PIN, 1.0)],
+    found["quiet"] = {"pin": list(kickback if quiet_kickback is None else quiet_kickback),
                       "out": [Tone(2 * FCLK, 0.1 * PIN, 0.4),
                               *(spur if quiet_spur is None else quiet_spur)]}
     return found
 
 
-def level_at(tones, frequency):
-    """Amplitude at frequency of the settled tones there, added as phasors."""
-    return abs(sum(tone.amplitude * cmath.exp(1j * tone.phase) for tone in tones
-                   if tone.frequency == frequency))
+def phasor_at(tones, frequency):
+    """Complex amplitude at frequency of the settled tones there."""
+    return sum(tone.amplitude * cmath.exp(1j * tone.phase) for tone in tones
+               if tone.frequency == frequency)
+
+
+def model_transfer(found, run, tone, target):
+    """Out at target over the pin at tone of the settled tones, the quiet run taken off both."""
+    out = phasor_at(found[run]["out"], target) - phasor_at(found["quiet"]["out"], target)
+    pin = phasor_at(found[run]["pin"], tone) - phasor_at(found["quiet"]["pin"], tone)
+    return abs(out) / abs(pin)
 
 
 def changed(found, harmonic, column, frequency, **fields):
@@ -108,8 +122,10 @@ def uneven_grid(begin, end, steps, seed):
 
 
 def column(tones, times, sign=1, offset=0.002):
-    parts = [tone.values(times) for tone in tones]
-    return [sign * (offset + sum(values)) for values in zip(*parts)]
+    values = [offset] * len(times)
+    for tone in tones:
+        values = [total + value for total, value in zip(values, tone.values(times))]
+    return [sign * value for value in values]
 
 
 def wrdata(times, pin, out):
@@ -169,13 +185,21 @@ def run_post(folder, written=None, log=None, corner="tt", signoff_dir=True):
     return done, figures
 
 
-def expected(transfers, gain_db=GAIN_DB):
-    """Rejection, transfer to itself and transfer to fclk in dB for each harmonic."""
-    return {harmonic: (gain_db - max(own, back), own, back) for harmonic, (own, back) in transfers.items()}
+def expected(found):
+    """Rejection, transfer to itself and transfer to fclk in dB for each harmonic, from the
+    settled tones."""
+    gain = db(model_transfer(found, 1, FCLK, FCLK))
+    figures = {}
+    for harmonic in (3, 5):
+        tone = harmonic * FCLK
+        own = db(model_transfer(found, harmonic, tone, tone))
+        back = db(model_transfer(found, harmonic, tone, FCLK))
+        figures[harmonic] = (gain - max(own, back), own, back)
+    return figures
 
 
-def check(figures, transfers, gain_db=GAIN_DB, tolerance=0.01):
-    for harmonic, (rejection, own, back) in expected(transfers, gain_db).items():
+def check(figures, found, tolerance=0.01):
+    for harmonic, (rejection, own, back) in expected(found).items():
         assert figures[f"hr{harmonic}_db"] == pytest.approx(rejection, abs=tolerance)
         assert figures[f"hr{harmonic}_self_db"] == pytest.approx(own, abs=tolerance)
         assert figures[f"hr{harmonic}_fclk_db"] == pytest.approx(back, abs=tolerance)
@@ -192,7 +216,7 @@ def test_one_point(tmp_path):
     assert set(figures) == {"cpu_s", "spur_fclk_dbc", *(f"hr{h}{suffix}" for h in (3, 5)
                                                         for suffix in ("_db", "_self_db", "_fclk_db",
                                                                        "_floor_db"))}
-    check(figures, TRANSFERS)
+    check(figures, runs())
     assert figures["hr3_db"] == pytest.approx(65.0, abs=0.01)
     assert figures["hr5_db"] == pytest.approx(62.0, abs=0.01)
     assert figures["cpu_s"] == pytest.approx(CPU_S, rel=1e-3)
@@ -202,9 +226,10 @@ def test_one_point(tmp_path):
 def test_larger_transfer_swapped(tmp_path):
     # expect 67 dB from the 3 fclk tone to fclk and 64 dB from the 5 fclk tone to itself
     print("\n  3 fclk to itself -62 dB, to fclk -57 dB; 5 fclk to itself -54 dB, to fclk -66 dB")
-    done, figures = run_post(tmp_path, tables(runs(transfers=SWAPPED)))
+    found = runs(transfers=SWAPPED)
+    done, figures = run_post(tmp_path, tables(found))
     assert done.returncode == 0
-    check(figures, SWAPPED)
+    check(figures, found)
     assert figures["hr3_db"] == pytest.approx(67.0, abs=0.01)
     assert figures["hr5_db"] == pytest.approx(64.0, abs=0.01)
 
@@ -224,14 +249,14 @@ def test_data_before_window(tmp_path):
           "in every run")
     done, figures = run_post(tmp_path, written)
     assert done.returncode == 0
-    check(figures, TRANSFERS)
+    check(figures, runs())
 
 
 @pytest.mark.parametrize("harmonic, frequency, name", [(3, 3 * FCLK, "self"), (5, FCLK, "fclk")],
                          ids=["3 fclk to itself", "5 fclk to fclk"])
 def test_doubled_output(tmp_path, harmonic, frequency, name):
     # expect the larger transfer 6.02 dB up and the rejection 6.02 dB down
-    rejection, own, back = expected(TRANSFERS)[harmonic]
+    rejection, own, back = expected(runs())[harmonic]
     level = own if name == "self" else back
     found = changed(runs(), harmonic, "out", frequency, amplitude=2 * PIN * volts(level))
     print(f"\n  out of the {harmonic} fclk run doubled at {frequency / FCLK:g} fclk")
@@ -241,7 +266,8 @@ def test_doubled_output(tmp_path, harmonic, frequency, name):
     assert figures[f"hr{harmonic}_{name}_db"] == pytest.approx(level + moved, abs=0.01)
     assert figures[f"hr{harmonic}_db"] == pytest.approx(rejection - moved, abs=0.01)
     other = 5 if harmonic == 3 else 3
-    assert figures[f"hr{other}_db"] == pytest.approx(expected(TRANSFERS)[other][0], abs=0.01)
+    assert figures[f"hr{other}_db"] == pytest.approx(expected(runs())[other][0], abs=0.01)
+    check(figures, found)
 
 
 @pytest.mark.parametrize("signs", [(-1, 1), (1, -1), (-1, -1)],
@@ -251,7 +277,7 @@ def test_inverted(tmp_path, signs):
     print(f"\n  pin sign {signs[0]:+d}, out sign {signs[1]:+d} in every run")
     done, figures = run_post(tmp_path, tables(runs(), signs=signs))
     assert done.returncode == 0
-    check(figures, TRANSFERS)
+    check(figures, runs())
 
 
 def test_floor_tone(tmp_path):
@@ -265,19 +291,36 @@ def test_floor_tone(tmp_path):
     assert done.returncode == 0
     assert figures["hr3_floor_db"] == pytest.approx(-80.0, abs=0.1)
     assert figures["hr5_floor_db"] == pytest.approx(-90.0, abs=0.1)
-    check(figures, TRANSFERS)
+    check(figures, found)
 
 
-# offset spur
+def test_floor_with_kickback(tmp_path):
+    # expect the floor over the same pin tone as the transfers when every run holds a kickback
+    # at 3 fclk in phase with the tone
+    kickback = (KICKBACK[0], Tone(3 * FCLK, 0.09 * PIN, 0.5))
+    found = runs(kickback=kickback)
+    found[3]["out"].append(Tone(FCLK + 3 * FCLK / PERIODS, PIN * volts(-80.0), 0.6))
+    print(f"\n  kickback 0.09 of the tone at 3 fclk in every run, out holds -80 dB at "
+          f"fclk + 3/{PERIODS} fclk in the 3 fclk run")
+    done, figures = run_post(tmp_path, tables(found))
+    assert done.returncode == 0
+    check(figures, found)
+    assert figures["hr3_self_db"] == pytest.approx(-55.0, abs=0.01)
+    assert figures["hr3_floor_db"] == pytest.approx(-80.0, abs=0.1)
+
+
+# offset spur and kickback
 
 def test_spur_subtracted(tmp_path):
-    # expect the same figures with the offset spur in every run as without it anywhere
-    print("\n  spur at -40 dB at fclk and -50 dB at 3 fclk, over the pin, in all four runs:")
+    # expect the same figures with the offset spur and its kickback in every run as without
+    # them anywhere
+    print("\n  spur at -40 dB at fclk and -50 dB at 3 fclk on out, kickback of 0.02 and 0.01 of "
+          "the tone on the pin, in all four runs:")
     done, figures = run_post(tmp_path)
-    print("  no spur in any run:")
-    clean, reference = run_post(tmp_path, tables(runs(spur=())))
+    print("  no spur and no kickback in any run:")
+    clean, reference = run_post(tmp_path, tables(runs(spur=(), kickback=())))
     assert done.returncode == 0 and clean.returncode == 0
-    check(reference, TRANSFERS)
+    check(reference, runs())
     for harmonic in (3, 5):
         for suffix in ("_db", "_self_db", "_fclk_db"):
             name = f"hr{harmonic}{suffix}"
@@ -290,17 +333,26 @@ def test_spur_missing_from_quiet(tmp_path):
     print("\n  spur in the three tone runs, none in quiet.txt")
     done, figures = run_post(tmp_path, tables(found))
     assert done.returncode == 0
-    gain_db = 20 * math.log10(level_at(found[1]["out"], FCLK) / PIN)
-    for harmonic in (3, 5):
-        tones = found[harmonic]["out"]
-        own = 20 * math.log10(level_at(tones, harmonic * FCLK) / PIN)
-        back = 20 * math.log10(level_at(tones, FCLK) / PIN)
+    for harmonic, (rejection, own, back) in expected(found).items():
         print(f"  expect {harmonic} fclk to itself {own:.2f} dB, to fclk {back:.2f} dB, "
-              f"rejection {gain_db - max(own, back):.2f} dB")
-        assert figures[f"hr{harmonic}_self_db"] == pytest.approx(own, abs=0.01)
-        assert figures[f"hr{harmonic}_fclk_db"] == pytest.approx(back, abs=0.01)
-        assert figures[f"hr{harmonic}_db"] == pytest.approx(gain_db - max(own, back), abs=0.01)
-        assert figures[f"hr{harmonic}_db"] < expected(TRANSFERS)[harmonic][0] - 5
+              f"rejection {rejection:.2f} dB")
+        assert rejection < expected(runs())[harmonic][0] - 5
+    check(figures, found)
+
+
+def test_kickback_only_in_quiet(tmp_path):
+    # expect the quiet run's pin taken off each tone run's pin when only quiet.txt holds it
+    kickback = (Tone(FCLK, 0.06 * PIN, 0.5), Tone(3 * FCLK, 0.06 * PIN, 0.3))
+    found = runs(kickback=(), quiet_kickback=kickback)
+    print("\n  pin of quiet.txt holds 0.06 of the tone at fclk and at 3 fclk, the tone runs' pins "
+          "none")
+    done, figures = run_post(tmp_path, tables(found))
+    assert done.returncode == 0
+    for harmonic, (rejection, own, back) in expected(found).items():
+        print(f"  expect {harmonic} fclk to itself {own:.2f} dB, to fclk {back:.2f} dB, "
+              f"rejection {rejection:.2f} dB")
+    assert expected(found)[5][0] - 62.0 > 0.4
+    check(figures, found)
 
 
 @pytest.mark.parametrize("level_db", [-40.0, -70.0])
@@ -308,24 +360,27 @@ def test_spur_level(tmp_path, level_db):
     # expect the quiet run's output at fclk over the fclk run's, both holding the spur
     spur = (Tone(FCLK, PIN * volts(level_db), 2.6), SPUR[1])
     found = runs(spur=spur)
-    dbc = 20 * math.log10(spur[0].amplitude / level_at(found[1]["out"], FCLK))
+    dbc = db(spur[0].amplitude / abs(phasor_at(found[1]["out"], FCLK)))
     print(f"\n  spur {level_db:g} dB over the pin at fclk, {dbc:.3f} dB of the fclk run's output")
     done, figures = run_post(tmp_path, tables(found))
     assert done.returncode == 0
     assert figures["spur_fclk_dbc"] == pytest.approx(dbc, abs=0.05)
-    check(figures, TRANSFERS)
+    check(figures, found)
 
+
+# pin checks
 
 @pytest.mark.parametrize("share", [0.49, 0.51])
 def test_tone_share(tmp_path, share):
     # expect an error once the 3 fclk run's pin tone falls under half the pin's peak
     found = runs()
+    tone = abs(phasor_at(found[3]["pin"], 3 * FCLK))
     times = uneven_grid(START, START + PERIODS * PERIOD, STEPS[3], seed=SEEDS[3])
     signal = column(found[3]["pin"], times, offset=0.0)
-    offset = PIN / share - max(signal)
+    offset = tone / share - max(signal)
     peak = max(abs(value) for value in column(found[3]["pin"], times, offset=offset))
-    print(f"\n  pin offset {offset * 1e3:.3f} mV, tone {PIN / peak:.4f} of the pin's peak")
-    assert PIN / peak == pytest.approx(share, abs=0.002)
+    print(f"\n  pin offset {offset * 1e3:.3f} mV, tone {tone / peak:.4f} of the pin's peak")
+    assert tone / peak == pytest.approx(share, abs=0.002)
     written = {3: wrdata(times, column(found[3]["pin"], times, offset=offset),
                          column(found[3]["out"], times))}
     done, figures = run_post(tmp_path, written)
@@ -336,7 +391,34 @@ def test_tone_share(tmp_path, share):
         assert "does not hold that tone" in done.stderr
     else:
         assert done.returncode == 0
-        check(figures, TRANSFERS)
+        check(figures, found)
+
+
+@pytest.mark.parametrize("harmonic", [1, 5], ids=["fclk", "5 fclk"])
+@pytest.mark.parametrize("share", [0.099, 0.101])
+def test_quiet_share(tmp_path, harmonic, share):
+    # expect an error once the quiet run's pin holds over 0.1 of a tone run's pin tone there
+    found = runs()
+    tone = harmonic * FCLK
+    reference = phasor_at(found[harmonic]["pin"], tone)
+    quiet = [kept for kept in found["quiet"]["pin"] if kept.frequency != tone]
+    found["quiet"]["pin"] = [*quiet, Tone(tone, share * abs(reference), cmath.phase(reference))]
+    held = abs(phasor_at(found["quiet"]["pin"], tone)) / abs(reference)
+    print(f"\n  pin of quiet.txt holds {held:.4f} of the {harmonic} fclk run's pin tone, "
+          f"in phase with it")
+    assert held == pytest.approx(share, rel=1e-9)
+    done, figures = run_post(tmp_path, tables(found))
+    if share > 0.1:
+        assert done.returncode == 1
+        assert done.stdout == ""
+        assert done.stderr.startswith("harmonics post: error: ")
+        assert "over 0.1 of the tone's" in done.stderr
+    else:
+        assert done.returncode == 0
+        for number, (rejection, own, back) in expected(found).items():
+            print(f"  expect {number} fclk to itself {own:.2f} dB, to fclk {back:.2f} dB, "
+                  f"rejection {rejection:.2f} dB")
+        check(figures, found)
 
 
 # settling
@@ -374,12 +456,13 @@ def bound(values):
 
 
 def settled(found, run, tone, target):
-    """The transfer over the window, the quiet run's output taken off, and its settling bound,
-    from the exact phasors."""
+    """The transfer over the window, the quiet run taken off out and pin, and its settling
+    bound, from the exact phasors."""
     spans = [(START + k * PART, START + (k + 1) * PART) for k in range(3)]
-    tones = found[run]
-    pieces = [(exact_phasor(tones["out"], target, *span) - exact_phasor(found["quiet"]["out"], target, *span))
-              / exact_phasor(tones["pin"], tone, *span) for span in spans]
+    tones, quiet = found[run], found["quiet"]
+    pieces = [(exact_phasor(tones["out"], target, *span) - exact_phasor(quiet["out"], target, *span))
+              / (exact_phasor(tones["pin"], tone, *span) - exact_phasor(quiet["pin"], tone, *span))
+              for span in spans]
     return abs(sum(pieces) / 3), bound(pieces)
 
 
@@ -536,7 +619,7 @@ def tone_run_as_quiet(harmonic):
 
 
 FIRST = DEFAULT_TABLES[3].splitlines()[40].split()[2]
-TOTAL = "Total analysis time (seconds) = 45.712"
+TOTAL = "Total analysis time (seconds) = 45.0"
 STOP = f"window_stop = {START + PERIODS * PERIOD:.6G}"
 FAILURES = {
     "no harmonic1.txt": dict(written={1: None}),
@@ -549,7 +632,7 @@ FAILURES = {
     "missing window_stop": dict(log=remove_line(run_log(), r"window_stop = ")),
     "three analysis times": dict(log=remove_line(run_log(), r"Total analysis time", keep=3)),
     "five analysis times": dict(log=run_log() + TOTAL + "\n"),
-    "garbled analysis time": dict(log=run_log().replace(TOTAL, TOTAL.replace("45.712", "45.7l2"))),
+    "garbled analysis time": dict(log=run_log().replace(TOTAL, TOTAL.replace("45.0", "45.O"))),
     "garbled window_stop": dict(log=run_log().replace(STOP, STOP.replace("E-07", "E-0.7"))),
     "window_stop twice": dict(log=run_log() + STOP + "\n"),
     "garbled value": dict(written={3: replace_line(DEFAULT_TABLES[3], 40, FIRST, FIRST.replace("e", "x"))}),
@@ -560,9 +643,11 @@ FAILURES = {
     "non-rising time in quiet.txt": dict(written={"quiet": falling_time(DEFAULT_TABLES["quiet"])}),
     "silent pin": dict(written={3: silent_pin(DEFAULT_TABLES[3])}),
     "silent out in the fclk run": dict(written={1: silent_out(DEFAULT_TABLES[1])}),
+    "silent out in the 3 fclk run": dict(written={3: silent_out(DEFAULT_TABLES[3])}),
     "silent out in quiet.txt": dict(written={"quiet": silent_out(DEFAULT_TABLES["quiet"])}),
     "pin tone at 5 fclk in the 3 fclk file": dict(written=pin_tone_moved()),
     "fclk run in the 3 fclk file": dict(written={3: DEFAULT_TABLES[1]}),
+    "quiet run in the fclk file": dict(written={1: tables({1: runs()["quiet"]})[1]}),
     "5 fclk run in quiet.txt": dict(written=tone_run_as_quiet(5)),
     "fclk run in quiet.txt": dict(written=tone_run_as_quiet(1)),
     "data short of window": dict(written={5: short_run(5)}),
@@ -571,21 +656,16 @@ FAILURES = {
     "SIGNOFF_DIR unset": dict(signoff_dir=False),
     "SIGNOFF_CORNER unset": dict(corner=None),
 }
-QUIET_TONE = ("quiet.txt is never checked for a tone on its pin, so a run that kept its tone is "
-              "taken off the tone runs as if it were their offset spur")
-MISSES = {
-    "silent pin": "the pin check refuses a tone under half the pin's peak with a strict less-than, "
-                  "so a pin of zeros passes and the transfer divides by zero with a traceback",
-    "silent out in the fclk run": "the fclk run's output at fclk is never checked for zero before "
-                                  "spur_fclk_dbc divides by it, so the script stops with a traceback",
-    "silent out in quiet.txt": "the quiet run's output at fclk goes into spur_fclk_dbc in dB "
-                               "unchecked, so an out of zeros stops the script with a math domain "
-                               "error and a traceback",
-    "5 fclk run in quiet.txt": QUIET_TONE + ", and hr5_db reads 143 dB",
-    "fclk run in quiet.txt": QUIET_TONE + ", and the gain at fclk falls to -67 dB",
+MESSAGES = {
+    "silent pin": "the pin's tone at 9e+08 Hz is 0 V",
+    "quiet run in the fclk file": "does not hold that tone",
+    "silent out in the fclk run": "out is exactly zero at fclk",
+    "silent out in quiet.txt": "out is exactly zero at fclk",
+    "silent out in the 3 fclk run": "out is exactly zero on every empty bin",
+    "5 fclk run in quiet.txt": "the pin of the run without a tone holds",
+    "fclk run in quiet.txt": "the pin of the run without a tone holds",
 }
-CASES = [pytest.param(case, id=name, marks=[pytest.mark.xfail(strict=True, reason=MISSES[name])]
-                      if name in MISSES else []) for name, case in FAILURES.items()]
+CASES = [pytest.param(case, id=name) for name, case in FAILURES.items()]
 
 
 @pytest.mark.parametrize("case", CASES)
@@ -595,3 +675,4 @@ def test_failure(tmp_path, request, case):
     assert done.returncode == 1
     assert done.stdout == ""
     assert done.stderr.startswith("harmonics post: error: ")
+    assert MESSAGES.get(request.node.callspec.id, "") in done.stderr

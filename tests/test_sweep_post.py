@@ -8,8 +8,11 @@ import random
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -60,10 +63,12 @@ DEFAULT = pole(5.5, 0.5)
 def step_for(target_db, tau=TAU):
     """The settling step that gives a tone's gain a bound of target_db over the three windows.
 
-    A rising exponential leaves the mean of the windows short by the bound itself, so the bound
-    in dB is -20 log10(1 - share) with share the mean's shortfall.
+    A rising exponential leaves the mean of the windows short by the bound itself. The script
+    gives the bound in dB as the fall it allows, -20 log10(1 - bound / mean), with the mean
+    short by share.
     """
-    share = 1 - 10 ** (-target_db / 20)
+    allowed = 1 - 10 ** (-target_db / 20)
+    share = allowed / (1 + allowed)
     ratio = math.exp(-SHIFT / tau)
     per_step = tau / GRID_WIDTH * (1 - math.exp(-GRID_WIDTH / tau)) * (1 + ratio + ratio * ratio) / 3
     return share / per_step
@@ -88,34 +93,56 @@ def wrdata(times, pin, out):
     return "\n".join(lines) + "\n"
 
 
-def sweep(response=DEFAULT, offsets=OFFSETS, periods=PERIODS, fclk=FCLK, steps=None, scale=None,
-          signs=(1, 1), seed=1, tau=TAU, pin_scale=None):
-    """Pin and out with every tone at once, and on out the image of each tone at fclk - offset.
+@dataclass(frozen=True)
+class Tone:
+    """A cosine whose amplitude settles as 1 - step exp(-(t - START) / tau)."""
+    frequency: float
+    amplitude: float
+    phase: float
+    step: float = 0.0
+
+
+def tones(response=DEFAULT, offsets=OFFSETS, fclk=FCLK, steps=None, scale=None, pin_scale=None):
+    """Pin and out tones of every offset at once, and on out the image of each tone at
+    fclk - offset.
 
     steps maps an offset to the settling step of its output tone, scale to a factor on it, and
     pin_scale to a factor on the tone at both pin and out.
     """
     steps, scale, pin_scale = steps or {}, scale or {}, pin_scale or {}
-    times = uneven_grid(START, START + periods / fclk, seed)
     phases = random.Random(7)
-    pin = [0.0] * len(times)
-    out = [0.002] * len(times)
+    pin, out = [], []
     for index, offset in enumerate(offsets):
         frequency = fclk + offset * 1e6
         amplitude = PIN * (1 - 0.04 * index) * pin_scale.get(offset, 1.0)
         gain = response(offset) * scale.get(offset, 1.0)
         phase = phases.uniform(0, 2 * math.pi)
         image = phases.uniform(0, 2 * math.pi)
-        step = steps.get(offset, 0.0)
+        pin.append(Tone(frequency, amplitude, phase))
+        out.append(Tone(frequency, amplitude * abs(gain), phase + cmath.phase(gain),
+                        steps.get(offset, 0.0)))
+        if offset:
+            out.append(Tone(fclk - offset * 1e6, IMAGE * amplitude * abs(gain), image))
+    return pin, out
+
+
+def column(found, times, tau, offset=0.0):
+    values = [offset] * len(times)
+    for tone in found:
+        omega = 2 * math.pi * tone.frequency
         for row, time in enumerate(times):
-            angle = 2 * math.pi * frequency * time + phase
-            pin[row] += amplitude * math.cos(angle)
-            settling = 1 - step * math.exp(-(time - START) / tau)
-            out[row] += amplitude * abs(gain) * settling * math.cos(angle + cmath.phase(gain))
-            if offset:
-                mirrored = 2 * math.pi * (fclk - offset * 1e6) * time + image
-                out[row] += IMAGE * amplitude * abs(gain) * math.cos(mirrored)
-    return wrdata(times, [signs[0] * value for value in pin], [signs[1] * value for value in out])
+            settling = 1 - tone.step * math.exp(-(time - START) / tau) if tone.step else 1.0
+            values[row] += tone.amplitude * settling * math.cos(omega * time + tone.phase)
+    return values
+
+
+def sweep(response=DEFAULT, offsets=OFFSETS, periods=PERIODS, fclk=FCLK, steps=None, scale=None,
+          signs=(1, 1), seed=1, tau=TAU, pin_scale=None):
+    """The wrdata file of the run, with the tones of tones() and a 2 mV offset on out."""
+    pin, out = tones(response, offsets, fclk, steps, scale, pin_scale)
+    times = uneven_grid(START, START + periods / fclk, seed)
+    return wrdata(times, [signs[0] * value for value in column(pin, times, tau)],
+                  [signs[1] * value for value in column(out, times, tau, 0.002)])
 
 
 def run_log(stop=None, fclk=FCLK, offsets=None):
@@ -193,7 +220,7 @@ def test_one_point(tmp_path):
     assert set(figures) == {"cpu_s", "att50_db", "bw_mhz", "bw_error_pct"}
     check_band(figures, 5.5, 0.5)
     assert figures["att50_db"] == pytest.approx(attenuation(DEFAULT), abs=0.05)
-    assert figures["cpu_s"] == pytest.approx(121.4, abs=0.05)
+    assert figures["cpu_s"] == pytest.approx(120.0, abs=0.05)
     assert "void" not in done.stderr
 
 
@@ -314,8 +341,9 @@ def test_tone_share(tmp_path, name):
 # settling
 
 # A tone's transient spreads into its neighbours' bins, 2 to 4 MHz away, because tau is short
-# against the window, so every case below also moves the other tones' bounds a little. Each is
-# therefore judged on the bounds and the bandwidth range that the script reports.
+# against the window, so every case below also moves the other tones' bounds a little. The
+# attenuation cases are therefore judged on the bounds that the script reports, and the
+# bandwidth cases on a model that holds the spread.
 
 
 def band_range(stderr):
@@ -354,33 +382,159 @@ def test_attenuation_settling(tmp_path, name):
         assert 0.48 < total <= 0.5
 
 
+# The bandwidth cases are placed about the limit by a model of the run: exact phasors of the
+# continuous tones over the three windows, the script's settling estimate, and edges on the
+# cubic through each side's four band tones. The model and the script agree to about 1e-4 of
+# the bandwidth, and a step 2 % off the model's limit moves the bandwidth 4e-4 off the limit.
+
+def integral(rate, begin, end):
+    """Integral of exp(rate (t - START)) from begin to end, for a complex rate."""
+    if rate == 0:
+        return end - begin
+    return (cmath.exp(rate * (end - START)) - cmath.exp(rate * (begin - START))) / rate
+
+
+def exact_phasor(found, frequency, begin, end, tau):
+    """Complex amplitude at frequency over begin to end of the tones as continuous waveforms."""
+    total = 0j
+    for tone in found:
+        for sign in (1, -1):
+            rate = 2j * math.pi * (sign * tone.frequency - frequency)
+            whole = integral(rate, begin, end) - tone.step * integral(rate - 1 / tau, begin, end)
+            total += tone.amplitude * cmath.exp(sign * 1j * tone.phase + rate * START) * whole
+    return total / (end - begin)
+
+
+def settling_bound(values):
+    """How far the mean of three windows' gains may lie from the settled gain.
+
+    The gain is taken to change by the same complex ratio from one window to the next, that
+    ratio is cut to 0.9 in size, and the bound is at least half the larger step.
+    """
+    first, second = values[1] - values[0], values[2] - values[1]
+    if first == 0 and second == 0:
+        return 0.0
+    if first == 0:
+        ratio = 0.9
+        first = second / ratio
+    else:
+        ratio = second / first
+        if abs(ratio) >= 0.9:
+            ratio *= 0.9 / abs(ratio)
+            first = second / ratio
+    term = abs(first) * abs(1 + ratio + ratio * ratio) / (3 * abs(1 - ratio))
+    return max(term, max(abs(values[1] - values[0]), abs(second)) / 2)
+
+
+def model_levels(steps, tau=TAU):
+    """Level against fclk and settling bound in dB of every offset, from the exact phasors."""
+    pin, out = tones(steps=steps)
+    spans = [(START + k * SHIFT, START + k * SHIFT + GRID_WIDTH) for k in range(3)]
+    gains, bounds = {}, {}
+    for offset in OFFSETS:
+        frequency = FCLK + offset * 1e6
+        values = [exact_phasor(out, frequency, *span, tau) / exact_phasor(pin, frequency, *span, tau)
+                  for span in spans]
+        gains[offset] = sum(values) / len(values)
+        bounds[offset] = -20 * math.log10(1 - settling_bound(values) / abs(gains[offset]))
+    levels = {offset: 20 * math.log10(abs(gain) / abs(gains[0])) for offset, gain in gains.items()}
+    return levels, bounds
+
+
+def side_edge(points):
+    """Distance of the -3 dB crossing on the cubic through a side's four points, between the
+    first pair that brackets it, or None."""
+    points = sorted(points)
+    assert len(points) == 4
+    edge_db = 20 * math.log10(1 / math.sqrt(2))
+    pairs = [k for k in range(3) if points[k][1] > edge_db >= points[k + 1][1]]
+    if not pairs:
+        return None
+    low, high = points[pairs[0]][0], points[pairs[0] + 1][0]
+    curve = np.polyfit([x for x, _ in points], [y for _, y in points], 3)
+    curve[-1] -= edge_db
+    crossings = [root.real for root in np.roots(curve)
+                 if abs(root.imag) < 1e-9 and low <= root.real <= high]
+    return min(crossings)
+
+
+def model_widths(levels, bounds):
+    """The bandwidth, and again with every level but fclk's moved up, then down, by its own
+    bound and fclk's."""
+    band = [offset for offset in OFFSETS if abs(offset) < 50]
+    widths = []
+    for sign in (0, 1, -1):
+        moved = {offset: levels[offset] + sign * (bounds[offset] + bounds[0]) if offset else 0.0
+                 for offset in band}
+        edges = [side_edge([(abs(offset), moved[offset]) for offset in band if offset * side >= 0])
+                 for side in (1, -1)]
+        widths.append(None if None in edges else sum(edges))
+    return widths
+
+
+def one_sided(steps):
+    """How far the bandwidth moves up and down, as shares of it, in the model."""
+    width, up, down = model_widths(*model_levels(steps))
+    return (up - width) / width, (width - down) / width
+
+
+@lru_cache
+def boundary_step(offset):
+    """The step of the tone at offset that moves the bandwidth by exactly 2 % on one side."""
+    low, high = 0.0, 1.0
+    assert max(one_sided({offset: high})) > 0.02
+    for _ in range(40):
+        middle = (low + high) / 2
+        if max(one_sided({offset: middle})) > 0.02:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+# A rising -12 MHz tone moves the bandwidth further up than down, and a rising fclk tone
+# further down than up, so the two tones hold the larger side in both orders.
 BANDWIDTH = {
-    "-12 MHz bound 0.26 dB": (-12, 0.26, True),
-    "-12 MHz bound 0.25 dB": (-12, 0.25, False),
-    "fclk bound 0.0272 dB": (0, 0.0272, True),
-    "fclk bound 0.0259 dB": (0, 0.0259, False),
+    "-12 MHz tone just under": (-12, 0.98, "up"),
+    "-12 MHz tone just past": (-12, 1.02, "up"),
+    "fclk tone just under": (0, 0.98, "down"),
+    "fclk tone just past": (0, 1.02, "down"),
 }
 
 
 @pytest.mark.parametrize("name", BANDWIDTH)
 def test_bandwidth_settling(tmp_path, name):
-    # expect bw void once the levels moved by their bounds spread the bandwidth over 2 %
-    offset, target, void = BANDWIDTH[name]
-    print(f"\n  out at fclk {offset:+g} MHz rising with tau {TAU * 1e9:g} ns, bound {target:g} dB")
-    done, figures = run_post(tmp_path, sweep(steps={offset: step_for(target)}))
+    # expect bw void once the levels moved by their bounds move the bandwidth by over 2 % on
+    # either side, and judged on the larger side alone
+    offset, factor, larger = BANDWIDTH[name]
+    boundary = boundary_step(offset)
+    step = factor * boundary
+    levels, bounds = model_levels({offset: step})
+    width, up, down = model_widths(levels, bounds)
+    rise, fall = (up - width) / width, (width - down) / width
+    void = factor > 1
+    print(f"\n  out at fclk {offset:+g} MHz rising with tau {TAU * 1e9:g} ns, step {step:.4f}, "
+          f"{factor:g} of the {boundary:.4f} that moves the bandwidth 2 % in the model")
+    print(f"  model: bound {bounds[offset]:.4f} dB, bandwidth {width:.3f} MHz, up to {up:.3f} MHz "
+          f"(+{100 * rise:.3f} %), down to {down:.3f} MHz (-{100 * fall:.3f} %)")
+    assert (rise > fall) == (larger == "up")
+    assert (max(rise, fall) > 0.02) == void
+    assert min(rise, fall) < 0.02
+
+    done, figures = run_post(tmp_path, sweep(steps={offset: step}))
     assert done.returncode == 0
-    assert settling_reported(done.stderr)[offset] == pytest.approx(target, rel=0.06)
-    width, low, high = band_range(done.stderr)
-    spread = (high - low) / width
-    print(f"  bandwidth {low:.3f} to {high:.3f} MHz, {100 * spread:.3f} % of {width:.3f} MHz")
+    assert settling_reported(done.stderr)[offset] == pytest.approx(bounds[offset], rel=0.02, abs=0.001)
+    found, low, high = band_range(done.stderr)
+    found_rise, found_fall = (high - found) / found, (found - low) / found
+    print(f"  script: bandwidth {found:.3f} MHz, +{100 * found_rise:.3f} % and "
+          f"-{100 * found_fall:.3f} %")
+    assert (found, low, high) == pytest.approx((width, down, up), abs=0.003)
+    assert (max(found_rise, found_fall) > 0.02) == void
     assert "att50_db" in figures
     assert ("bw_mhz" not in figures) == void
     assert ("bw_error_pct" not in figures) == void
-    assert ("bw_mhz and bw_error_pct void" in done.stderr) == void
-    if void:
-        assert 0.02 < spread < 0.021
-    else:
-        assert 0.019 < spread <= 0.02
+    assert ("may move the bandwidth by more than 2 %" in done.stderr) == void
+    if not void:
         check_band(figures, 5.5, 0.5)
 
 
@@ -396,7 +550,8 @@ def test_bracket_lost_in_settling(tmp_path):
     assert settled - 0.25 < 20 * math.log10(1 / math.sqrt(2)) < settled
     assert "edges at fclk" in done.stderr and "within no bracket" in done.stderr
     assert set(figures) == {"cpu_s", "att50_db"}
-    assert "bw_mhz and bw_error_pct void" in done.stderr
+    assert ("bw_mhz and bw_error_pct void: within the settling left, a side may lose its bracket "
+            "of -3 dB") in done.stderr
 
 
 SLOW = ("the windows are shifted by only 5 clock periods, so the negative-frequency half of a "
@@ -412,6 +567,27 @@ def test_settling_bound(tmp_path, tau):
     done, figures = run_post(tmp_path, sweep(steps={50: step_for(0.3, tau)}, tau=tau))
     assert done.returncode == 0
     assert settling_reported(done.stderr)[50] == pytest.approx(0.3, rel=0.06)
+
+
+def test_attenuation_falling(tmp_path):
+    # expect att50 void, or printed within the sum of the bounds of its settled value, when
+    # the 50 MHz tone settles down from above
+    tau, step = 20e-9, -2.8
+    levels, bounds = model_levels({50: step}, tau)
+    settled = attenuation(DEFAULT)
+    print(f"\n  out at fclk + 50 MHz falling with tau {tau * 1e9:g} ns, step {step:g}")
+    print(f"  model: att50 {-levels[50]:.3f} dB, {settled + levels[50]:.3f} dB from the settled "
+          f"{settled:.3f} dB, bounds add to {bounds[50] + bounds[0]:.3f} dB")
+    done, figures = run_post(tmp_path, sweep(steps={50: step}, tau=tau))
+    assert done.returncode == 0
+    reported = settling_reported(done.stderr)
+    spread = reported[50] + reported[0]
+    print(f"  script: bounds add to {spread:.3f} dB")
+    assert spread == pytest.approx(bounds[50] + bounds[0], abs=0.003)
+    if "att50_db" in figures:
+        print(f"  att50_db {figures['att50_db']:.3f} dB, {settled - figures['att50_db']:.3f} dB "
+              f"from the settled value")
+        assert abs(figures["att50_db"] - settled) <= spread
 
 
 # failures
@@ -439,7 +615,7 @@ def window_of(periods, fclk=FCLK):
 
 
 FIRST = DEFAULT_DATA.splitlines()[40].split()[2]
-TOTAL = "Total analysis time (seconds) = 121.437"
+TOTAL = "Total analysis time (seconds) = 120.0"
 STOP = f"window_stop = {START + PERIODS * PERIOD:.6G}"
 FAILURES = {
     "no sweep.txt": dict(data=None),
@@ -449,7 +625,7 @@ FAILURES = {
     "missing window_stop": dict(log=re.sub(r"(?m)^window_stop = .*\n", "", run_log())),
     "no analysis time": dict(log=run_log().replace(TOTAL + "\n", "")),
     "two analysis times": dict(log=run_log() + TOTAL + "\n"),
-    "garbled analysis time": dict(log=run_log().replace(TOTAL, TOTAL.replace("121.437", "121,437"))),
+    "garbled analysis time": dict(log=run_log().replace(TOTAL, TOTAL.replace("120.0", "120,0"))),
     "garbled window_stop": dict(log=run_log().replace(STOP, STOP.replace("E-07", "E-0.7"))),
     "garbled value": dict(data=replace_line(DEFAULT_DATA, 40, FIRST, FIRST.replace("e", "x"))),
     "non-rising time": dict(data=falling_time(DEFAULT_DATA)),
@@ -485,12 +661,11 @@ FAILURES = {
 }
 
 
-MISSES = {
-    "silent pin": "the pin check compares each tone with a share of the largest by a strict "
-                  "less-than, so a pin of zeros passes and the gain divides by zero with a traceback",
+MESSAGES = {
+    "silent pin": "the pin's tone at fclk +0 MHz is 0 V",
+    "pin without the -8 MHz tone": "does not hold that tone",
 }
-CASES = [pytest.param(case, id=name, marks=[pytest.mark.xfail(strict=True, reason=MISSES[name])]
-                      if name in MISSES else []) for name, case in FAILURES.items()]
+CASES = [pytest.param(case, id=name) for name, case in FAILURES.items()]
 
 
 @pytest.mark.parametrize("case", CASES)
@@ -500,3 +675,4 @@ def test_failure(tmp_path, request, case):
     assert done.returncode == 1
     assert done.stdout == ""
     assert done.stderr.startswith("sweep post: error: ")
+    assert MESSAGES.get(request.node.callspec.id, "") in done.stderr

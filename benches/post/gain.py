@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from records import read_predictions, read_table
-from tones import PARTS, db, parts, phasor, read_cpu, read_window, remaining, span
+from tones import PARTS, db, parts, phasor, read_cpu, read_window, remaining, span, spread_db
 
 COLUMNS = ("time", "pin", "out")
 
@@ -98,7 +98,7 @@ def main():
         gain, pin, out = gain_over(data, waveforms, fclk, begin, end)
         pieces = [gain_over(data, waveforms, fclk, low, high)[0] for low, high in parts(begin, end)]
         bound, ratio = remaining(pieces)
-        error_db = db(1 + bound / abs(gain))
+        error_db = spread_db(bound, gain)
         gain_db = db(abs(gain))
 
         # look up the prediction for this clock

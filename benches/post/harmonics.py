@@ -72,7 +72,7 @@ def settled_transfer(waveforms, quiet, tone, target, begin, end):
     return whole, bound
 
 
-def floor(path, waveforms, tone, fclk, begin, end, count):
+def floor(path, waveforms, quiet, tone, fclk, begin, end, count):
     """The largest output, over the pin tone, on the bins between fclk and its next multiple and
     between the tone and its next multiple, where a settled periodic run has nothing.
 
@@ -80,7 +80,8 @@ def floor(path, waveforms, tone, fclk, begin, end, count):
     it does not show here.
     """
     times = waveforms["time"]
-    pin = abs(phasor(times, waveforms["pin"], tone, begin, end))
+    pin = abs(phasor(times, waveforms["pin"], tone, begin, end)
+              - phasor(quiet["time"], quiet["pin"], tone, begin, end))
     largest = 0.0
     for base in sorted({fclk, tone}):
         for step in range(1, count):
@@ -122,7 +123,7 @@ def measure(folder, logged):
         own, own_bound = settled_transfer(waveforms, quiet, tone, tone, begin, end)
         back, back_bound = settled_transfer(waveforms, quiet, tone, fclk, begin, end)
         results[harmonic] = {"self": (abs(own), own_bound), "fclk": (abs(back), back_bound),
-                             "floor": floor(path, waveforms, tone, fclk, begin, end, count)}
+                             "floor": floor(path, waveforms, quiet, tone, fclk, begin, end, count)}
     return results
 
 

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from records import NUMBER, read_predictions, read_table
-from tones import PARTS, db, phasor, read_cpu, read_window, remaining, span
+from tones import PARTS, db, phasor, read_cpu, read_window, remaining, span, spread_db
 
 COLUMNS = ("time", "pin", "out")
 OFFSETS = re.compile(rf"offsets in MHz:((?:\s+{NUMBER})+)\s*")
@@ -105,7 +105,7 @@ def measure(path, waveforms, fclk, offsets, begin, end):
         values = [window[offset] for window in found]
         gains[offset] = sum(values) / len(values)
         bound, _ = remaining(values)
-        settling[offset] = db(1 + bound / abs(gains[offset]))
+        settling[offset] = spread_db(bound, gains[offset])
     return gains, settling, grid
 
 

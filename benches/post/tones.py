@@ -168,3 +168,10 @@ def remaining(values):
 
 def db(value):
     return 20 * math.log10(value)
+
+
+def spread_db(bound, value):
+    """How far, in dB either way, a value may move within a bound: a fall weighs more."""
+    if bound >= abs(value):
+        return math.inf
+    return -db(1 - bound / abs(value))

@@ -114,21 +114,74 @@ The points are 4 MHz apart on each side, so the cubic has an error of its own. O
 
 ## Figures on the schematic
 
-RUN3_FIGURES
+The tables give `signoff run signoff/npath300.toml` on the schematic at commit RUN_COMMIT, beside the predictions of `atalaya size npath` (commit 06a936e), at the five locked corners.
+
+| corner | gain at 100 MHz, predicted (dB) | simulated | at 300 MHz, predicted | simulated | at 500 MHz, predicted | simulated |
+|---|---|---|---|---|---|---|
+| tt | 10.77 | 10.83 | 10.00 | 9.31 | 9.08 | 7.21 |
+| ss_hot | 10.52 | 10.39 | 9.51 | 8.45 | 8.23 | 5.13 |
+| ff_cold | 11.05 | 11.09 | 10.48 | 9.99 | 9.86 | 8.78 |
+| sf | 10.79 | 10.74 | 10.09 | 9.45 | 9.29 | 7.76 |
+| fs | 10.70 | 10.73 | 9.82 | 9.01 | 8.75 | 6.09 |
+
+The rows `gain` (at least 8 dB) and `gain_prediction` (at most 1.5 dB) hold at every corner, the least gain 8.45 dB at ss_hot and 300 MHz and the largest error 1.06 dB there. The stretch row on the gain at 500 MHz is missed at four corners (5.13 dB at ss_hot), where the model is 1.1 dB to 3.1 dB high, because the loading that it averages over each period grows with fclk.
+
+| corner | HR3 (dB) | 3·fclk to itself (dB) | to fclk (dB) | HR5 (dB) | 5·fclk to itself (dB) | to fclk (dB) | empty bins, 3·fclk and 5·fclk runs (dB) | predicted HR3, HR5 (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 61.8 | −60.7 | −54.7 | 58.8 | −69.4 | −50.6 | −81.1, −84.9 | 73.6, 83.7 |
+| ss_hot | 57.2 | −59.0 | −52.8 | 57.9 | −69.0 | −52.5 | −76.3, −79.5 | 73.4, 84.8 |
+| ff_cold | 72.1 | −63.5 | −64.3 | 68.7 | −69.6 | −59.3 | −88.4, −94.4 | 74.7, 83.0 |
+| sf | 61.7 | −62.6 | −54.5 | 60.5 | −71.6 | −52.5 | −80.5, −84.2 | 73.7, 83.6 |
+| fs | 64.9 | −60.4 | −59.2 | 68.8 | −69.2 | −63.0 | −81.2, −85.7 | 73.2, 83.7 |
+
+`hr3`, `hr5` (30 dB) and the project's `hr3_design` and `hr5_design` (40 dB) hold at every corner, the least 57.2 dB for HR3 and 57.9 dB for HR5, both at ss_hot. Where the transfer to fclk is the larger, which is at four corners for HR3 and at every corner for HR5, the figure is the numerical floor of DR-34 rather than the filter's, and the filter's own rejection lies above it. The offsets' spur reads under −226 dBc at every corner, because the schematic is symmetric. In the ten mismatch samples at tt HR3 reads 47.4 dB to 60.3 dB and HR5 47.4 dB to 65.7 dB, over the 26 dB stretch rows, and there the transfer to fclk is real (−38 dB to −58 dB) and sets both figures in every sample. The spur read −23.2 dBc to +6.1 dBc in those samples.
+
+| corner | bandwidth (MHz) | predicted (MHz) | error (%) | attenuation at 50 MHz (dB) | predicted (dB) |
+|---|---|---|---|---|---|
+| tt | 8.16 | 7.99 | 2.08 | 34.93 | 34.87 |
+| ss_hot | 6.36 | 6.27 | 1.37 | 39.05 | 39.03 |
+| ff_cold | 10.64 | 10.49 | 1.40 | 30.29 | 30.24 |
+| sf | 8.19 | 7.99 | 2.39 | 34.83 | 34.84 |
+| fs | 8.12 | 7.99 | 1.67 | 35.10 | 34.92 |
+
+`bandwidth` (4 to 12 MHz) and `bandwidth_prediction` (at most 20%) hold at every corner, and so does the stretch row on the attenuation at 50 MHz, at least 30.29 dB at ff_cold. About 1% of each error is the interpolation's own, which reads the model's response high by 0.6% to 1.05% except at ss_hot.
 
 ## Faults
 
 | fault | patch | must fail | result on the schematic |
 |---|---|---|---|
-| `weight_half` | 24 resistor units a side in each side branch in place of 17, a weight of 0.505 | `spec:hr3` (30 dB) | RUN3_WH |
-| `weight_half_design` | the same patch | `spec:hr3_design` (40 dB) | RUN3_WHD |
-| `rf_half` | 4 RF segments in place of 8, CF unchanged | `spec:bandwidth` (4 to 12 MHz) | RUN3_RF |
+| `weight_half` | 24 resistor units a side in each side branch in place of 17, a weight of 0.505 | `spec:hr3` (30 dB) | not caught: 31.1 dB to 32.6 dB, 31.1 dB at ff_cold |
+| `weight_half_design` | the same patch | `spec:hr3_design` (40 dB) | caught: the same figures, every corner under 40 dB |
+| `rf_half` | 4 RF segments in place of 8, CF unchanged | `spec:bandwidth` (4 to 12 MHz) | caught: 9.56 MHz to 16.2 MHz, over 12 MHz at four corners (16.2 MHz at ff_cold) |
 
 `tests/test_faults.py` holds that the `rf_half` patch halves RF·CF exactly at three corners with CF unchanged, that `weight_half` sets the side weight to 0.50 within 3%, and that the model's HR3 of that filter is under 35 dB. It also holds the refusal of `atalaya size npath` at the rejection row. With 24 side units and RF and CF sized again the model gives 30.03 dB at ff_cold and the sizing is kept, and with 25 units it refuses, naming HR3 of 29.89 dB at tt against the 30 dB row.
 
 ## Second simulations
 
-RUN3_SECOND
+Each kind of figure that these testbenches report was compared once with a hand calculation or a second simulation.
+
+| figure | compared with | result |
+|---|---|---|
+| gain, transfers, HR3, HR5 | synthetic waveforms of known tones through each post script (`tests/test_gain_post.py`, `tests/test_harmonics_post.py`) | within 0.01 dB; a factor of 2 moves each by 6.02 dB, and a swapped sign moves nothing |
+| bandwidth, attenuation | a single-pole response of known edges through the sweep post script (`tests/test_sweep_post.py`), and the periodic model's own response at the five corners through the same interpolation | within 1.5% of the known bandwidth, except the 2.4% of one case kept as a listed miss; 0.3% to 1.05% from the model's exact bandwidth |
+| settled check | a known exponential settling through `remaining()` and the gain post script (`tests/test_tones.py`, `tests/test_gain_post.py`) | within 1% of the true distance for one decaying term; the listed misses above for two terms and for slow decay |
+| shared sweep run | one run a tone, on mismatch sample 7 at tt (`python3 -m atalaya.tone_study images --seed 7`, table below) | within 0.015 dB at every offset but fclk, where it is 0.054 dB |
+| `cpu_s` | the user time of the same ngspice process (`/usr/bin/time`) on one gain run at tt | 71.25 s against 71.56 s |
+
+The shared sweep run against one run a tone, on mismatch sample 7 at tt, where the images are real:
+
+| offset (MHz) | shared (dB) | alone (dB) | difference (dB) | image, alone (dBc) |
+|---|---|---|---|---|
+| +0 | 2.633 | 2.579 | +0.0539 | 0.0 |
+| +2 | 8.312 | 8.305 | +0.0077 | −44.9 |
+| −4 | 6.742 | 6.736 | +0.0069 | −39.1 |
+| +6 | 3.502 | 3.499 | +0.0027 | −40.8 |
+| −8 | 1.836 | 1.824 | +0.0115 | −43.0 |
+| +10 | −1.386 | −1.384 | −0.0019 | −41.2 |
+| −12 | −2.686 | −2.692 | +0.0052 | −46.5 |
+| +50 | −25.564 | −25.578 | +0.0140 | −48.3 |
+
+Every offset that carries only its own tone agrees within 0.015 dB, under the 0.05 dB asked. The fclk bin misses by 0.004 dB. On this sample the offsets' spur lies on that bin (DR-35), so the fclk point reads 2.6 dB rather than about 9.3 dB in both runs, and the difference is that of tone and spur together. The sweep bench does not yet take the spur off, which is listed in `signoff/pending`. Note that the image column of +0 is the tone's own bin.
 
 ## CPU
 
