@@ -426,9 +426,9 @@ Findings
      - serious
      - Found on the first mismatch samples: the paths' DC offsets (10 to
        30 mV at the OTA outputs) are up-converted by the output windows into
-       a tone at fclk, 3·fclk and 5·fclk of their own. It read −9.5 to
+       a tone at fclk, 3·fclk and 5·fclk of their own. It read −23.2 to
        +6.1 dB of the fclk tone's output at fclk, so HR3 read −6 to 22 dB in
-       ten samples at tt, where the transfers themselves give 47 to 51 dB.
+       ten samples at tt, where the transfers themselves give 47 to 60 dB.
      - The ``harmonics`` bench runs a fourth time without a tone and takes
        that output off each tone's output before the transfers are formed.
        It prints the level as ``spur_fclk_dbc``. The ``gain`` and ``sweep``

@@ -1,13 +1,13 @@
 # Core start-up post script tests
 
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from post_cases import check_refused, falling_time, run_script, set_values, short_row, wrdata, write_files
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post" / "core_startup.py"
@@ -44,41 +44,18 @@ def waveforms(times, **overrides):
     return {"time": times, **columns}
 
 
-def settled_log(**values):
-    """The case log with some settled lines given new values."""
-    text = RUN_LOG
-    for name, value in values.items():
-        text, count = re.subn(rf"(?m)^{name} = .*$", f"{name} = {value}", text)
-        assert count == 1
-    return text
-
-
-def wrdata(columns, names=COLUMNS):
-    """Columns written as ngspice wrdata does with wr_singlescale and wr_vecnames."""
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    for row in zip(*(columns[name] for name in names)):
-        lines.append(" ".join(f"{value: .8e}" for value in row) + " ")
-    return "\n".join(lines) + "\n"
+def table(columns, names=COLUMNS):
+    """The wrdata file of the named columns."""
+    return wrdata(*(columns[name] for name in names), names=names)
 
 
 def run_post(folder, log=RUN_LOG, data=None):
     """Run the script on folder as signoff would. A log or data of None leaves that file out."""
-    if log is not None:
-        (folder / "run.log").write_text(log)
-    if data is not None:
-        (folder / "startup.txt").write_text(data)
-    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    environment["SIGNOFF_DIR"] = str(folder)
-    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
-    figures = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", done.stdout)}
-    print(f"  exit {done.returncode}, {figures or 'no figures'}")
-    for line in done.stderr.splitlines():
-        print(f"  {line}")
-    return done, figures
+    write_files(folder, {"run.log": log, "startup.txt": data})
+    return run_script(SCRIPT, SIGNOFF_DIR=str(folder))
 
 
-DEFAULT_DATA = wrdata(waveforms(grid(1000, 1)))
+DEFAULT_DATA = table(waveforms(grid(1000, 1)))
 
 
 # settling function
@@ -141,7 +118,7 @@ def test_hand_worked(tmp_path):
     # expect 40 ns * ln(50) = 156.48 ns for iref within 2 %
     times = grid(1000, 0.1)
     print("\n  iref approaching 10 uA with 40 ns from en, 0.1 ns grid")
-    done, figures = run_post(tmp_path, data=wrdata(waveforms(times)))
+    done, figures = run_post(tmp_path, data=table(waveforms(times)))
     assert done.returncode == 0
     assert set(figures) == set(FIGURES)
     assert figures["ref_settle_ns"] == pytest.approx(40 * math.log(50), abs=1)
@@ -171,7 +148,7 @@ def test_band_edge(tmp_path, figure, factor):
     overrides = {name: decay(times, FINALS[name], start if position % 2 == 0 else -start, tau_ns)
                  for position, name in enumerate(names)}
     print(f"\n  {figure} ends at {factor} times its band")
-    done, figures = run_post(tmp_path, data=wrdata(waveforms(times, **overrides)))
+    done, figures = run_post(tmp_path, data=table(waveforms(times, **overrides)))
     assert done.returncode == 0
     others = [name for name in FIGURES if name != figure]
     assert set(others) <= set(figures)
@@ -189,7 +166,7 @@ def test_latest_of_four(tmp_path, slow, fast):
     times = grid(1000, 0.5)
     overrides = {slow: approach(times, 0.5, 100.0), fast: approach(times, 0.5, 10.0)}
     print(f"\n  {slow} slow, {fast} fast")
-    done, figures = run_post(tmp_path, data=wrdata(waveforms(times, **overrides)))
+    done, figures = run_post(tmp_path, data=table(waveforms(times, **overrides)))
     assert done.returncode == 0
     assert figures["cm_settle_ns"] == pytest.approx(100 * math.log(25), abs=0.5)
 
@@ -200,7 +177,7 @@ def test_settled_before_enable(tmp_path):
     overrides = {"vcm": [0.501] * len(times), "pinp": decay(times, 0.49, 0.03, 10.0),
                  "pinn": decay(times, 0.49, -0.03, 10.0)}
     print("\n  vcm steady from the start, both pins inside 50 mV throughout")
-    done, figures = run_post(tmp_path, data=wrdata(waveforms(times, **overrides)))
+    done, figures = run_post(tmp_path, data=table(waveforms(times, **overrides)))
     assert done.returncode == 0
     assert figures["vcm_settle_ns"] == 0
     assert re.search(r"(?m)^vcm_settle_ns = 0\.00000$", done.stdout)
@@ -212,22 +189,10 @@ def test_settled_reference_is_used(tmp_path):
     # expect a void when the run ends short of the settled value, whatever its own end
     times = grid(300, 1)
     print("\n  iref with 100 ns from en, run ends at 300 ns")
-    done, figures = run_post(tmp_path, data=wrdata(waveforms(times, iref=approach(times, 1e-5, 100.0))))
+    done, figures = run_post(tmp_path, data=table(waveforms(times, iref=approach(times, 1e-5, 100.0))))
     assert done.returncode == 0
     assert "ref_settle_ns" not in figures
     assert "core_startup post: ref_settle_ns voids: iref" in done.stderr
-
-
-def short_row(text):
-    lines = text.splitlines(keepends=True)
-    lines[50] = " ".join(lines[50].split()[:-1]) + "\n"
-    return "".join(lines)
-
-
-def falling_time(text):
-    lines = text.splitlines(keepends=True)
-    lines[100], lines[101] = lines[101], lines[100]
-    return "".join(lines)
 
 
 HEADER = DEFAULT_DATA.splitlines(keepends=True)[0]
@@ -237,16 +202,16 @@ FAILURES = {
     "missing final_vcm": dict(log=RUN_LOG.replace("final_vcm = 0.5\n", "")),
     "missing enable_ns": dict(log=RUN_LOG.replace("enable_ns = 20\n", "")),
     "final printed twice": dict(log=RUN_LOG + "final_cm1 = 0.5\n"),
-    "garbled number": dict(log=settled_log(final_pinn="0.4.9")),
-    "final not finite": dict(log=settled_log(final_iref="1e999")),
-    "missing column": dict(data=wrdata(waveforms(grid(1000, 1)), [name for name in COLUMNS if name != "cm2"])),
+    "garbled number": dict(log=set_values(RUN_LOG, final_pinn="0.4.9")),
+    "final not finite": dict(log=set_values(RUN_LOG, final_iref="1e999")),
+    "missing column": dict(data=table(waveforms(grid(1000, 1)), [name for name in COLUMNS if name != "cm2"])),
     "short row": dict(data=short_row(DEFAULT_DATA)),
     "garbled row": dict(data=DEFAULT_DATA.replace(" 5.00000000e-08 ", " 5.0000000oe-08 ", 1)),
     "value not finite": dict(data=DEFAULT_DATA.replace(" 5.00000000e-08 ", " 5.0e+999 ", 1)),
     "nan value": dict(data=DEFAULT_DATA.replace(" 5.00000000e-08 ", " nan ", 1)),
     "empty data": dict(data=HEADER),
     "empty file": dict(data=""),
-    "non-rising time": dict(data=falling_time(DEFAULT_DATA)),
+    "non-rising time": dict(data=falling_time(DEFAULT_DATA, 100)),
 }
 
 
@@ -255,6 +220,4 @@ def test_failure(tmp_path, name):
     print(f"\n  {name}:")
     case = {"data": DEFAULT_DATA, **FAILURES[name]}
     done, figures = run_post(tmp_path, **case)
-    assert done.returncode == 1
-    assert done.stdout == ""
-    assert done.stderr.startswith("core_startup post: error: ")
+    check_refused(done, "core_startup")

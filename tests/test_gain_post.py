@@ -2,14 +2,13 @@
 
 import json
 import math
-import os
-import random
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
+
+from post_cases import (check_refused, falling_time, replace_line, run_script, set_values, short_row,
+                        uneven_grid, wrdata, write_files)
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post" / "gain.py"
@@ -25,22 +24,12 @@ RIPPLE = {2: 0.05, 3: 0.05, 4: 0.05, 8: 0.05}
 PREDICTED = {"gain_100_db": 10.3, "gain_300_db": 10.2, "gain_500_db": 9.4}
 SETTLED_DB = 0.05
 CPU = "cpu_s = 48.10\n"
+MEAN_STEP = 1 / (FCLK * 200)
 
 
 def window(fclk=FCLK, periods=PERIODS):
     start = SETTLING_PERIODS / fclk
     return start, start + periods / fclk
-
-
-def uneven_grid(begin, end, fclk=FCLK, per_period=200, seed=1):
-    """Steps spread from half to one and a half times the mean, ending exactly at end."""
-    generator = random.Random(seed)
-    mean = 1 / (fclk * per_period)
-    times = [begin]
-    while times[-1] + 1.5 * mean < end:
-        times.append(times[-1] + mean * generator.uniform(0.5, 1.5))
-    times.append(end)
-    return times
 
 
 def tone(times, amplitude, harmonic=1, phase=0.0, fclk=FCLK):
@@ -55,24 +44,12 @@ def filtered(times, amplitude=OUT, ripple=RIPPLE, fclk=FCLK):
     return [0.01 + sum(values) for values in zip(*columns)]
 
 
-def wrdata(times, pin, out, names=("time", "pin", "out")):
-    """Columns written as ngspice wrdata does with wr_singlescale and wr_vecnames."""
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
-    for row in zip(times, pin, out):
-        lines.append(" ".join(f"{value: .8e}" for value in row[:len(names)]) + " ")
-    return "\n".join(lines) + "\n"
-
-
 def run_log(fclk=FCLK, start=None, stop=None):
     """The case log with the clock and window printed to six digits, as ngspice does."""
     default_start, default_stop = window(fclk)
-    values = {"fclk": fclk, "window_start": default_start if start is None else start,
-              "window_stop": default_stop if stop is None else stop}
-    text = RUN_LOG
-    for name, value in values.items():
-        text, count = re.subn(rf"(?m)^{name} = .*$", f"{name} = {value:.6G}", text)
-        assert count == 1
-    return text
+    start = default_start if start is None else start
+    stop = default_stop if stop is None else stop
+    return set_values(RUN_LOG, fclk=f"{fclk:.6G}", window_start=f"{start:.6G}", window_stop=f"{stop:.6G}")
 
 
 def predictions(entry=PREDICTED, corner="tt"):
@@ -82,7 +59,7 @@ def predictions(entry=PREDICTED, corner="tt"):
 
 def standard_data(fclk=FCLK, periods=PERIODS, out_amplitude=OUT):
     start, stop = window(fclk, periods)
-    times = uneven_grid(start, stop, fclk)
+    times = uneven_grid(start, stop, 1 / (fclk * 200))
     return wrdata(times, tone(times, PIN, fclk=fclk), filtered(times, out_amplitude, fclk=fclk))
 
 
@@ -91,32 +68,14 @@ DEFAULT_DATA = standard_data()
 
 def run_post(folder, data=DEFAULT_DATA, log=None, table=None, corner="tt", fclk="3e+08",
              arguments=None, signoff_dir=True):
-    """Run the script on folder as signoff would. A data or table of None leaves that file out."""
-    if data is not None:
-        (folder / "gain.txt").write_text(data)
-    if log is None:
-        log = run_log()
-    if log is not False:
-        (folder / "run.log").write_text(log)
-    table = predictions() if table is None else table
-    if table is not False:
-        (folder / "predictions.json").write_text(table)
+    """Run the script on folder as signoff would. A data of None, or a log or table of False,
+    leaves that file out."""
+    write_files(folder, {"gain.txt": data, "run.log": run_log() if log is None else log,
+                         "predictions.json": predictions() if table is None else table})
     if arguments is None:
         arguments = [str(folder / "predictions.json")]
-    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    if signoff_dir:
-        environment["SIGNOFF_DIR"] = str(folder)
-    if corner is not None:
-        environment["SIGNOFF_CORNER"] = corner
-    if fclk is not None:
-        environment["SIGNOFF_FCLK"] = fclk
-    done = subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
-    figures = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", done.stdout)}
-    print(f"  exit {done.returncode}, {figures or 'no figures'}")
-    for line in done.stderr.splitlines():
-        print(f"  {line}")
-    return done, figures
+    return run_script(SCRIPT, arguments, SIGNOFF_DIR=str(folder) if signoff_dir else None,
+                      SIGNOFF_CORNER=corner, SIGNOFF_FCLK=fclk)
 
 
 # measurement
@@ -148,7 +107,7 @@ def test_wrong_bin(tmp_path):
     # The grid is finer here because the straight lines through 50 mV at 8 fclk put some
     # microvolts into the fclk bin at 200 steps a period, which would move the parts apart.
     start, stop = window()
-    times = uneven_grid(start, stop, per_period=2000)
+    times = uneven_grid(start, stop, 1 / (FCLK * 2000))
     data = wrdata(times, tone(times, PIN), filtered(times, 1e-4))
     print("\n  out holds 0.1 mV at fclk and 50 mV at 2, 3, 4 and 8 fclk")
     done, figures = run_post(tmp_path, data=data)
@@ -160,7 +119,7 @@ def test_wrong_bin(tmp_path):
 def test_data_before_window(tmp_path):
     # expect only the window to count when the file holds the whole transient
     start, stop = window()
-    times = uneven_grid(0.0, stop)
+    times = uneven_grid(0.0, stop, MEAN_STEP)
     out = [value if time >= start else 0.0 for time, value in zip(times, filtered(times))]
     print("\n  data from 0 s, out silent before window_start")
     done, figures = run_post(tmp_path, data=wrdata(times, tone(times, PIN), out))
@@ -173,7 +132,7 @@ def test_data_before_window(tmp_path):
 def test_inverted(tmp_path, pin_sign, out_sign):
     # expect the magnitude, whatever the sign of either side
     start, stop = window()
-    times = uneven_grid(start, stop, seed=3)
+    times = uneven_grid(start, stop, MEAN_STEP, 3)
     data = wrdata(times, tone(times, pin_sign * PIN), filtered(times, out_sign * OUT))
     print(f"\n  pin sign {pin_sign:+d}, out sign {out_sign:+d}")
     done, figures = run_post(tmp_path, data=data)
@@ -281,7 +240,7 @@ def line_bound_db(rise):
 def test_unsettled(tmp_path, rise):
     # expect both figures void and cpu_s alone on stdout
     start, stop = window()
-    times = uneven_grid(start, stop)
+    times = uneven_grid(start, stop, MEAN_STEP)
     data = wrdata(times, tone(times, PIN), rising(times, start, stop, rise))
     print(f"\n  out rising {100 * rise:g} % along a line over the window, bound "
           f"{line_bound_db(rise):.4f} dB")
@@ -298,7 +257,7 @@ def test_slow_drift(tmp_path):
     # expect a drift of 0.1 % over the window to pass with a bound of 0.029 dB
     # The tone's negative-frequency half moves each part a little, so the bound is held to 2 %.
     start, stop = window()
-    times = uneven_grid(start, stop)
+    times = uneven_grid(start, stop, MEAN_STEP)
     data = wrdata(times, tone(times, PIN), rising(times, start, stop, 0.001))
     print(f"\n  out rising 0.1 % along a line over the window, bound {line_bound_db(0.001):.4f} dB")
     done, figures = run_post(tmp_path, data=data)
@@ -323,7 +282,7 @@ def settling_run(folder, ratio, left_db):
     # size the decay so the window mean lies left_db below the limit
     shortfall = 1 - 10 ** (-left_db / 20)
     size = shortfall / (tau / width * (1 - math.exp(-width / tau)))
-    times = uneven_grid(start, stop)
+    times = uneven_grid(start, stop, MEAN_STEP)
     data = wrdata(times, tone(times, PIN), decaying(times, start, size, tau))
     print(f"\n  tau {tau * 1e9:.2f} ns (ratio {ratio:g} a part), size {size:.5f}, "
           f"window mean {left_db:g} dB below the limit")
@@ -358,39 +317,21 @@ def test_settling_below_limit(tmp_path, ratio):
 
 # failures
 
-def short_row(text):
-    lines = text.splitlines(keepends=True)
-    lines[50] = " ".join(lines[50].split()[:-1]) + "\n"
-    return "".join(lines)
-
-
-def falling_time(text):
-    lines = text.splitlines(keepends=True)
-    lines[100], lines[101] = lines[101], lines[100]
-    return "".join(lines)
-
-
-def replace_value(text, row, old, new):
-    lines = text.splitlines(keepends=True)
-    lines[row] = lines[row].replace(old, new, 1)
-    return "".join(lines)
-
-
 def short_data():
     start, stop = window()
-    times = uneven_grid(start, stop - 3 / FCLK)
+    times = uneven_grid(start, stop - 3 / FCLK, MEAN_STEP)
     return wrdata(times, tone(times, PIN), filtered(times))
 
 
 def silent_pin():
     start, stop = window()
-    times = uneven_grid(start, stop)
+    times = uneven_grid(start, stop, MEAN_STEP)
     return wrdata(times, [0.0] * len(times), filtered(times))
 
 
 def periods_only(periods):
     start, stop = window(periods=periods)
-    times = uneven_grid(start, stop)
+    times = uneven_grid(start, stop, MEAN_STEP)
     return dict(data=wrdata(times, tone(times, PIN), filtered(times)), log=run_log(stop=stop))
 
 
@@ -411,10 +352,10 @@ FAILURES = {
     "missing column": dict(data=DEFAULT_DATA.replace("out", "vout", 1)),
     "repeated column": dict(data=DEFAULT_DATA.replace("pin", "out", 1)),
     "short row": dict(data=short_row(DEFAULT_DATA)),
-    "garbled row": dict(data=replace_value(DEFAULT_DATA, 40, FIRST_VALUE, FIRST_VALUE.replace("e", "x"))),
-    "value not finite": dict(data=replace_value(DEFAULT_DATA, 40, FIRST_VALUE, "1e999")),
-    "nan value": dict(data=replace_value(DEFAULT_DATA, 40, FIRST_VALUE, "nan")),
-    "non-rising time": dict(data=falling_time(DEFAULT_DATA)),
+    "garbled row": dict(data=replace_line(DEFAULT_DATA, 40, FIRST_VALUE, FIRST_VALUE.replace("e", "x"))),
+    "value not finite": dict(data=replace_line(DEFAULT_DATA, 40, FIRST_VALUE, "1e999")),
+    "nan value": dict(data=replace_line(DEFAULT_DATA, 40, FIRST_VALUE, "nan")),
+    "non-rising time": dict(data=falling_time(DEFAULT_DATA, 100)),
     "data short of window": dict(data=short_data()),
     "one period": periods_only(1),
     "20 periods": periods_only(20),
@@ -451,6 +392,4 @@ FAILURES = {
 def test_failure(tmp_path, name):
     print(f"\n  {name}:")
     done, figures = run_post(tmp_path, **FAILURES[name])
-    assert done.returncode == 1
-    assert done.stdout == ""
-    assert done.stderr.startswith("gain post: error: ")
+    check_refused(done, "gain")

@@ -2,15 +2,14 @@
 
 import cmath
 import math
-import os
-import random
 import re
-import subprocess
-import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import pytest
+
+from post_cases import (check_refused, falling_time, integral, replace_line, run_script, set_values,
+                        silent_pin, uneven_grid, wrdata, write_files)
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post" / "harmonics.py"
@@ -110,17 +109,6 @@ def changed(found, harmonic, column, frequency, **fields):
     return copy
 
 
-def uneven_grid(begin, end, steps, seed):
-    """Steps spread from half to one and a half times the mean, ending exactly at end."""
-    generator = random.Random(seed)
-    mean = PERIOD / steps
-    times = [begin]
-    while times[-1] + 1.5 * mean < end:
-        times.append(times[-1] + mean * generator.uniform(0.5, 1.5))
-    times.append(end)
-    return times
-
-
 def column(tones, times, sign=1, offset=0.002):
     values = [offset] * len(times)
     for tone in tones:
@@ -128,19 +116,11 @@ def column(tones, times, sign=1, offset=0.002):
     return [sign * value for value in values]
 
 
-def wrdata(times, pin, out):
-    """Columns written as ngspice wrdata does with wr_singlescale and wr_vecnames."""
-    lines = [" " + "".join(f"{name:<16}" for name in ("time", "pin", "out"))]
-    for row in zip(times, pin, out):
-        lines.append(" ".join(f"{value: .8e}" for value in row) + " ")
-    return "\n".join(lines) + "\n"
-
-
 def tables(found, begin=START, end=START + PERIODS * PERIOD, signs=(1, 1), steps=STEPS):
     """The wrdata file of each run, each on its own uneven grid."""
     written = {}
     for run, tones in found.items():
-        times = uneven_grid(begin, end, steps[run], seed=SEEDS[run])
+        times = uneven_grid(begin, end, PERIOD / steps[run], SEEDS[run])
         written[run] = wrdata(times, column(tones["pin"], times, signs[0]),
                               column(tones["out"], times, signs[1]))
     return written
@@ -152,37 +132,19 @@ def file_name(run):
 
 def run_log(start=START, stop=START + PERIODS * PERIOD):
     """The case log with the window printed as ngspice prints it."""
-    text = RUN_LOG
-    for name, value in (("window_start", start), ("window_stop", stop)):
-        text, count = re.subn(rf"(?m)^{name} = .*$", f"{name} = {value:.6G}", text)
-        assert count == 1
-    return text
+    return set_values(RUN_LOG, window_start=f"{start:.6G}", window_stop=f"{stop:.6G}")
 
 
 DEFAULT_TABLES = tables(runs())
 
 
 def run_post(folder, written=None, log=None, corner="tt", signoff_dir=True):
-    """Run the script on folder as signoff would. A table or log of None leaves that file out."""
+    """Run the script on folder as signoff would. A table of None, or a log of False, leaves that
+    file out."""
     written = {**DEFAULT_TABLES, **(written or {})}
-    for run, text in written.items():
-        if text is not None:
-            (folder / file_name(run)).write_text(text)
-    log = run_log() if log is None else log
-    if log is not False:
-        (folder / "run.log").write_text(log)
-    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    if signoff_dir:
-        environment["SIGNOFF_DIR"] = str(folder)
-    if corner is not None:
-        environment["SIGNOFF_CORNER"] = corner
-    done = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
-    figures = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", done.stdout)}
-    print(f"  exit {done.returncode}, {figures or 'no figures'}")
-    for line in done.stderr.splitlines():
-        print(f"  {line}")
-    return done, figures
+    files = {file_name(run): text for run, text in written.items()}
+    write_files(folder, {**files, "run.log": run_log() if log is None else log})
+    return run_script(SCRIPT, SIGNOFF_DIR=str(folder) if signoff_dir else None, SIGNOFF_CORNER=corner)
 
 
 def expected(found):
@@ -375,7 +337,7 @@ def test_tone_share(tmp_path, share):
     # expect an error once the 3 fclk run's pin tone falls under half the pin's peak
     found = runs()
     tone = abs(phasor_at(found[3]["pin"], 3 * FCLK))
-    times = uneven_grid(START, START + PERIODS * PERIOD, STEPS[3], seed=SEEDS[3])
+    times = uneven_grid(START, START + PERIODS * PERIOD, PERIOD / STEPS[3], SEEDS[3])
     signal = column(found[3]["pin"], times, offset=0.0)
     offset = tone / share - max(signal)
     peak = max(abs(value) for value in column(found[3]["pin"], times, offset=offset))
@@ -385,10 +347,7 @@ def test_tone_share(tmp_path, share):
                          column(found[3]["out"], times))}
     done, figures = run_post(tmp_path, written)
     if share < 0.5:
-        assert done.returncode == 1
-        assert done.stdout == ""
-        assert done.stderr.startswith("harmonics post: error: ")
-        assert "does not hold that tone" in done.stderr
+        check_refused(done, "harmonics", "does not hold that tone")
     else:
         assert done.returncode == 0
         check(figures, found)
@@ -409,10 +368,7 @@ def test_quiet_share(tmp_path, harmonic, share):
     assert held == pytest.approx(share, rel=1e-9)
     done, figures = run_post(tmp_path, tables(found))
     if share > 0.1:
-        assert done.returncode == 1
-        assert done.stdout == ""
-        assert done.stderr.startswith("harmonics post: error: ")
-        assert "over 0.1 of the tone's" in done.stderr
+        check_refused(done, "harmonics", "over 0.1 of the tone's")
     else:
         assert done.returncode == 0
         for number, (rejection, own, back) in expected(found).items():
@@ -423,13 +379,6 @@ def test_quiet_share(tmp_path, harmonic, share):
 
 # settling
 
-def integral(rate, begin, end):
-    """Integral of exp(rate (t - START)) from begin to end, for a complex rate."""
-    if rate == 0:
-        return end - begin
-    return (cmath.exp(rate * (end - START)) - cmath.exp(rate * (begin - START))) / rate
-
-
 def exact_phasor(tones, frequency, begin, end):
     """Complex amplitude at frequency over begin to end of the tones as continuous waveforms."""
     total = 0j
@@ -437,7 +386,8 @@ def exact_phasor(tones, frequency, begin, end):
         for sign in (1, -1):
             rate = 2j * math.pi * (sign * tone.frequency - frequency)
             shifted = cmath.exp(1j * (sign * tone.frequency - frequency) * 2 * math.pi * START)
-            whole = integral(rate, begin, end) - tone.step * integral(rate - 1 / TAU, begin, end)
+            whole = (integral(rate, begin, end, START)
+                     - tone.step * integral(rate - 1 / TAU, begin, end, START))
             total += tone.amplitude * cmath.exp(sign * 1j * tone.phase) * shifted * whole
     return total / (end - begin)
 
@@ -556,31 +506,10 @@ def test_gain_not_settled(tmp_path, share):
         assert figures["hr3_db"] < 65.0 - 20
         assert figures["hr3_db"] == pytest.approx(least_rejection(found, 3), abs=0.5)
     else:
-        assert done.returncode == 1
-        assert done.stdout == ""
-        assert done.stderr.startswith("harmonics post: error: ")
-        assert "has not settled" in done.stderr
+        check_refused(done, "harmonics", "has not settled")
 
 
 # failures
-
-def replace_line(text, row, old, new):
-    lines = text.splitlines(keepends=True)
-    lines[row] = lines[row].replace(old, new, 1)
-    return "".join(lines)
-
-
-def falling_time(text):
-    lines = text.splitlines(keepends=True)
-    lines[200], lines[201] = lines[201], lines[200]
-    return "".join(lines)
-
-
-def silent_pin(text):
-    lines = text.splitlines(keepends=True)
-    return "".join(lines[:1] + [" ".join([line.split()[0], "0.00000000e+00", line.split()[2]]) + " \n"
-                                for line in lines[1:]])
-
 
 def remove_line(log, pattern, keep=0):
     """The log without the matches of pattern after the first keep."""
@@ -591,7 +520,7 @@ def remove_line(log, pattern, keep=0):
 
 def short_run(run):
     found = runs()
-    times = uneven_grid(START, START + (PERIODS - 3) * PERIOD, STEPS[run], seed=SEEDS[run])
+    times = uneven_grid(START, START + (PERIODS - 3) * PERIOD, PERIOD / STEPS[run], SEEDS[run])
     return wrdata(times, column(found[run]["pin"], times), column(found[run]["out"], times))
 
 
@@ -639,8 +568,8 @@ FAILURES = {
     "value not finite": dict(written={3: replace_line(DEFAULT_TABLES[3], 40, FIRST, "1e999")}),
     "missing out column": dict(written={5: DEFAULT_TABLES[5].replace("out", "vout", 1)}),
     "quiet without out column": dict(written={"quiet": DEFAULT_TABLES["quiet"].replace("out", "vout", 1)}),
-    "non-rising time": dict(written={5: falling_time(DEFAULT_TABLES[5])}),
-    "non-rising time in quiet.txt": dict(written={"quiet": falling_time(DEFAULT_TABLES["quiet"])}),
+    "non-rising time": dict(written={5: falling_time(DEFAULT_TABLES[5], 200)}),
+    "non-rising time in quiet.txt": dict(written={"quiet": falling_time(DEFAULT_TABLES["quiet"], 200)}),
     "silent pin": dict(written={3: silent_pin(DEFAULT_TABLES[3])}),
     "silent out in the fclk run": dict(written={1: silent_out(DEFAULT_TABLES[1])}),
     "silent out in the 3 fclk run": dict(written={3: silent_out(DEFAULT_TABLES[3])}),
@@ -672,7 +601,4 @@ CASES = [pytest.param(case, id=name) for name, case in FAILURES.items()]
 def test_failure(tmp_path, request, case):
     print(f"\n  {request.node.callspec.id}:")
     done, figures = run_post(tmp_path, **case)
-    assert done.returncode == 1
-    assert done.stdout == ""
-    assert done.stderr.startswith("harmonics post: error: ")
-    assert MESSAGES.get(request.node.callspec.id, "") in done.stderr
+    check_refused(done, "harmonics", MESSAGES.get(request.node.callspec.id, ""))

@@ -3,17 +3,17 @@
 import cmath
 import json
 import math
-import os
 import random
 import re
-import subprocess
-import sys
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from post_cases import (check_refused, falling_time, integral, replace_line, run_script, set_values,
+                        silent_pin, uneven_grid, wrdata, write_files)
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post" / "sweep.py"
@@ -74,25 +74,6 @@ def step_for(target_db, tau=TAU):
     return share / per_step
 
 
-def uneven_grid(begin, end, seed=1):
-    """Steps spread from half to one and a half times the mean, ending exactly at end."""
-    generator = random.Random(seed)
-    mean = PERIOD / STEPS
-    times = [begin]
-    while times[-1] + 1.5 * mean < end:
-        times.append(times[-1] + mean * generator.uniform(0.5, 1.5))
-    times.append(end)
-    return times
-
-
-def wrdata(times, pin, out):
-    """Columns written as ngspice wrdata does with wr_singlescale and wr_vecnames."""
-    lines = [" " + "".join(f"{name:<16}" for name in ("time", "pin", "out"))]
-    for row in zip(times, pin, out):
-        lines.append(" ".join(f"{value: .8e}" for value in row) + " ")
-    return "\n".join(lines) + "\n"
-
-
 @dataclass(frozen=True)
 class Tone:
     """A cosine whose amplitude settles as 1 - step exp(-(t - START) / tau)."""
@@ -140,7 +121,7 @@ def sweep(response=DEFAULT, offsets=OFFSETS, periods=PERIODS, fclk=FCLK, steps=N
           signs=(1, 1), seed=1, tau=TAU, pin_scale=None):
     """The wrdata file of the run, with the tones of tones() and a 2 mV offset on out."""
     pin, out = tones(response, offsets, fclk, steps, scale, pin_scale)
-    times = uneven_grid(START, START + periods / fclk, seed)
+    times = uneven_grid(START, START + periods / fclk, PERIOD / STEPS, seed)
     return wrdata(times, [signs[0] * value for value in column(pin, times, tau)],
                   [signs[1] * value for value in column(out, times, tau, 0.002)])
 
@@ -148,11 +129,7 @@ def sweep(response=DEFAULT, offsets=OFFSETS, periods=PERIODS, fclk=FCLK, steps=N
 def run_log(stop=None, fclk=FCLK, offsets=None):
     """The case log with the window and offsets printed as ngspice prints them."""
     stop = START + PERIODS / fclk if stop is None else stop
-    text = RUN_LOG
-    values = {"fclk": f"{fclk:.6G}", "window_start": f"{START:.6G}", "window_stop": f"{stop:.6G}"}
-    for name, value in values.items():
-        text, count = re.subn(rf"(?m)^{name} = .*$", f"{name} = {value}", text)
-        assert count == 1
+    text = set_values(RUN_LOG, fclk=f"{fclk:.6G}", window_start=f"{START:.6G}", window_stop=f"{stop:.6G}")
     if offsets is not None:
         text, count = re.subn(r"(?m)^offsets in MHz:.*$", f"offsets in MHz: {offsets}", text)
         assert count == 1
@@ -170,29 +147,14 @@ DEFAULT_DATA = sweep()
 
 def run_post(folder, data=DEFAULT_DATA, log=None, table=None, corner="tt", arguments=None,
              signoff_dir=True):
-    """Run the script on folder as signoff would. A data or table of None leaves that file out."""
-    if data is not None:
-        (folder / "sweep.txt").write_text(data)
-    log = run_log() if log is None else log
-    if log is not False:
-        (folder / "run.log").write_text(log)
-    table = predictions() if table is None else table
-    if table is not False:
-        (folder / "predictions.json").write_text(table)
+    """Run the script on folder as signoff would. A data of None, or a log or table of False,
+    leaves that file out."""
+    write_files(folder, {"sweep.txt": data, "run.log": run_log() if log is None else log,
+                         "predictions.json": predictions() if table is None else table})
     if arguments is None:
         arguments = [str(folder / "predictions.json")]
-    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    if signoff_dir:
-        environment["SIGNOFF_DIR"] = str(folder)
-    if corner is not None:
-        environment["SIGNOFF_CORNER"] = corner
-    done = subprocess.run([sys.executable, str(SCRIPT), *arguments], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
-    figures = {match[1]: float(match[2]) for match in re.finditer(r"(?m)^(\w+) = (\S+)$", done.stdout)}
-    print(f"  exit {done.returncode}, {figures or 'no figures'}")
-    for line in done.stderr.splitlines():
-        print(f"  {line}")
-    return done, figures
+    return run_script(SCRIPT, arguments, SIGNOFF_DIR=str(folder) if signoff_dir else None,
+                      SIGNOFF_CORNER=corner)
 
 
 def settling_reported(stderr):
@@ -332,10 +294,7 @@ def test_tone_share(tmp_path, name):
         assert done.returncode == 0
         check_band(figures, 5.5, 0.5)
     else:
-        assert done.returncode == 1
-        assert done.stdout == ""
-        assert done.stderr.startswith("sweep post: error: ")
-        assert "does not hold that tone" in done.stderr
+        check_refused(done, "sweep", "does not hold that tone")
 
 
 # settling
@@ -387,20 +346,14 @@ def test_attenuation_settling(tmp_path, name):
 # cubic through each side's four band tones. The model and the script agree to about 1e-4 of
 # the bandwidth, and a step 2 % off the model's limit moves the bandwidth 4e-4 off the limit.
 
-def integral(rate, begin, end):
-    """Integral of exp(rate (t - START)) from begin to end, for a complex rate."""
-    if rate == 0:
-        return end - begin
-    return (cmath.exp(rate * (end - START)) - cmath.exp(rate * (begin - START))) / rate
-
-
 def exact_phasor(found, frequency, begin, end, tau):
     """Complex amplitude at frequency over begin to end of the tones as continuous waveforms."""
     total = 0j
     for tone in found:
         for sign in (1, -1):
             rate = 2j * math.pi * (sign * tone.frequency - frequency)
-            whole = integral(rate, begin, end) - tone.step * integral(rate - 1 / tau, begin, end)
+            whole = (integral(rate, begin, end, START)
+                     - tone.step * integral(rate - 1 / tau, begin, end, START))
             total += tone.amplitude * cmath.exp(sign * 1j * tone.phase + rate * START) * whole
     return total / (end - begin)
 
@@ -592,24 +545,6 @@ def test_attenuation_falling(tmp_path):
 
 # failures
 
-def replace_line(text, row, old, new):
-    lines = text.splitlines(keepends=True)
-    lines[row] = lines[row].replace(old, new, 1)
-    return "".join(lines)
-
-
-def falling_time(text):
-    lines = text.splitlines(keepends=True)
-    lines[300], lines[301] = lines[301], lines[300]
-    return "".join(lines)
-
-
-def silent_pin(text):
-    lines = text.splitlines(keepends=True)
-    return "".join(lines[:1] + [" ".join([line.split()[0], "0.00000000e+00", line.split()[2]]) + " \n"
-                                for line in lines[1:]])
-
-
 def window_of(periods, fclk=FCLK):
     return dict(data=sweep(periods=periods, fclk=fclk), log=run_log(stop=START + periods / fclk, fclk=fclk))
 
@@ -628,7 +563,7 @@ FAILURES = {
     "garbled analysis time": dict(log=run_log().replace(TOTAL, TOTAL.replace("120.0", "120,0"))),
     "garbled window_stop": dict(log=run_log().replace(STOP, STOP.replace("E-07", "E-0.7"))),
     "garbled value": dict(data=replace_line(DEFAULT_DATA, 40, FIRST, FIRST.replace("e", "x"))),
-    "non-rising time": dict(data=falling_time(DEFAULT_DATA)),
+    "non-rising time": dict(data=falling_time(DEFAULT_DATA, 300)),
     "silent pin": dict(data=silent_pin(DEFAULT_DATA)),
     "pin without the -8 MHz tone": dict(data=sweep(offsets=(0, 2, -4, 6, 10, -12, 50))),
     "data short of window": dict(data=sweep(periods=PERIODS - 3)),
@@ -672,7 +607,4 @@ CASES = [pytest.param(case, id=name) for name, case in FAILURES.items()]
 def test_failure(tmp_path, request, case):
     print(f"\n  {request.node.callspec.id}:")
     done, figures = run_post(tmp_path, **case)
-    assert done.returncode == 1
-    assert done.stdout == ""
-    assert done.stderr.startswith("sweep post: error: ")
-    assert MESSAGES.get(request.node.callspec.id, "") in done.stderr
+    check_refused(done, "sweep", MESSAGES.get(request.node.callspec.id, ""))

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from post_cases import uneven_grid
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
@@ -18,21 +20,11 @@ FCLK = 300e6
 PERIOD = 1 / FCLK
 START = 90 * PERIOD
 WIDTH = 21 * PERIOD
+MEAN_STEP = PERIOD / 200
 
 
 class Refused(Exception):
     pass
-
-
-def uneven_grid(begin, end, per_period=200, seed=1):
-    """Steps spread from half to one and a half times the mean, ending exactly at end."""
-    generator = random.Random(seed)
-    mean = PERIOD / per_period
-    times = [begin]
-    while times[-1] + 1.5 * mean < end:
-        times.append(times[-1] + mean * generator.uniform(0.5, 1.5))
-    times.append(end)
-    return times
 
 
 # settling bound
@@ -65,20 +57,25 @@ def test_single_exponential(ratio, size):
     assert found == pytest.approx(ratio, rel=1e-6)
 
 
-@pytest.mark.parametrize("ratio", [0.2, 0.8])
-def test_single_exponential_tone(ratio):
-    # expect the same through phasors of a tone whose amplitude settles, on an uneven grid
-    tau = tau_for(ratio)
-    times = uneven_grid(START, START + WIDTH, per_period=1000)
-    settled = [0.3 * math.cos(2 * math.pi * FCLK * time + 0.7) for time in times]
-    settling = [(1 - 0.02 * math.exp(-(time - START) / tau)) * value for time, value in zip(times, settled)]
-
-    # compare with the settled tone on the same grid
+def tone_bound(times, settled, settling, ratio):
+    """Bound of the settling tone's phasor over the window, and its true distance from the
+    settled tone's phasor on the same grid."""
     level = phasor(times, settled, FCLK, START, START + WIDTH)
     values = [phasor(times, settling, FCLK, low, high) for low, high in parts(START, START + WIDTH)]
     true = abs(phasor(times, settling, FCLK, START, START + WIDTH) - level)
     bound, found = remaining(values)
     print(f"\n  ratio {ratio:g}: bound {bound:.6g} V, true {true:.6g} V, ratio found {found:.4f}")
+    return bound, true
+
+
+@pytest.mark.parametrize("ratio", [0.2, 0.8])
+def test_single_exponential_tone(ratio):
+    # expect the same through phasors of a tone whose amplitude settles, on an uneven grid
+    tau = tau_for(ratio)
+    times = uneven_grid(START, START + WIDTH, PERIOD / 1000)
+    settled = [0.3 * math.cos(2 * math.pi * FCLK * time + 0.7) for time in times]
+    settling = [(1 - 0.02 * math.exp(-(time - START) / tau)) * value for time, value in zip(times, settled)]
+    bound, true = tone_bound(times, settled, settling, ratio)
     assert bound == pytest.approx(true, rel=0.01)
 
 
@@ -90,7 +87,7 @@ COARSE = pytest.mark.xfail(strict=True, reason="at a step ratio of 0.8 the bound
 def test_single_exponential_ripple(ratio):
     # expect the bound within 1 % with 50 mV ripple at 2, 3, 4 and 8 fclk on 200 uneven steps a period
     tau = tau_for(ratio)
-    times = uneven_grid(START, START + WIDTH)
+    times = uneven_grid(START, START + WIDTH, MEAN_STEP)
     omega = 2 * math.pi * FCLK
     ripple = [sum(0.05 * math.cos(harmonic * (omega * time + 0.3)) for harmonic in (2, 3, 4, 8))
               for time in times]
@@ -98,13 +95,7 @@ def test_single_exponential_ripple(ratio):
     settling = [(1 - 0.02 * math.exp(-(time - START) / tau)) * value + extra
                 for time, value, extra in zip(times, settled, ripple)]
     settled = [value + extra for value, extra in zip(settled, ripple)]
-
-    # compare with the settled tone and ripple on the same grid
-    level = phasor(times, settled, FCLK, START, START + WIDTH)
-    values = [phasor(times, settling, FCLK, low, high) for low, high in parts(START, START + WIDTH)]
-    true = abs(phasor(times, settling, FCLK, START, START + WIDTH) - level)
-    bound, found = remaining(values)
-    print(f"\n  ratio {ratio:g}: bound {bound:.6g} V, true {true:.6g} V, ratio found {found:.4f}")
+    bound, true = tone_bound(times, settled, settling, ratio)
     assert bound == pytest.approx(true, rel=0.01)
 
 
@@ -225,7 +216,7 @@ TONES = {1: (0.3, 0.4), 2: (0.1, -1.2), 3: (0.05, 2.5)}
 
 def test_phasor_tones():
     # expect each tone's amplitude and phase, with the window ends inside grid steps
-    times = uneven_grid(0.0, 22 * PERIOD, per_period=1000)
+    times = uneven_grid(0.0, 22 * PERIOD, PERIOD / 1000)
     values = [0.2 + sum(size * math.cos(2 * math.pi * harmonic * FCLK * time + phase)
                         for harmonic, (size, phase) in TONES.items()) for time in times]
     begin = 0.37 * PERIOD
@@ -332,7 +323,7 @@ def logged(periods, start=START):
 def test_span(periods, multiple, count):
     # expect whole periods inside the data, counted to the nearest
     # The data starts 2 periods early, as wrdata writes the whole transient.
-    times = uneven_grid(START - 2 * PERIOD, START + periods * PERIOD)
+    times = uneven_grid(START - 2 * PERIOD, START + periods * PERIOD, MEAN_STEP)
     begin, end, found = span("gain.txt", times, logged(periods), multiple, Refused)
     print(f"\n  {periods:g} periods, multiple {multiple}: {found} periods from {begin * 1e9:.4f} ns "
           f"to {end * 1e9:.4f} ns")
@@ -354,7 +345,7 @@ SPAN_FAULTS = {
 @pytest.mark.parametrize("name", SPAN_FAULTS)
 def test_span_fault(name):
     periods, multiple, message = SPAN_FAULTS[name]
-    times = uneven_grid(START, START + periods * PERIOD)
+    times = uneven_grid(START, START + periods * PERIOD, MEAN_STEP)
     print(f"\n  {name}:")
     with pytest.raises(Refused, match=message) as refusal:
         span("gain.txt", times, logged(periods), multiple, Refused)
@@ -365,7 +356,7 @@ def test_span_fault(name):
 def test_span_printed_window(settle):
     # expect the window printed to six digits to give 21 whole periods within the data
     start, stop = settle * PERIOD, (settle + 21) * PERIOD
-    times = uneven_grid(start - 2 * PERIOD, stop)
+    times = uneven_grid(start - 2 * PERIOD, stop, MEAN_STEP)
     window = {"fclk": FCLK, "window_start": float(f"{start:.6G}"), "window_stop": float(f"{stop:.6G}")}
     begin, end, count = span("gain.txt", times, window, 3, Refused)
     print(f"\n  window {window['window_start']:g} s to {window['window_stop']:g} s, data to "
@@ -378,7 +369,7 @@ def test_span_printed_window(settle):
 
 def test_span_data_at_window_start():
     # expect a refusal when the data holds 20.995 periods and no more, counted as 21
-    times = uneven_grid(START, START + 20.995 * PERIOD)
+    times = uneven_grid(START, START + 20.995 * PERIOD, MEAN_STEP)
     print("\n  data and window of 20.995 periods")
     with pytest.raises(Refused, match="holds no 21 whole clock periods") as refusal:
         span("gain.txt", times, logged(20.995), 3, Refused)
@@ -388,7 +379,7 @@ def test_span_data_at_window_start():
 @pytest.mark.parametrize("short", [1e-7, 1e-5], ids=["1e-7 periods short", "1e-5 periods short"])
 def test_span_whole_periods(short):
     # expect data 1e-7 periods short of 21 to pass and 1e-5 periods short to be refused
-    times = uneven_grid(START + short * PERIOD, START + 21 * PERIOD)
+    times = uneven_grid(START + short * PERIOD, START + 21 * PERIOD, MEAN_STEP)
     print(f"\n  data starts {short:g} periods into a window of 21")
     if short < 1e-6:
         begin, end, count = span("gain.txt", times, logged(21), 3, Refused)
@@ -403,7 +394,7 @@ def test_span_whole_periods(short):
 
 def test_span_long_first_step():
     # expect a refusal when a first step of 0.6 periods starts the data half a period late
-    times = [START + 0.5 * PERIOD] + uneven_grid(START + 1.1 * PERIOD, START + 21 * PERIOD)
+    times = [START + 0.5 * PERIOD] + uneven_grid(START + 1.1 * PERIOD, START + 21 * PERIOD, MEAN_STEP)
     print("\n  data from half a period into a window of 21, first step 0.6 periods")
     with pytest.raises(Refused, match="holds no 21 whole clock periods") as refusal:
         span("gain.txt", times, logged(21), 3, Refused)
@@ -412,7 +403,7 @@ def test_span_long_first_step():
 
 @pytest.mark.parametrize("early, late", [(0.0, 0.5), (0.5, 0.0)], ids=["short end", "late start"])
 def test_span_short_data(early, late):
-    times = uneven_grid(START + late * PERIOD, START + (21 - early) * PERIOD)
+    times = uneven_grid(START + late * PERIOD, START + (21 - early) * PERIOD, MEAN_STEP)
     print(f"\n  data starts {late} and ends {early} periods inside the window")
     with pytest.raises(Refused, match="short of the window"):
         span("gain.txt", times, logged(21), 3, Refused)

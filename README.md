@@ -99,6 +99,12 @@ Each prints a markdown table. The tone testbenches of the filter have a second s
 
     python3 -m atalaya.tone_study images --seed 7
 
+After a `signoff run`, the CPU that ngspice spent on each testbench and corner is tabulated from the run's logs by
+
+    python3 -m atalaya.tone_study cpu
+
+Every testbench deck prints ngspice's analysis time, and the post scripts of the tone testbenches also print it as `cpu_s`. `doc/npath.md` keeps these tables from a named run, with the figures of the filter on the schematic and the planted faults `weight_half`, `weight_half_design` and `rf_half`.
+
 The `core` study runs the bias cell's testbenches through `signoff sim` on the extracted cells, so it needs `make build` first. `doc/ota_study.md` gives the OTA's latest tables, `doc/ota.md` the OTA's design and its figures on the schematic and the extracted layout, `doc/bias.md` the bias cell with its figures and crossings, and `doc/design_review.rst` the design-review findings with what covers each.
 
 ## Design file rules

@@ -94,17 +94,18 @@ The bound assumes one decaying term. `tests/test_tones.py` keeps two cases where
 
 HR3 is the gain at fclk over the larger of the 3·fclk tone's transfers to 3·fclk and to fclk, and HR5 likewise. The three tones run alone, in three transients of one deck (`alterparam` and `reset`), because any asymmetry of the filter (a skewed phase line, a mismatch sample, an extracted path) puts the 3·fclk tone's transfer to fclk on the fclk tone's own bin (design review DR-29).
 
-The paths' DC offsets are up-converted by the output windows into a tone at fclk and its odd harmonics of their own. On the mismatch samples it read −9.5 dB to +6.1 dB of the fclk tone's output at fclk, so HR3 read −6 dB to 22 dB there before it was taken off, where the transfers give 47 dB to 51 dB (DR-35). The deck therefore runs a fourth time without a tone, and the post script takes that run's output off each tone run's output before the transfers are formed. It prints the level as `spur_fclk_dbc`. The same subtraction takes off the start-up transient that all four runs share.
+The paths' DC offsets are up-converted by the output windows into a tone at fclk and its odd harmonics of their own. In the ten mismatch samples at tt it read −23.2 dB to +6.1 dB of the fclk tone's output at fclk, so HR3 read −6 dB to 22 dB there before it was taken off, where the transfers give 47 dB to 60 dB (DR-35). The deck therefore runs a fourth time without a tone, and the post script takes that run's output off each tone run's output before the transfers are formed. It prints the level as `spur_fclk_dbc`. The same subtraction takes off the start-up transient that all four runs share.
 
-On the schematic the transfer of a 3·fclk or 5·fclk tone to fclk is a numerical floor rather than a figure of the circuit (DR-34). The 3·fclk tone at tt gave these transfers, with 300 ns of settling and 21 periods in each run:
+On the schematic the transfer of a 3·fclk or 5·fclk tone to fclk is a numerical floor rather than a figure of the circuit (DR-34). The 3·fclk tone at tt gave these transfers, with 21 periods in each run:
 
-| time step, tolerance | to 3·fclk (dB) | to fclk (dB) | to 7·fclk (dB) | CPU (s) |
-|---|---|---|---|---|
-| T/160, reltol 1e-4 | −60.3 | −58.7 | −82.2 | 120 |
-| T/80, default | −60.7 | −56.3 | −80.1 | 58 |
-| T/60, edges of T/40 | −59.2 | −47.6 | −71.4 | 32 |
+| time step, tolerance | settling (ns) | to 3·fclk (dB) | to fclk (dB) | to 7·fclk (dB) | CPU (s) |
+|---|---|---|---|---|---|
+| T/160, reltol 1e-4 | 300 | −60.3 | −58.7 | −82.2 | 120 |
+| T/80, default | 300 | −60.7 | −56.3 | −80.1 | 58 |
+| T/80, default | 150 | −60.7 | −55.1 | −79.0 | 35 |
+| T/60, edges of T/40 | 150 | −59.2 | −47.6 | −71.4 | 32 |
 
-The transfer to itself stays within 1.5 dB while the transfer to fclk moves by 11 dB, so the bench keeps T/80. The post script prints each transfer (`hr3_self_db`, `hr3_fclk_db` and likewise for HR5) and the largest level of the empty bins between fclk and 2·fclk and between the tone and the next multiple of fclk (`hr3_floor_db`, `hr5_floor_db`). Error that repeats every period lands on the multiples of fclk and does not show there, so this table stands for it.
+The runs were made side by side on this machine, so their CPU compares only among them. The transfer to itself stays within 1.5 dB while the transfer to fclk moves by 11 dB, so the bench keeps T/80. The post script prints each transfer (`hr3_self_db`, `hr3_fclk_db` and likewise for HR5) and the largest level of the empty bins between fclk and 2·fclk and between the tone and the next multiple of fclk (`hr3_floor_db`, `hr5_floor_db`). Error that repeats every period lands on the multiples of fclk and does not show there, so this table stands for it.
 
 ### Bandwidth and attenuation
 
