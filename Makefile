@@ -74,7 +74,7 @@ signoff: build
 	signoff run signoff/$(DESIGN).toml
 
 # Tests and sign-off both run whatever the other gives, and either failing fails the target.
-# The subshell's last times line is the CPU time of signoff alone, against the 90 core-minute budget.
+# The subshell's last times line is the CPU time of signoff alone, against the 75 core-minute budget.
 check:
 	@status=0; \
 	$(MAKE) build || status=1; \

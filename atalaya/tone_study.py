@@ -161,13 +161,19 @@ def cpu(root, run):
         rows.append(f"| {bench.name} | {len(runs)} | "
                     + ", ".join(f"{name} {value:.0f}" for name, value in seconds.items())
                     + f" | {sum(seconds.values()):.0f} |")
-    faults = 0.0
-    for log in sorted((folder / "faults").glob("*/run/spec/*/*/run.log")):
-        faults += analysis_seconds(log)
+    faults, fault_rows = 0.0, []
+    for fault in sorted(path for path in (folder / "faults").glob("*") if path.is_dir()):
+        logs = sorted(fault.glob("run/spec/*/*/run.log"))
+        seconds = sum(analysis_seconds(log) for log in logs)
+        faults += seconds
+        fault_rows.append(f"| {fault.name} | {len(logs)} | {seconds:.0f} |")
     print(f"\nngspice analysis time of the bench runs of {folder}, in s\n")
     print("| bench | runs | each run | sum |")
     print("|---|---|---|---|")
     print("\n".join(rows))
+    print("\n| fault | runs | sum |")
+    print("|---|---|---|")
+    print("\n".join(fault_rows))
     print(f"\nbench runs {total:.0f} s, fault runs {faults:.0f} s, together "
           f"{(total + faults) / 60:.1f} min")
     return True
