@@ -57,7 +57,20 @@ def load(name, root="."):
         raise DesignError(f"{label}: not valid UTF-8: {error}") from None
 
     Checker(label, data).check(name)
-    return data
+    return with_wiring(data, name, root)
+
+
+def with_wiring(data, name, root="."):
+    """The design with its OTA wiring file, where it has one, as ota.wiring."""
+    from . import wiring
+
+    try:
+        pairs = wiring.load(name, root)
+    except wiring.WiringError as error:
+        raise DesignError(str(error)) from None
+    if pairs is None or "ota" not in data:
+        return data
+    return dict(data, ota=dict(data["ota"], wiring=pairs))
 
 
 class Checker:
@@ -268,7 +281,12 @@ def replace_file(target, text):
 
 
 def write(name, root, data, command, check_only=False):
-    """Check the new design as load() would, then replace the design file."""
+    """Check the new design as load() would, then replace the design file.
+
+    The OTA's wiring has a file of its own, so it is left out.
+    """
+    if "wiring" in data.get("ota", {}):
+        data = dict(data, ota={key: value for key, value in data["ota"].items() if key != "wiring"})
     text = render(name, data, command)
     try:
         parsed = tomllib.loads(text)

@@ -20,7 +20,8 @@ RESCAP_NAMES = {"nom": "typical", "low": "low", "high": "high"}
 
 # any of these in ngspice's output fails the run, whatever its exit status
 FAILURE = re.compile(r"error|fatal|singular matrix|timestep too small|aborted|"
-                     r"no such (vector|variable)|iteration limit|could not find", re.IGNORECASE)
+                     r"no such (vector|variable)|iteration limit|could not find|too many args",
+                     re.IGNORECASE)
 
 
 # The kit's ngspice start-up line hsa makes a multi-finger device take the model bin of its

@@ -1,6 +1,7 @@
 # gm/ID tables from ngspice sweeps
 
 import json
+import math
 import os
 import re
 import sys
@@ -17,22 +18,29 @@ from . import kit
 
 TEMPLATES = Path(__file__).parent / "templates"
 FOLDER = Path("build") / "lut"
-FORMAT = 1
+FORMAT = 2
 
 # Sweep grid. Voltages are magnitudes, so a pfet's vgs is its V_SG and its vsb is the bulk
 # above the source. Lengths and finger widths are the ones the sizing may pick.
+# The vds axis steps 12.5 mV up to 0.5 V, where gds falls by half within 50 mV of V_DSAT,
+# and 50 mV above. Sampled from a 1 mV ngspice sweep, a 25 mV step would leave linear gds
+# lookups up to 6 % off at V_DSAT + 50 mV.
 VGS_STOP, VGS_STEP = 1.5, 0.025
+VDS_FINE_STOP, VDS_FINE_STEP = 0.5, 0.0125
 VDS_STOP, VDS_STEP = 1.5, 0.05
 VSB = (0.0, 0.15, 0.3, 0.45, 0.6, 0.8)
 LENGTHS = (0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 8.0)
 FINGER_WIDTHS = (0.5, 1.0, 2.0, 4.0, 7.0, 10.0, 12.0)
 
 # Quantities read per device. Those in PER_WIDTH are divided by the finger width, so the
-# tables hold them per um. The BSIM4 transcapacitances cgs and cgd are negative, and the
-# overlap capacitances cgso and cgdo are reported apart from cgg.
+# tables hold them per um. The intrinsic capacitances are BSIM4's C_xy = dQ_x/dV_y, with
+# the overlaps cgso and cgdo apart. cgs and cgd are stored as magnitudes, as the sizing
+# reads them. cdg, cds, csg, csd and css keep BSIM4's own sign, which is the same for a
+# pfet as for an nfet (cdg and csg negative, css positive, cds positive in saturation).
 QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cgso", "cgdo",
-              "cdd", "capbd")
-PER_WIDTH = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo", "cdd", "capbd")
+              "cdd", "capbd", "cdg", "cds", "csg", "csd", "css")
+PER_WIDTH = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo", "cdd", "capbd",
+             "cdg", "cds", "csg", "csd", "css")
 MAGNITUDES = ("id", "vth", "vdsat", "cgs", "cgd")
 
 JUNCTION = {"w": 1, "l": 1, "area": 10, "perimeter": 10}
@@ -63,6 +71,18 @@ def polarity(device):
     if device.startswith("pfet_"):
         return -1
     raise LutError(f"device {device!r} is not a MOS device of the kit")
+
+
+def vds_axis():
+    """The vds axis, fine part then coarse part, with no value repeated."""
+    fine = np.arange(round(VDS_FINE_STOP / VDS_FINE_STEP) + 1) * VDS_FINE_STEP
+    count = round((VDS_STOP - VDS_FINE_STOP) / VDS_STEP)
+    coarse = VDS_FINE_STOP + np.arange(1, count + 1) * VDS_STEP
+    return np.round(np.concatenate([fine, coarse]), 9)
+
+
+def vgs_axis():
+    return np.round(np.arange(round(VGS_STOP / VGS_STEP) + 1) * VGS_STEP, 9)
 
 
 def check_device(device):
@@ -102,18 +122,26 @@ def deck(device, corner):
                  for i, width in enumerate(RES_WIDTHS) for j, length in enumerate(RES_LENGTHS)]
     capacitors = [{"name": f"c{i}", "w": f"{side:g}", "l": f"{side:g}"}
                   for i, side in enumerate(MIM_SIDES)]
+    driven_resistors = [{"name": f"rc{i}l{j}", "w": f"{width:g}", "l": f"{length:g}"}
+                        for i, width in enumerate(RES_WIDTHS)
+                        for j, length in enumerate(RES_LENGTHS)]
     saves += [f"i(v{resistor['name']})" for resistor in resistors]
-    saves += [f"i(v{capacitor['name']})" for capacitor in capacitors]
+    saves += [f"i(v{capacitor['name']})" for capacitor in capacitors + driven_resistors]
+    saves += ["v(g)", "v(d)"]
 
     # the bulk goes below an nfet's source and above a pfet's
-    body_steps = [{"vb": f"{-sign * vsb:g}", "file": f"sweep{k}.raw"} for k, vsb in enumerate(VSB)]
+    body_steps = [{"vb": f"{-sign * vsb:g}", "fine": f"sweep{k}fine.raw",
+                   "coarse": f"sweep{k}coarse.raw"} for k, vsb in enumerate(VSB)]
     sweep = {"vgs_stop": f"{sign * VGS_STOP:g}", "vgs_step": f"{sign * VGS_STEP:g}",
+             "fine_stop": f"{sign * VDS_FINE_STOP:g}", "fine_step": f"{sign * VDS_FINE_STEP:g}",
+             "coarse_start": f"{sign * (VDS_FINE_STOP + VDS_STEP):g}",
              "vds_stop": f"{sign * VDS_STOP:g}", "vds_step": f"{sign * VDS_STEP:g}"}
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     text = environment.get_template("lut.sp.j2").render(
         device=device, corner=corner, header=kit.header(corner), model=model,
-        instances=instances, junction=JUNCTION, resistors=resistors, capacitors=capacitors,
+        instances=instances, junction=JUNCTION, resistors=resistors,
+        driven_resistors=driven_resistors, capacitors=capacitors,
         saves=saves, body_steps=body_steps, sweep=sweep)
     return text
 
@@ -156,13 +184,23 @@ def passives(output, label):
                 values[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise LutError(f"{label}: unparsed line {line.strip()!r}") from None
+            if not math.isfinite(values[match.group(1)]):
+                raise LutError(f"{label}: {line.strip()!r} is not finite")
+
+    # sheet and end resistance, capacitance per um of length and fixed part, per width
     resistors = {}
+    span = RES_LENGTHS[1] - RES_LENGTHS[0]
     for i, width in enumerate(RES_WIDTHS):
         short, long = (values.get(f"r{i}l{j}") for j in range(2))
         if short is None or long is None:
             raise LutError(f"{label}: no resistance printed for width {width:g} um")
-        sheet = (long - short) / ((RES_LENGTHS[1] - RES_LENGTHS[0]) / width)
-        resistors[width] = (sheet, short - sheet * RES_LENGTHS[0] / width)
+        short_cap, long_cap = (values.get(f"rc{i}l{j}") for j in range(2))
+        if short_cap is None or long_cap is None:
+            raise LutError(f"{label}: no res_high_po capacitance printed for width {width:g} um")
+        sheet = (long - short) / (span / width)
+        cap_length = (long_cap - short_cap) / span
+        resistors[width] = (sheet, short - sheet * RES_LENGTHS[0] / width, cap_length,
+                            short_cap - cap_length * RES_LENGTHS[0])
     small, large = (values.get(f"c{i}") for i in range(2))
     if small is None or large is None:
         raise LutError(f"{label}: no MIM capacitance printed")
@@ -179,22 +217,38 @@ def tables(device, corner, written, output, label):
     """Arrays of one device at one corner from the sweep files."""
     model = model_name(device)
     sign = polarity(device)
-    shape = (len(LENGTHS), len(FINGER_WIDTHS), len(VSB), round(VDS_STOP / VDS_STEP) + 1,
-             round(VGS_STOP / VGS_STEP) + 1)
+    vds, vgs = vds_axis(), vgs_axis()
+    fine = round(VDS_FINE_STOP / VDS_FINE_STEP) + 1
+    shape = (len(LENGTHS), len(FINGER_WIDTHS), len(VSB), vds.size, vgs.size)
     arrays = {quantity: np.empty(shape) for quantity in QUANTITIES}
     for k in range(len(VSB)):
-        vectors = read_raw(written[f"sweep{k}.raw"], f"{label} sweep{k}.raw")
+        parts = []
+        for name, rows in ((f"sweep{k}fine.raw", vds[:fine]), (f"sweep{k}coarse.raw", vds[fine:])):
+            vectors = read_raw(written[name], f"{label} {name}")
+
+            # the swept voltages must be the table's axes, point by point
+            expected_nodes = (("v(d)", np.repeat(rows, vgs.size)),
+                              ("v(g)", np.tile(vgs, rows.size)))
+            for node, expected in expected_nodes:
+                if node not in vectors:
+                    raise LutError(f"{label}: {name} has no {node}")
+                swept = sign * vectors[node]
+                if swept.size != expected.size or \
+                        not np.allclose(swept, expected, rtol=0, atol=1e-9):
+                    raise LutError(f"{label}: {name} swept {node} over other values than the "
+                                   f"table's axis")
+            parts.append((name, rows.size, vectors))
+
         for i in range(len(LENGTHS)):
             for j, width in enumerate(FINGER_WIDTHS):
                 for quantity in QUANTITIES:
                     key = f"@m.x{instance_name(i, j)}.m{model}[{quantity}]"
-                    if key not in vectors:
-                        raise LutError(f"{label}: sweep{k}.raw has no {key}")
-                    values = vectors[key]
-                    if values.size != shape[3] * shape[4]:
-                        raise LutError(f"{label}: {key} has {values.size} points, not "
-                                       f"{shape[3] * shape[4]}")
-                    values = values.reshape(shape[3], shape[4])
+                    joined = []
+                    for name, rows, vectors in parts:
+                        if key not in vectors:
+                            raise LutError(f"{label}: {name} has no {key}")
+                        joined.append(vectors[key].reshape(rows, vgs.size))
+                    values = np.concatenate(joined)
                     if quantity in MAGNITUDES:
                         values = np.abs(values)
                     if quantity in PER_WIDTH:
@@ -225,12 +279,14 @@ def tables(device, corner, written, output, label):
     contents = {name: values.astype(np.float32) for name, values in arrays.items()}
     contents.update({
         "l": np.array(LENGTHS), "w": np.array(FINGER_WIDTHS), "vsb": np.array(VSB),
-        "vds": np.linspace(0, VDS_STOP, shape[3]), "vgs": np.linspace(0, VGS_STOP, shape[4]),
+        "vds": vds, "vgs": vgs,
         "junction_v": np.linspace(0, VDS_STOP, cj_area.size), "cj_area": cj_area,
         "cj_perimeter": cj_perimeter, "cj_gate_edge": cj_gate_edge,
         "res_w": np.array(RES_WIDTHS),
         "res_sheet": np.array([resistors[w][0] for w in RES_WIDTHS]),
         "res_end": np.array([resistors[w][1] for w in RES_WIDTHS]),
+        "res_cap_length": np.array([resistors[w][2] for w in RES_WIDTHS]),
+        "res_cap_end": np.array([resistors[w][3] for w in RES_WIDTHS]),
         "mim_area": np.array(mim_area), "mim_edge": np.array(mim_edge),
         "meta": np.array(json.dumps(meta, sort_keys=True)),
     })
@@ -248,7 +304,8 @@ def run_one(device, corner, root, report=progress):
     target = table_path(root, device, corner.name)
     target.parent.mkdir(parents=True, exist_ok=True)
     run_folder = Path(root) / FOLDER / "runs" / f"{device}-{corner.name}"
-    binary = [f"sweep{k}.raw" for k in range(len(VSB))] + ["junction.raw"]
+    binary = [f"sweep{k}{part}.raw" for k in range(len(VSB)) for part in ("fine", "coarse")]
+    binary += ["junction.raw"]
     try:
         output, written = kit.ngspice(deck(device, corner), label, folder=run_folder,
                                       binary=binary)

@@ -13,8 +13,9 @@ import numpy as np
 from . import lut
 
 AXES = ("l", "w", "vsb", "vds", "vgs")
-REQUIRED = AXES + lut.QUANTITIES + ("junction_v", "cj_area", "cj_perimeter", "cj_gate_edge", "res_w",
-                                   "res_sheet", "res_end", "mim_area", "mim_edge", "meta")
+RESISTOR = ("res_w", "res_sheet", "res_end", "res_cap_length", "res_cap_end")
+REQUIRED = AXES + lut.QUANTITIES + ("junction_v", "cj_area", "cj_perimeter", "cj_gate_edge") \
+    + RESISTOR + ("mim_area", "mim_edge", "meta")
 
 
 class TableError(Exception):
@@ -30,16 +31,24 @@ class Table:
 
     def __init__(self, contents, label):
         self.label = label
-        missing = [name for name in REQUIRED if name not in contents]
-        if missing:
-            raise TableError(f"{label}: no {', '.join(missing)} in the table")
+
+        # read the format first, so an old table is named as one
+        if "meta" not in contents:
+            raise TableError(f"{label}: no meta in the table")
         try:
             self.meta = json.loads(str(contents["meta"]))
         except (json.JSONDecodeError, TypeError) as error:
             raise TableError(f"{label}: unreadable meta data: {error}") from None
-        if self.meta.get("format") != lut.FORMAT:
-            raise TableError(f"{label}: table format {self.meta.get('format')!r}, this atalaya "
-                             f"reads {lut.FORMAT}; run atalaya lut again")
+        if not isinstance(self.meta, dict):
+            raise TableError(f"{label}: unreadable meta data: not a mapping")
+        found = self.meta.get("format")
+        if found != lut.FORMAT:
+            raise TableError(f"{label}: the table is format {found!r}, this atalaya reads format "
+                             f"{lut.FORMAT}; run atalaya lut to rebuild it")
+
+        missing = [name for name in REQUIRED if name not in contents]
+        if missing:
+            raise TableError(f"{label}: no {', '.join(missing)} in the table")
         self.axes = tuple(np.asarray(contents[name], dtype=float) for name in AXES)
         shape = tuple(axis.size for axis in self.axes)
         for axis, name in zip(self.axes, AXES):
@@ -57,7 +66,7 @@ class Table:
         self.data = {name: self.stacked[k] for k, name in enumerate(lut.QUANTITIES)}
         self.lists = [axis.tolist() for axis in self.axes]
         for group, least in ((("junction_v", "cj_area", "cj_perimeter", "cj_gate_edge"), 2),
-                             (("res_w", "res_sheet", "res_end"), 1)):
+                             (RESISTOR, 1)):
             sizes = {np.asarray(contents[name]).shape for name in group}
             if len(sizes) != 1 or len(next(iter(sizes))) != 1 or next(iter(sizes))[0] < least:
                 raise TableError(f"{label}: {', '.join(group)} must be lists of one length, "
@@ -72,9 +81,12 @@ class Table:
         self.res_w = np.asarray(contents["res_w"], dtype=float)
         self.res_sheet = np.asarray(contents["res_sheet"], dtype=float)
         self.res_end = np.asarray(contents["res_end"], dtype=float)
+        self.res_cap_length = np.asarray(contents["res_cap_length"], dtype=float)
+        self.res_cap_end = np.asarray(contents["res_cap_end"], dtype=float)
         self.mim_area = float(contents["mim_area"])
         self.mim_edge = float(contents["mim_edge"])
-        for name in ("cj_area", "cj_perimeter", "cj_gate_edge", "res_sheet", "res_end"):
+        for name in ("cj_area", "cj_perimeter", "cj_gate_edge", "res_w", "res_sheet", "res_end",
+                     "res_cap_length", "res_cap_end"):
             if not np.all(np.isfinite(getattr(self, name))):
                 raise TableError(f"{label}: {name} holds values that are not finite")
 
@@ -127,21 +139,46 @@ class Table:
             block = block[0] * (1 - share) + block[1] * share
         return block
 
+    # Current, gm, gds and gmbs are close to exponential in vgs below strong inversion, so
+    # they are interpolated in their logarithm along vgs. A step with a value at or below zero
+    # (vds = 0) falls back to linear.
+    GEOMETRIC = ("id", "gm", "gds", "gmbs")
+
+    @staticmethod
+    def between(low, high, share, geometric):
+        """The value a share of the way along one vgs step."""
+        if geometric and low > 0 and high > 0:
+            return low * (high / low) ** share
+        return low + (high - low) * share
+
+    @staticmethod
+    def share_of(target, low, high, geometric):
+        """The share of the way along one vgs step at which between() reaches target."""
+        if geometric and low > 0 and high > 0:
+            share = math.log(target / low) / math.log(high / low)
+        else:
+            share = (target - low) / (high - low)
+        return min(max(share, 0.0), 1.0)
+
     def value(self, quantity, vgs, vds, vsb, l, w):
         """One quantity at one point; extensive quantities are per um of width."""
         self.check((l, w, vsb, vds, vgs))
-        return float(np.interp(vgs, self.axes[4], self.row(quantity, self.weights(l, w, vsb, vds))))
+        row = self.row(quantity, self.weights(l, w, vsb, vds))
+        (n, share), = self.weights_vgs(vgs)
+        return self.between(float(row[n]), float(row[n + 1]), share, quantity in self.GEOMETRIC)
 
     def values(self, quantities, vgs, vds, vsb, l, w):
-        """Several quantities at one point, interpolated together in all five axes."""
+        """Several quantities at one point, linear in l, w, vsb and vds, then along vgs."""
         self.check((l, w, vsb, vds, vgs))
         (i, a), (j, b), (k, c), (m, d) = self.weights(l, w, vsb, vds)
         (n, e), = self.weights_vgs(vgs)
         block = self.stacked[:, i:i + 2, j:j + 2, k:k + 2, m:m + 2, n:n + 2]
-        for share in (a, b, c, d, e):
+        for share in (a, b, c, d):
             block = block[:, 0] * (1 - share) + block[:, 1] * share
-        found = dict(zip(lut.QUANTITIES, block.tolist()))
-        return {quantity: found[quantity] for quantity in quantities}
+        steps = dict(zip(lut.QUANTITIES, block.tolist()))
+        between, geometric = self.between, self.GEOMETRIC
+        return {quantity: between(*steps[quantity], e, quantity in geometric)
+                for quantity in quantities}
 
     def weights_vgs(self, vgs):
         axis = self.lists[4]
@@ -174,7 +211,12 @@ class Table:
             raise TableError(f"{self.label}: {density * 1e6:.4g} uA/um lies outside the table "
                              f"({current[0] * 1e6:.3g} to {current[-1] * 1e6:.4g} uA/um) at "
                              f"vds = {vds:g}, vsb = {vsb:g}, l = {l:g}, w = {w:g}")
-        return float(np.interp(density, current, curve["vgs"]))
+
+        # invert the lookup on the step that holds the density
+        levels, axis = current.tolist(), self.lists[4]
+        k = min(max(bisect.bisect_left(levels, density) - 1, 0), len(levels) - 2)
+        share = self.share_of(density, levels[k], levels[k + 1], True)
+        return axis[k] + (axis[k + 1] - axis[k]) * share
 
     def vgs_for_gm_id(self, gm_id, vds, vsb, l, w):
         """vgs that gives gm/ID, searched on the strong-inversion side of the gm/ID peak.
@@ -185,7 +227,6 @@ class Table:
         ratio = curve["gm_id"]
         peak = int(np.nanargmax(ratio))
         strong = ratio[peak:]
-        vgs = curve["vgs"][peak:]
         if strong.size < 2 or np.any(np.diff(strong) >= 0):
             raise TableError(f"{self.label}: gm/ID does not fall steadily above its peak at "
                              f"vds = {vds:g}, vsb = {vsb:g}, l = {l:g}, w = {w:g}")
@@ -193,7 +234,35 @@ class Table:
             raise TableError(f"{self.label}: gm/ID = {gm_id:g} lies outside "
                              f"{strong[-1]:.3g} to {strong[0]:.3g} on the strong-inversion side "
                              f"at vds = {vds:g}, vsb = {vsb:g}, l = {l:g}, w = {w:g}")
-        return float(np.interp(gm_id, strong[::-1], vgs[::-1]))
+
+        # find the step that holds gm_id
+        falling = (-strong).tolist()
+        k = peak + min(max(bisect.bisect_left(falling, -gm_id) - 1, 0), len(falling) - 2)
+        gm = curve["gm"][k:k + 2].tolist()
+        current = curve["id"][k:k + 2].tolist()
+        axis = self.lists[4]
+
+        # gm/ID is itself geometric where gm and id both are, so it inverts in closed form
+        if min(gm + current) > 0:
+            share = self.share_of(gm_id, gm[0] / current[0], gm[1] / current[1], True)
+        else:
+            share = self.share_of_ratio(gm_id, gm, current)
+        return axis[k] + (axis[k + 1] - axis[k]) * share
+
+    def share_of_ratio(self, gm_id, gm, current):
+        """The share of the way along one vgs step at which gm/ID reaches gm_id, by bisection.
+
+        Used where gm or id is not positive at one end, so that one of them is linear.
+        """
+        low, high = 0.0, 1.0
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            ratio = self.between(*gm, middle, True) / self.between(*current, middle, True)
+            if ratio > gm_id:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
 
     def junction(self, reverse):
         """Junction capacitance per um2 of area, per um of sidewall and per um of gate edge,
@@ -215,8 +284,43 @@ class Table:
         sheet, end = self.resistor(width)
         return sheet * length / width + end
 
+    def resistor_capacitance(self, width, length):
+        """res_high_po capacitance to the substrate of one resistor, body to both ends.
+
+        The kit's model places half of it at each end. The capacitance is linear in the
+        effective width, so it is interpolated linearly between the table's widths.
+        """
+        if not math.isfinite(length) or length <= 0:
+            raise TableError(f"{self.label}: res_high_po length {length:g} um must be positive")
+        if not math.isfinite(width) or not self.res_w[0] - 1e-6 <= width <= self.res_w[-1] + 1e-6:
+            raise TableError(f"{self.label}: res_high_po width {width:g} um lies outside the "
+                             f"table ({self.res_w[0]:g} to {self.res_w[-1]:g} um)")
+        per_length = float(np.interp(width, self.res_w, self.res_cap_length))
+        fixed = float(np.interp(width, self.res_w, self.res_cap_end))
+        return per_length * length + fixed
+
     def mim(self, width, length):
         return self.mim_area * width * length + self.mim_edge * 2 * (width + length)
+
+
+def charge_matrix(values):
+    """BSIM4's capacitance matrix dQ_x/dV_y over gate, drain and source, overlaps included.
+
+    The tables hold cgs and cgd as magnitudes and the other entries with their own sign. The
+    bulk row and column are left out, because the bulk is at AC ground wherever the matrix is
+    used. Rows need not sum like columns: the intrinsic matrix is not reciprocal (cdg is not cgd).
+    """
+    intrinsic = np.array([
+        [values["cgg"], -values["cgd"], -values["cgs"]],
+        [values["cdg"], values["cdd"], values["cds"]],
+        [values["csg"], values["csd"], values["css"]]])
+    overlap = np.zeros((3, 3))
+    for k, value in ((1, values["cgdo"]), (2, values["cgso"])):
+        overlap[0, 0] += value
+        overlap[k, k] += value
+        overlap[0, k] -= value
+        overlap[k, 0] -= value
+    return intrinsic + overlap
 
 
 def gate_capacitance(values):
@@ -239,6 +343,7 @@ class Point:
     cgg: float
     cgs: float
     cgd: float
+    charge: np.ndarray = None
 
     @property
     def gm_id(self):
@@ -276,7 +381,8 @@ class Mos:
         return Point(vgs=vgs, vds=vds, vsb=vsb, id=values["id"], gm=values["gm"],
                      gds=values["gds"], gmbs=values["gmbs"], vth=values["vth"],
                      vdsat=values["vdsat"], cgg=gate_capacitance(values),
-                     cgs=values["cgs"] + values["cgso"], cgd=values["cgd"] + values["cgdo"])
+                     cgs=values["cgs"] + values["cgso"], cgd=values["cgd"] + values["cgdo"],
+                     charge=charge_matrix(values))
 
     def vgs(self, current, vds, vsb):
         return self.table.vgs_for_current(current / self.w, vds, vsb, self.l, self.finger)

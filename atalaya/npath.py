@@ -62,16 +62,21 @@ class Macromodel:
     pole: float
 
 
-def macromodel(stack):
-    from .ota import FREQUENCIES
+def macromodel(design, tables, corner, fclk):
+    """The OTA's macromodel fitted to its own half circuit at the clock frequency.
 
-    figures = stack.figures()
-    gm = stack.points["input"].gm
-    rout = 10 ** (figures["dc_gain_db"] / 20) / gm
-    cout = stack.output_capacitance()
-    margin = math.radians(figures["pm_deg"])
-    pole = figures["ugb_mhz"] * 1e6 * math.tan(margin)
-    return Macromodel(gm=gm, rout=rout, cout=cout, cin=stack.points["input"].cgg, pole=pole)
+    gm and rout are the Norton form's at low frequency. The further pole takes the phase of the
+    Norton transconductance at fclk, and cout the output admittance's capacitance there, which
+    holds what the cascode couplings and the wiring add. Near fclk the path's loop crosses over.
+    """
+    port = ota_port(design, tables, corner, np.array([FIT_LOW, fclk]))
+    lag = -float(np.angle(port.gm[1]))
+    if not 0 < lag < math.pi / 2:
+        raise NpathError(f"{corner.name}: the OTA's transconductance lags {math.degrees(lag):.1f} deg "
+                         f"at {fclk / 1e6:g} MHz, which one pole can't fit")
+    return Macromodel(gm=float(abs(port.gm[0])), rout=1 / float(port.admittance[0].real),
+                      cout=float(port.admittance[1].imag) / (2 * math.pi * fclk), cin=port.cin,
+                      pole=fclk / math.tan(lag))
 
 
 def phase_high(phase, interval):
@@ -257,6 +262,9 @@ def loop_figures(values, macro, fclk):
 # off (1 to 3 and 5 to 7), as loop_pm_state says.
 PAIR_ON = 0
 PAIR_OFF = 1
+
+# frequency at which the macromodel takes the OTA's DC transconductance and output resistance
+FIT_LOW = 1e3
 
 # search range, 100 kHz to 10 GHz at 40 points a decade
 LOOP_FREQUENCIES = np.logspace(5, 10, 201)
@@ -509,9 +517,7 @@ def size(design, tables, corners, request, report=lambda line: None):
     # Up-conversion pair: the width with the most gain at tt in the model. A wider pair settles
     # the pin faster in its window but loads it with eight devices' gates and junctions, and
     # past a few um the loading costs more than the settling gains.
-    from . import ota
-
-    typical_macro = macromodel(ota.Stack(design, tables, typical))
+    typical_macro = macromodel(design, tables, typical, request.fclk)
     trial = dict(design)
     best_gain = None
     for width in UP_WIDTHS:
@@ -528,7 +534,7 @@ def size(design, tables, corners, request, report=lambda line: None):
 
     # second pole: the highest on the list that gives the attenuation row at the fast corner
     # with the bandwidth inside its rows at every corner
-    macros = {corner.name: macromodel(ota.Stack(design, tables, corner)) for corner in corners}
+    macros = {corner.name: macromodel(design, tables, corner, request.fclk) for corner in corners}
     best = None
     for pole in SECOND_POLES:
         sized = place(dict(design), tables, typical, request, macros[typical.name], pole, down, side, up,
@@ -651,13 +657,12 @@ def driver(tables, typical, switches, vcm):
 
 def predict(design, tables, corner, fclk):
     """Every filter prediction at one corner."""
-    from . import ota
-
-    macro = macromodel(ota.Stack(design, tables, corner))
+    macro = macromodel(design, tables, corner, fclk)
     values = corner_values(design, tables, corner)
     found = {}
     for frequency, name in ((100e6, "gain_100_db"), (300e6, "gain_300_db"), (500e6, "gain_500_db")):
-        found[name] = db(Model(values, macro, frequency).gain())
+        clocked = macro if frequency == fclk else macromodel(design, tables, corner, frequency)
+        found[name] = db(Model(values, clocked, frequency).gain())
     figures = Model(values, macro, fclk).figures()
     found.update({"bw_mhz": figures["bw_mhz"], "att50_db": figures["att50_db"],
                   "hr3_db": figures["hr3_db"], "hr5_db": figures["hr5_db"]})

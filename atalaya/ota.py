@@ -326,12 +326,15 @@ class Stack:
                                - 2 * self.points["booster"].id))
 
     def output_capacitance(self):
-        """Capacitance of one output besides the load: junctions, gate overlaps and bypass."""
+        """Capacitance of one output besides the load: junctions, gate overlaps, bypass and
+        wiring to ground."""
         vdd, vcm = self.vdd, self.vcm
         points = self.points
         _, bypass = self.sense()
         return (self.mos("pcas").drain_junction(vdd - vcm) + self.mos("ncas").drain_junction(vcm)
-                + points["pcas"].cgd + points["ncas"].cgd + bypass)
+                + points["pcas"].cgd + points["ncas"].cgd + bypass
+                + sum(value for (a, b, _), value in self.wiring().items()
+                      if (a, b) == ("out", "ground")))
 
     def sense(self):
         """Resistance of one sense string and its bypass capacitance."""
@@ -340,78 +343,40 @@ class Stack:
         return (segments * self.n.resistance(sense["w"], sense["l"]),
                 self.n.mim(sense["cap_w"], sense["cap_l"]))
 
-    def response(self, frequencies=FREQUENCIES, every_node=False):
-        """Differential gain of the half circuit at each frequency.
+    def string(self):
+        """Segments of one sense string: count, resistance and substrate capacitance of each."""
+        sense = self.design["ota"]["sense"]
+        return (int(sense["segments"]), self.n.resistance(sense["w"], sense["l"]),
+                self.n.resistor_capacitance(sense["w"], sense["l"]))
 
-        Nodes out, dn, gn, fn and sn; tail, sb, the sense node and every bias line are AC
-        ground for a differential signal.
-        """
-        index = {"out": 0, "dn": 1, "gn": 2, "fn": 3, "sn": 4}
-        omega = 2 * math.pi * np.asarray(frequencies)
-        matrix = np.zeros((omega.size, 5, 5), dtype=complex)
-        source = np.zeros((omega.size, 5), dtype=complex)
-        point = self.points
+    def junctions(self):
+        """Drain and source junctions on each node of the half circuit, as Magic extracts the
+        fingers."""
+        vdd, vcm, nodes = self.vdd, self.vcm, self.nodes
+        placed = (("dn", "input", vdd - nodes["dn"]), ("dn", "pcas", vdd - nodes["dn"]),
+                  ("out", "pcas", vdd - vcm), ("out", "ncas", vcm),
+                  ("sn", "ncas", nodes["sn"]), ("sn", "load", nodes["sn"]),
+                  ("sn", "cmload", nodes["sn"]), ("fn", "booster", nodes["fn"]),
+                  ("fn", "bsource", vdd - nodes["fn"]), ("gn", "bfold", vdd - nodes["gn"]),
+                  ("gn", "bload", nodes["gn"]))
+        found = {}
+        for node, role, reverse in placed:
+            found[node] = found.get(node, 0.0) + self.mos(role).drain_junction(reverse)
+        return found
 
-        def admittance(a, b, value):
-            for node, other, sign in ((a, b, 1), (b, a, 1)):
-                if node in index:
-                    matrix[:, index[node], index[node]] += value
-                    if other in index:
-                        matrix[:, index[node], index[other]] -= value
-                    elif other == "in":
-                        source[:, index[node]] += value
+    def wiring(self):
+        """Wiring capacitance of the drawn cell folded onto the half circuit, where the design
+        has it."""
+        return self.design["ota"].get("wiring", {})
 
-        def transistor(d, g, s, p):
-            # drain current gm vgs + gmb vbs + gds vds, bulk at AC ground
-            for node, sign in ((d, 1), (s, -1)):
-                if node not in index:
-                    continue
-                row = index[node]
-                for terminal, value in ((g, p.gm), (s, -(p.gm + p.gmbs + p.gds)), (d, p.gds)):
-                    if terminal in index:
-                        matrix[:, row, index[terminal]] += sign * value
-                    elif terminal == "in":
-                        source[:, row] -= sign * value
-            # in moderate inversion most of cgg goes to the bulk, not to the source
-            admittance(g, s, 1j * omega * p.cgs)
-            admittance(g, d, 1j * omega * p.cgd)
-            admittance(g, "ground", 1j * omega * (p.cgg - p.cgs - p.cgd))
-
-        def junction(node, role, reverse):
-            admittance(node, "ground", 1j * omega * self.mos(role).drain_junction(reverse))
-
-        vdd, nodes = self.vdd, self.nodes
-        transistor("dn", "in", "ground", point["input"])
-        transistor("out", "gn", "dn", point["pcas"])
-        transistor("out", "ground", "sn", point["ncas"])
-        transistor("sn", "ground", "ground", point["load"])
-        transistor("sn", "ground", "ground", point["cmload"])
-        transistor("fn", "dn", "ground", point["booster"])
-        transistor("fn", "ground", "ground", point["bsource"])
-        transistor("gn", "ground", "fn", point["bfold"])
-        transistor("gn", "ground", "ground", point["bload"])
-
-        # junctions as Magic extracts the fingers
-        junction("dn", "input", vdd - nodes["dn"])
-        junction("dn", "pcas", vdd - nodes["dn"])
-        junction("out", "pcas", vdd - self.vcm)
-        junction("out", "ncas", self.vcm)
-        junction("sn", "ncas", nodes["sn"])
-        junction("sn", "load", nodes["sn"])
-        junction("sn", "cmload", nodes["sn"])
-        junction("fn", "booster", nodes["fn"])
-        junction("fn", "bsource", vdd - nodes["fn"])
-        junction("gn", "bfold", vdd - nodes["gn"])
-        junction("gn", "bload", nodes["gn"])
-
-        # sense string, its bypass and the load
-        resistance, bypass = self.sense()
-        admittance("out", "ground", 1 / resistance + 1j * omega * (bypass + self.load))
-
-        voltages = np.linalg.solve(matrix, source[..., None])[..., 0]
-        if every_node:
-            return {name: voltages[:, k] for name, k in index.items()}
-        return -voltages[:, index["out"]]
+    def response(self, frequencies=FREQUENCIES, every_node=False, junctions=True, wiring=True):
+        """Differential gain of the half circuit at each frequency."""
+        segments, resistance, substrate = self.string()
+        _, bypass = self.sense()
+        return half_circuit(self.points, frequencies,
+                            junctions=self.junctions() if junctions else {},
+                            string=(segments, resistance, substrate, bypass), load=self.load,
+                            wiring=self.wiring() if wiring else {}, every_node=every_node)
 
     def figures(self):
         gain = self.response()
@@ -426,6 +391,117 @@ class Stack:
 
 NMOS_ROLES = {"ref", "refcas", "mirror", "mirrorcas", "ncas", "load", "cmload", "cmdiode",
               "breplica", "btail", "booster", "bload", "vncdiode", "switch"}
+
+
+# Half circuit
+
+# Nodes of the half circuit on the inp side, which drives outn. The tail, sb, the sense node and
+# every bias line are AC ground for a differential signal.
+HALF_NODES = ("out", "dn", "gn", "fn", "sn")
+
+# Devices of the half circuit with their drain, gate and source
+HALF_DEVICES = (("input", "dn", "in", "ground"), ("pcas", "out", "gn", "dn"),
+                ("ncas", "out", "ground", "sn"), ("load", "sn", "ground", "ground"),
+                ("cmload", "sn", "ground", "ground"), ("booster", "fn", "dn", "ground"),
+                ("bsource", "fn", "ground", "ground"), ("bfold", "gn", "ground", "fn"),
+                ("bload", "gn", "ground", "ground"))
+
+
+class HalfCircuit:
+    """Nodal admittance matrix of the differential half circuit, one at each frequency.
+
+    A terminal is a node, "ground" or "in", the input driven at 1 V.
+    """
+
+    def __init__(self, nodes, frequencies):
+        self.index = {name: k for k, name in enumerate(nodes)}
+        self.omega = 2 * math.pi * np.asarray(frequencies, dtype=float)
+        self.matrix = np.zeros((self.omega.size, len(nodes), len(nodes)), dtype=complex)
+        self.source = np.zeros((self.omega.size, len(nodes)), dtype=complex)
+
+    def check(self, *terminals):
+        for terminal in terminals:
+            if terminal not in self.index and terminal not in ("ground", "in"):
+                raise SizingError(f"half circuit: no node {terminal!r}")
+
+    def entry(self, row, column, value):
+        """Add value times the voltage of column to the current leaving row."""
+        self.check(row, column)
+        if row not in self.index:
+            return
+        if column in self.index:
+            self.matrix[:, self.index[row], self.index[column]] += value
+        elif column == "in":
+            self.source[:, self.index[row]] -= value
+
+    def admittance(self, a, b, value):
+        self.coupling(a, b, value, 1)
+
+    def capacitor(self, a, b, value):
+        self.admittance(a, b, 1j * self.omega * value)
+
+    def coupling(self, a, b, value, sign):
+        """Admittance from a to b where b's voltage is sign times its node's, with its mirror
+        image on the other side.
+
+        A sign of -1 joins a node to the other side's b. Joined to its own image, a node sees
+        twice the admittance, because the midpoint between the two is a virtual ground.
+        """
+        if a == b:
+            self.entry(a, a, (1 - sign) * value)
+            return
+        self.entry(a, a, value)
+        self.entry(a, b, -sign * value)
+        self.entry(b, b, value)
+        self.entry(b, a, -sign * value)
+
+    def transistor(self, d, g, s, point):
+        """gm, gmb and gds with the bulk at AC ground, and the whole charge matrix."""
+        self.check(d, g, s)
+        for node, sign in ((d, 1), (s, -1)):
+            for terminal, value in ((g, point.gm), (s, -(point.gm + point.gmbs + point.gds)),
+                                    (d, point.gds)):
+                self.entry(node, terminal, sign * value)
+        terminals = (g, d, s)
+        for row in range(3):
+            for column in range(3):
+                self.entry(terminals[row], terminals[column],
+                           1j * self.omega * point.charge[row, column])
+
+    def solve(self):
+        return np.linalg.solve(self.matrix, self.source[..., None])[..., 0]
+
+
+def half_circuit(points, frequencies, junctions, string, load, wiring, every_node=False):
+    """Differential gain (outp - outn) / (inp - inn) of the half circuit at each frequency.
+
+    points holds each role's operating point, junctions the junction capacitance on each node,
+    string the sense string (segments, resistance and substrate capacitance of a segment, and the
+    bypass across the whole string), and wiring the folded wiring pairs of wiring_pairs.
+    """
+    segments, resistance, substrate, bypass = string
+    taps = [f"rs{k}" for k in range(1, segments)]
+    circuit = HalfCircuit(HALF_NODES + tuple(taps), frequencies)
+    for role, d, g, s in HALF_DEVICES:
+        circuit.transistor(d, g, s, points[role])
+    for node, value in junctions.items():
+        circuit.capacitor(node, "ground", value)
+
+    # sense string as its segments, half of each segment's substrate capacitance at each end
+    chain = ["out"] + taps + ["ground"]
+    for k in range(segments):
+        circuit.admittance(chain[k], chain[k + 1], 1 / resistance)
+        circuit.capacitor(chain[k], "ground", substrate / 2)
+        circuit.capacitor(chain[k + 1], "ground", substrate / 2)
+    circuit.capacitor("out", "ground", bypass + load)
+
+    for (a, b, sign), value in wiring.items():
+        circuit.coupling(a, b, 1j * circuit.omega * value, sign)
+
+    voltages = circuit.solve()
+    if every_node:
+        return {name: voltages[:, k] for name, k in circuit.index.items()}
+    return -voltages[:, circuit.index["out"]]
 
 
 # Sizes from choices
@@ -723,6 +799,16 @@ def base_design(name, root):
     return data
 
 
+def wiring_of(name, root):
+    """The OTA's wiring pairs from its wiring file, empty where there is none."""
+    from . import wiring
+
+    try:
+        return wiring.load(name, root) or {}
+    except wiring.WiringError as error:
+        raise SizingError(str(error)) from None
+
+
 def run_size(name, root, request, command, report=lambda line: None):
     """Size the OTA, write its tables into the design file and its predictions."""
     from . import design as design_file
@@ -732,7 +818,10 @@ def run_size(name, root, request, command, report=lambda line: None):
     tables = mos.Tables(root)
     start = dict(data)
     start["ota"] = {"iref": REFERENCE_CURRENT, "load": request.load, "sense": dict(SENSE),
-                    "kick": {"vnc_side": 10.0, "pbias_side": 10.0}}
+                    "kick": {"vnc_side": 10.0, "pbias_side": 10.0},
+                    "wiring": wiring_of(name, root)}
+    if not start["ota"]["wiring"]:
+        report(f"designs/{name} has no OTA wiring file, so the predictions count no wiring")
     try:
         chosen = size(start, tables, corners, request, report)
     except mos.TableError as error:
@@ -749,6 +838,7 @@ def run_size(name, root, request, command, report=lambda line: None):
         "devices": {role: {"w": float(devices[role]["w"]), "l": float(devices[role]["l"]),
                            "nf": int(devices[role]["nf"])} for role in ROLE_ORDER},
         "sense": dict(SENSE),
+        "wiring": start["ota"]["wiring"],
     }
 
     # size the kicks and the bias cell for this OTA, and predict both over the corners

@@ -3,14 +3,18 @@
 import argparse
 import math
 import re
+import shutil
+import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
 from . import design as design_file
 from . import kit
+from . import mos
 from .measure import loop_figures
 from . import ota
 from .circuit import Cell
@@ -39,7 +43,7 @@ TIMEOUT = 300
 # any of these in ngspice's output fails the run, whatever its exit status
 FAILURE = re.compile(r"error|fatal|singular matrix|timestep too small|aborted|"
                      r"no such (vector|variable)|iteration limit", re.IGNORECASE)
-FIGURE = re.compile(r"study (\w+) = (\S+)")
+BARE_FIGURE = re.compile(r"(\w+) = (\S+)")
 DEVICE_PATH = "m.xdut.x{name}.m{model}"
 
 # crossings of the specification's ranges that the locked corners do not cover
@@ -126,14 +130,24 @@ def check_output(label, status, output):
     kit.check_output(label, status, output)
 
 
-def figures(output, names, label="ngspice"):
-    """The values of the 'study NAME = NUMBER' lines; each name exactly once, nothing else."""
+def figures(output, names, label="ngspice", prefix="study"):
+    """The values of the 'study NAME = NUMBER' lines; each name exactly once, nothing else.
+
+    With prefix None the lines read are those that begin with one of the names, as the
+    emitted benches print them.
+    """
+    if prefix is None:
+        begins = re.compile("(?:" + "|".join(re.escape(name) for name in names) + r")\b").match
+        shape = BARE_FIGURE
+    else:
+        begins = lambda text: text.startswith(prefix)
+        shape = re.compile(re.escape(prefix) + r" (\w+) = (\S+)")
     found = {}
     for line in output.splitlines():
         text = line.strip()
-        if not text.startswith("study"):
+        if not begins(text):
             continue
-        match = FIGURE.fullmatch(text)
+        match = shape.fullmatch(text)
         if not match:
             raise StudyError(f"{label}: unparsed line {text!r}")
         name, value = match.groups()
@@ -547,6 +561,208 @@ def core(name="npath300", root=".", names=None, report=progress):
     return core_table(results)
 
 
+# Predictions beside the OTA testbench at several loads
+
+LOAD_CORNERS = "tt,ss_hot,ff_cold"
+LOADS = "0.3p,1p,3p"
+NETLISTS = ("extracted", "schematic")
+BENCH_FIGURES = ("dc_gain_db", "ugb_mhz", "pm_deg")
+EXTRACT_TIMEOUT = 300
+
+# targets of the OTA model, held by this study alone
+GAIN_TOLERANCE = 0.3
+UGB_TOLERANCE = 5.0
+PM_TOLERANCE = 1.5
+
+# Loads outside 1 fF to 1 nF are refused, because a plain "1" would otherwise run as 1 F.
+LOAD_RANGE = (1e-15, 1e-9)
+SUFFIXES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+LOAD_VALUE = re.compile(r"([0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:e([+-]?[0-9]+))?([fpn]?)", re.IGNORECASE)
+LOAD_LINE = re.compile(r"^([ \t]*cload\S*[ \t]+\S+[ \t]+\S+[ \t]+)(\S+)([ \t]*)$",
+                       re.IGNORECASE | re.MULTILINE)
+SUPPLY_LINE = re.compile(r"^[ \t]*\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", re.IGNORECASE | re.MULTILINE)
+OTA_SUBCKT = re.compile(r"^[ \t]*\.subckt[ \t]+ota[ \t]", re.IGNORECASE | re.MULTILINE)
+OUT_OF_SHAPE = "response out of shape"
+
+# error name, figure, unit and tolerance of each summary line
+ERRORS = (
+    ("gain_db", "DC gain", "dB", GAIN_TOLERANCE),
+    ("ugb_pct", "UGB", "%", UGB_TOLERANCE),
+    ("pm_deg", "PM", "deg", PM_TOLERANCE),
+)
+
+
+def parse_load(text):
+    """A capacitance in farads from a number with an optional f, p or n suffix."""
+    match = LOAD_VALUE.fullmatch(text.strip())
+    if not match:
+        raise StudyError(f"load {text!r} is not a number with an optional f, p or n suffix")
+    mantissa, exponent, suffix = match.groups()
+    value = float(f"{mantissa}e{exponent or 0}") * SUFFIXES[suffix.lower()]
+    low, high = LOAD_RANGE
+    if not low <= value <= high:
+        raise StudyError(f"load {text!r} is {value:g} F, outside {low:g} to {high:g} F")
+    return value
+
+
+def parse_loads(text):
+    loads = [parse_load(part) for part in text.split(",")]
+    if len({f"{value:.6g}" for value in loads}) != len(loads):
+        raise StudyError(f"loads {text!r} name a value twice")
+    return loads
+
+
+def load_deck(bench, header, netlist, capacitance, vdd):
+    """The bench with both loads and the supply set, and the models and netlist after its title."""
+    edited, count = LOAD_LINE.subn(lambda match: f"{match[1]}{capacitance:.6g}{match[3]}", bench)
+    if count != 2:
+        raise StudyError(f"the bench has {count} Cload lines, the study needs exactly 2")
+    edited, count = SUPPLY_LINE.subn(f".param vdd={vdd:.6g}", edited)
+    if count != 1:
+        raise StudyError(f"the bench has {count} .param vdd lines, the study needs exactly 1")
+    if not OTA_SUBCKT.search(netlist):
+        raise StudyError("the netlist has no .subckt ota")
+
+    # the title line of a SPICE deck stays first
+    title, newline, body = edited.partition("\n")
+    if not newline or not title.strip():
+        raise StudyError("the bench has no title line")
+    return f"{title}\n{header.rstrip()}\n{netlist.rstrip()}\n{body}"
+
+
+def bench_figures(output, label):
+    for line in output.splitlines():
+        if OUT_OF_SHAPE in line:
+            raise StudyError(f"{label}: {line.strip()}")
+    return figures(output, BENCH_FIGURES, label, prefix=None)
+
+
+def load_errors(predicted, simulated):
+    """Predicted minus simulated: gain in dB, UGB in percent of the simulated UGB, PM in deg."""
+    if simulated["ugb_mhz"] <= 0:
+        raise StudyError(f"simulated UGB is {simulated['ugb_mhz']:g} MHz")
+    return {
+        "gain_db": predicted["dc_gain_db"] - simulated["dc_gain_db"],
+        "ugb_pct": 100 * (predicted["ugb_mhz"] - simulated["ugb_mhz"]) / simulated["ugb_mhz"],
+        "pm_deg": predicted["pm_deg"] - simulated["pm_deg"],
+    }
+
+
+def within(error, tolerance):
+    return abs(error) <= tolerance
+
+
+def largest_error(results, key):
+    """The result whose error named key has the largest magnitude, and that error."""
+    if not results:
+        raise StudyError("no results to pick from")
+    for result in results:
+        value = result["errors"][key]
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise StudyError(f"{key} error at {result['corner']} is {value!r}")
+    result = max(results, key=lambda result: abs(result["errors"][key]))
+    return result, result["errors"][key]
+
+
+def error_lines(results):
+    lines = []
+    for key, name, unit, tolerance in ERRORS:
+        result, error = largest_error(results, key)
+        verdict = "within" if within(error, tolerance) else "outside"
+        lines.append(f"{name}: largest error {error:+.2f} {unit} at {result['corner']}, "
+                     f"{result['load'] * 1e12:g} pF, {verdict} {tolerance:g} {unit}")
+    return lines
+
+
+def loads_table(results):
+    header = ["corner", "load (pF)",
+              "gain pred (dB)", "gain sim (dB)", "gain error (dB)",
+              "UGB pred (MHz)", "UGB sim (MHz)", "UGB error (%)",
+              "PM pred (deg)", "PM sim (deg)", "PM error (deg)"]
+    rows = []
+    for result in results:
+        predicted, simulated, errors = result["predicted"], result["simulated"], result["errors"]
+        rows.append([
+            result["corner"], f"{result['load'] * 1e12:g}",
+            f"{predicted['dc_gain_db']:.2f}", f"{simulated['dc_gain_db']:.2f}", f"{errors['gain_db']:+.2f}",
+            f"{predicted['ugb_mhz']:.1f}", f"{simulated['ugb_mhz']:.1f}", f"{errors['ugb_pct']:+.1f}",
+            f"{predicted['pm_deg']:.2f}", f"{simulated['pm_deg']:.2f}", f"{errors['pm_deg']:+.2f}"])
+    return markdown(header, rows) + "\n" + "\n".join(error_lines(results)) + "\n"
+
+
+def extract(name, root, report=progress):
+    """The extracted OTA netlist, freshly written by signoff extract."""
+    executable = shutil.which("signoff")
+    if not executable:
+        raise StudyError("signoff is not on PATH")
+    report(f"extracting ota with signoff/{name}.toml")
+    try:
+        done = subprocess.run([executable, "extract", f"signoff/{name}.toml", "ota"], cwd=root,
+                              capture_output=True, text=True, timeout=EXTRACT_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise StudyError(f"signoff extract ran past {EXTRACT_TIMEOUT} s") from None
+    if done.returncode != 0:
+        raise StudyError(f"signoff extract exited with {done.returncode}: "
+                         f"{kit.tail(done.stdout + done.stderr)}")
+    path = Path(root) / "build" / "extracted" / "ota.spice"
+    if not path.is_file():
+        raise StudyError(f"signoff extract left no {path}")
+    return path
+
+
+def ota_netlist(name, root, kind, report=progress):
+    if kind == "extracted":
+        return extract(name, root, report)
+    if kind != "schematic":
+        raise StudyError(f"unknown netlist {kind!r}; known: {', '.join(NETLISTS)}")
+    path = Path(root) / "build" / "netlist" / "ota.spice"
+    if not path.is_file():
+        raise StudyError(f"{path} is missing; run make build first")
+    return path
+
+
+def predict(design, tables, corner, capacitance):
+    loaded = dict(design, ota=dict(design["ota"], load=capacitance))
+    try:
+        return ota.Stack(loaded, tables, corner).figures()
+    except (ota.SizingError, mos.TableError) as error:
+        raise StudyError(f"{corner.name}, {capacitance * 1e12:g} pF prediction: {error}") from None
+
+
+def loads(name="npath300", root=".", names=None, load_list=None, netlist="extracted",
+          report=progress):
+    """Predicted and simulated OTA figures at every chosen corner and load."""
+    design, locked = load(name, root)
+    corners = pick(locked, names or LOAD_CORNERS, "corner")
+    capacitances = parse_loads(load_list or LOADS)
+    bench_path = Path(root) / "designs" / name / "benches" / "ota.sp"
+    if not bench_path.is_file():
+        raise StudyError(f"{bench_path} is missing; run atalaya emit --design {name} first")
+    bench = bench_path.read_text()
+    cell = ota_netlist(name, root, netlist, report).read_text()
+
+    # predict and build every deck before the first run, so a bad table or bench fails at once
+    tables = mos.Tables(root)
+    jobs = []
+    for corner in corners:
+        header = models(corner)
+        for capacitance in capacitances:
+            label = f"{corner.name} {netlist} ota at {capacitance * 1e12:g} pF"
+            jobs.append({"corner": corner, "load": capacitance, "label": label,
+                         "predicted": predict(design, tables, corner, capacitance),
+                         "deck": load_deck(bench, header, cell, capacitance, corner.vdd)})
+
+    def simulate(design, job, report):
+        output, _ = ngspice(job["deck"], job["label"], report)
+        return bench_figures(output, job["label"])
+
+    simulated = run_all(simulate, design, jobs, report)
+    results = [{"corner": job["corner"].name, "load": job["load"], "predicted": job["predicted"],
+                "simulated": measured, "errors": load_errors(job["predicted"], measured)}
+               for job, measured in zip(jobs, simulated)]
+    return loads_table(results)
+
+
 STUDIES = {
     "headroom": (headroom, headroom_table, "corner"),
     "cmloop": (cm_loop, cm_loop_table, "corner"),
@@ -558,8 +774,10 @@ def study(kind, name="npath300", root=".", names=None, report=progress):
     """The markdown table of one study over the locked corners or the crossings."""
     if kind == "core":
         return core(name, root, names, report)
+    if kind == "loads":
+        return loads(name, root, names, report=report)
     if kind not in STUDIES:
-        raise StudyError(f"unknown study {kind!r}; known: {', '.join(STUDIES)}, core")
+        raise StudyError(f"unknown study {kind!r}; known: {', '.join(STUDIES)}, core, loads")
     function, table, corner_kind = STUDIES[kind]
     design, locked = load(name, root)
     known = crossing_corners() if corner_kind == "crossing" else locked
@@ -570,15 +788,27 @@ def study(kind, name="npath300", root=".", names=None, report=progress):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m atalaya.study",
-                                     description="OTA headroom, common-mode loop and crossing study")
-    parser.add_argument("kind", choices=list(STUDIES) + ["core"])
+                                     description="OTA headroom, common-mode loop, crossing and "
+                                                 "load study")
+    parser.add_argument("kind", choices=list(STUDIES) + ["core", "loads"])
     parser.add_argument("--design", default="npath300", help="folder name under designs/")
     parser.add_argument("--root", default=".", help="project root (default: .)")
     parser.add_argument("--corners", help="comma list of locked corners, or crossings for "
-                                          "the crossings study (default: all)")
+                                          f"the crossings study (default: all, {LOAD_CORNERS} "
+                                          "for loads)")
+    parser.add_argument("--loads", help=f"loads study: comma list of capacitances on each output "
+                                        f"with an optional f, p or n suffix (default: {LOADS})")
+    parser.add_argument("--netlist", choices=NETLISTS,
+                        help="loads study: OTA netlist to simulate (default: extracted)")
     arguments = parser.parse_args(argv)
+    if arguments.kind != "loads" and (arguments.loads or arguments.netlist):
+        parser.error("--loads and --netlist belong to the loads study")
     try:
-        text = study(arguments.kind, arguments.design, arguments.root, arguments.corners)
+        if arguments.kind == "loads":
+            text = loads(arguments.design, arguments.root, arguments.corners, arguments.loads,
+                         arguments.netlist or "extracted")
+        else:
+            text = study(arguments.kind, arguments.design, arguments.root, arguments.corners)
     except StudyError as error:
         print(f"study: error: {error}", file=sys.stderr)
         return 1

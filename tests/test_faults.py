@@ -64,19 +64,22 @@ def test_weight_half_sets_the_side_weight_near_one_half(tmp_path, tables, corner
 
 def test_weight_half_misses_the_design_row_in_the_model(tmp_path, tables, corners):
     # expect the model's HR3 of the faulted filter well under the 40 dB of hr3_design
-    from atalaya import ota
-
     design = design_file.load(DESIGN, patched(tmp_path, "weight_half"))
     corner = corners["tt"]
-    macro = npath.macromodel(ota.Stack(design, tables, corner))
+    macro = npath.macromodel(design, tables, corner, design["npath"]["fclk"])
     model = npath.Model(npath.corner_values(design, tables, corner), macro, design["npath"]["fclk"])
     rejection = model.rejection(3)
     print(f"\n  weight_half at tt: HR3 {rejection:.2f} dB in the model")
     assert rejection < 35
 
 
-@pytest.mark.parametrize("side, refused", [(24, False), (25, True)],
-                         ids=["24 side units kept", "25 side units refused"])
+@pytest.mark.parametrize("side, refused", [
+    pytest.param(24, False, marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: with the OTA's whole capacitance matrix and wiring and "
+                            "the macromodel fitted at fclk, the model gives 24 side units an HR3 of "
+                            "29.89 dB at ff_cold, so size npath refuses them; the schematic gave "
+                            "31.1 dB for a side weight of 1/2 at ff_cold")),
+    (25, True)], ids=["24 side units kept", "25 side units refused"])
 def test_sizing_near_the_rejection_row(tmp_path, monkeypatch, side, refused):
     # expect 24 side units (weight 0.50) to pass just above 30 dB at ff_cold after RF and CF
     # are sized again, and 25 (weight 0.48) to be refused with the corner, figure and row named

@@ -1,6 +1,7 @@
 # atalaya lut
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -134,3 +135,101 @@ def test_plot_writes_curves(built, locked):
     written = lut.plot(["nfet_01v8_lvt"], [locked["tt"]], built, report=say)
     assert [path.name for path in written] == ["tt.png"]
     assert written[0].read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# Sweep files
+
+def test_vds_axis_joins_the_fine_and_coarse_steps():
+    axis = lut.vds_axis()
+    say(f"{axis.size} vds points: {axis[:3]} ... {axis[39:43]} ... {axis[-2:]}")
+    assert axis.size == 61 and np.all(np.diff(axis) > 0)
+    assert axis[40] == 0.5 and axis[41] == 0.55 and axis[-1] == 1.5
+
+
+@pytest.fixture(scope="module")
+def small_sweep(locked):
+    """One nfet finger at one length and vsb, swept by the real deck, for damaging."""
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(lut, "LENGTHS", (0.5,))
+        patch.setattr(lut, "FINGER_WIDTHS", (4.0,))
+        patch.setattr(lut, "VSB", (0.0,))
+        binary = ["sweep0fine.raw", "sweep0coarse.raw", "junction.raw"]
+        output, written = kit.ngspice(lut.deck(DEVICES[0], locked["tt"]), "small sweep",
+                                      binary=binary)
+    say(f"small sweep: {sum(len(data) for data in written.values())} bytes of raw files")
+    return output, written
+
+
+def small_tables(locked, output, written):
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(lut, "LENGTHS", (0.5,))
+        patch.setattr(lut, "FINGER_WIDTHS", (4.0,))
+        patch.setattr(lut, "VSB", (0.0,))
+        return lut.tables(DEVICES[0], locked["tt"], written, output, "small")
+
+
+def test_small_sweep_gives_the_full_vds_axis(locked, small_sweep):
+    contents = small_tables(locked, *small_sweep)
+    say(f"gds shape {contents['gds'].shape}, res_cap_length {contents['res_cap_length']}")
+    assert contents["gds"].shape == (1, 1, 1, 61, 61)
+    assert np.array_equal(contents["vds"], lut.vds_axis())
+    assert np.all(contents["res_cap_length"] > 0) and np.all(contents["res_cap_end"] > 0)
+
+
+def test_sweep_over_other_voltages_is_refused(locked, small_sweep, monkeypatch):
+    monkeypatch.setattr(lut, "VDS_FINE_STEP", 0.025)
+    monkeypatch.setattr(lut, "VDS_FINE_STOP", 1.0)
+    with pytest.raises(lut.LutError, match="swept v\\(d\\)") as error:
+        small_tables(locked, *small_sweep)
+    say(f"refused: {error.value}")
+
+
+def test_truncated_sweep_file_is_refused(locked, small_sweep):
+    output, written = small_sweep
+    damaged = dict(written, **{"sweep0coarse.raw": written["sweep0coarse.raw"][:-8]})
+    with pytest.raises(lut.LutError, match="bytes of data") as error:
+        small_tables(locked, output, damaged)
+    say(f"refused: {error.value}")
+
+
+def test_sweep_without_a_quantity_is_refused(locked, small_sweep, monkeypatch):
+    monkeypatch.setattr(lut, "QUANTITIES", lut.QUANTITIES + ("cbb",))
+    with pytest.raises(lut.LutError, match="has no .*\\[cbb\\]") as error:
+        small_tables(locked, *small_sweep)
+    say(f"refused: {error.value}")
+
+
+# Passives
+
+def passive_output(capacitance=lambda width, length: 1e-16 * width * (length + 2.08)):
+    """Printed lines as the deck gives them, resistors of 300 ohm a square."""
+    lines = []
+    for i, width in enumerate(lut.RES_WIDTHS):
+        for j, length in enumerate(lut.RES_LENGTHS):
+            lines.append(f"lut r{i}l{j} = {300 * length / width + 500:.9g}")
+            lines.append(f"lut rc{i}l{j} = {capacitance(width, length):.9E}")
+    lines += ["lut c0 = 2.06045E-13", "lut c1 = 1.81805E-12"]
+    return "\n".join(lines) + "\n"
+
+
+def test_resistor_capacitance_is_split_by_length():
+    resistors, _, _ = lut.passives(passive_output(), "printed")
+    for width in lut.RES_WIDTHS:
+        sheet, end, per_length, fixed = resistors[width]
+        say(f"{width:g} um: {sheet:.1f} ohm/sq, {end:.1f} ohm, {per_length * 1e18:.3f} aF/um, "
+            f"{fixed * 1e18:.3f} aF")
+        assert sheet == pytest.approx(300, rel=1e-6) and end == pytest.approx(500, rel=1e-6)
+        assert per_length == pytest.approx(1e-16 * width, rel=1e-5)
+        assert fixed == pytest.approx(2.08e-16 * width, rel=1e-5)
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda text: text.replace("lut rc2l1 = ", "lut rc2lx = "), "no res_high_po capacitance"),
+    (lambda text: re.sub(r"lut rc0l0 = \S+", "lut rc0l0 = nan", text), "not finite"),
+    (lambda text: re.sub(r"lut rc1l1 = \S+", "lut rc1l1 = -inf", text), "not finite"),
+    (lambda text: text.replace("lut rc3l0 = ", "lut rc3l0 = 0x"), "unparsed line"),
+], ids=["missing", "nan", "infinite", "garbled"])
+def test_bad_resistor_capacitance_line_is_refused(change, says):
+    with pytest.raises(lut.LutError, match=says) as error:
+        lut.passives(change(passive_output()), "printed")
+    say(f"refused: {error.value}")

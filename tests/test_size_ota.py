@@ -169,16 +169,26 @@ def test_ugb_matches_hand_calculation(typical):
     output = (stack.load + bypass + stack.mos("pcas").drain_junction(stack.vdd - stack.vcm)
               + stack.mos("ncas").drain_junction(stack.vcm) + pcas.cgd + point["ncas"].cgd)
 
-    # Count only the pair current that the unboosted pcas source takes from the pair's ro.
-    # The booster has run out of gain below the UGB, and with gm ro near 8 the pair's own
-    # ro takes about a tenth of the signal current there.
-    source = pcas.gm + pcas.gmbs + pcas.gds
-    share = source * pair.ro / (1 + source * pair.ro)
+    # Add the wiring to ground, to the cascode gate and to the NMOS cascode source, all near AC
+    # ground at the UGB, and twice the wiring to the other output. The wiring to the pair drain
+    # is left out, because the cascode returns its current to the output.
+    wires = stack.wiring()
+    output += sum(wires.get(("out", end, 1), 0.0) for end in ("ground", "gn", "sn"))
+    output += 2 * wires.get(("out", "out", -1), 0.0)
+
+    # Count only the pair current that the unboosted pcas source takes from the pair's ro and
+    # the pair drain's capacitance. The booster has run out of gain below the UGB, and with
+    # gm ro near 8 the pair's own ro takes about a tenth of the signal current there.
     plain = pair.gm / (2 * math.pi * output) / 1e6
+    drain = (stack.junctions()["dn"] + wires.get(("dn", "ground", 1), 0.0) + pcas.charge[2, 2]
+             + pair.charge[1, 1])
+    source = pcas.gm + pcas.gmbs + pcas.gds
+    share = abs(source / (source + 1 / pair.ro + 2j * math.pi * plain * 1e6 * drain))
     hand = plain * share
     model = stack.figures()["ugb_mhz"]
-    print(f"\ntt: Cout {output * 1e15:.0f} fF, UGB gm/(2 pi Cout) {plain:.0f} MHz, with the "
-          f"{share:.3f} share {hand:.0f} MHz, from the half circuit {model:.0f} MHz")
+    print(f"\ntt: Cout {output * 1e15:.0f} fF, UGB gm/(2 pi Cout) {plain:.0f} MHz, pair drain "
+          f"{drain * 1e15:.0f} fF, with the {share:.3f} share {hand:.0f} MHz, from the half "
+          f"circuit {model:.0f} MHz")
     assert abs(hand / model - 1) < 0.15
 
 

@@ -371,3 +371,280 @@ show m : vds vdsat
     say(f"second run: {name} vds {vds:.4f} V, vdsat {vdsat:.4f} V")
     assert abs(abs(vds) - abs(vdsat) - margin) < 1e-3
     assert abs(abs(vds) - point["vds"][name]) < 1e-3
+
+
+# Loads study: load values
+
+@pytest.mark.parametrize("text, farads", [
+    ("0.3p", 0.3e-12), ("1p", 1e-12), ("3P", 3e-12), ("300f", 300e-15), ("1n", 1e-9),
+    ("1f", 1e-15), ("1e-12", 1e-12), ("2.2e-12", 2.2e-12), (".5p", 0.5e-12), ("1.5e3f", 1.5e-12),
+    (" 1p ", 1e-12),
+])
+def test_load_values_are_read(text, farads):
+    assert study.parse_load(text) == pytest.approx(farads, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", [
+    "", "p", "1x", "1m", "1pF", "1..2p", "1p2", "-1p", "1 p", "nan", "inf", "1e", "0x1p", "0",
+])
+def test_garbled_load_fails(text):
+    with pytest.raises(study.StudyError, match="load"):
+        study.parse_load(text)
+
+
+@pytest.mark.parametrize("text, accepted", [
+    ("1f", True), ("0.99f", False), ("1n", True), ("1.01n", False), ("1", False),
+    ("1e999", False), ("1e-999p", False),
+])
+def test_load_range_ends(text, accepted):
+    if accepted:
+        assert study.parse_load(text) > 0
+    else:
+        with pytest.raises(study.StudyError, match="outside"):
+            study.parse_load(text)
+
+
+def test_load_list():
+    assert study.parse_loads(study.LOADS) == pytest.approx([0.3e-12, 1e-12, 3e-12], rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["1p,,3p", "1p,", "1p,1p", "1p,1000f", "1p;3p"])
+def test_garbled_load_list_fails(text):
+    with pytest.raises(study.StudyError):
+        study.parse_loads(text)
+
+
+# Loads study: deck copy
+
+BENCH = (ROOT / "designs" / DESIGN / "benches" / "ota.sp").read_text()
+HEADER = "* corner case\n.lib /case/models.lib tt\n.temp 27\n"
+NETLIST = ".subckt ota vdda vss inp inn outp outn vcm iref en\nr1 outp outn 1k\n.ends\n"
+
+
+def test_deck_copy_sets_loads_supply_models_and_netlist():
+    deck = study.load_deck(BENCH, HEADER, NETLIST, 0.3e-12, 1.62)
+    lines = deck.splitlines()
+    assert lines[0] == BENCH.splitlines()[0]
+    assert lines[1:7] == (HEADER + NETLIST).splitlines()
+    loads = [line for line in lines if line.lower().startswith("cload")]
+    assert loads == ["Cloadp outp 0 3e-13", "Cloadn outn 0 3e-13"]
+    assert ".param vdd=1.62" in lines and ".param vdd=1.5" not in lines
+
+    # every other line of the bench is kept
+    kept = [line for line in lines[7:] if not line.lower().startswith(("cload", ".param vdd"))]
+    original = [line for line in BENCH.splitlines()[1:]
+                if not line.lower().startswith(("cload", ".param vdd"))]
+    assert kept == original
+    say(f"deck of {len(lines)} lines, loads {loads}")
+
+
+@pytest.mark.parametrize("edit, says", [
+    (lambda text: text.replace("Cloadn outn 0 1e-12\n", ""), "1 Cload lines"),
+    (lambda text: text.replace("Cloadn outn 0 1e-12\n", "Cloadn outn 0 1e-12\nCloadx outp outn 1e-12\n"),
+     "3 Cload lines"),
+    (lambda text: text.replace(".param vdd=1.5\n", ""), "0 .param vdd lines"),
+    (lambda text: "\n" + text, "no title line"),
+])
+def test_deck_copy_refuses_a_bench_out_of_shape(edit, says):
+    bench = edit(BENCH)
+    assert bench != BENCH
+    with pytest.raises(study.StudyError, match=says):
+        study.load_deck(bench, HEADER, NETLIST, 1e-12, 1.5)
+
+
+def test_deck_copy_refuses_a_netlist_without_the_ota():
+    with pytest.raises(study.StudyError, match="no .subckt ota"):
+        study.load_deck(BENCH, HEADER, NETLIST.replace("subckt ota", "subckt bias"), 1e-12, 1.5)
+
+
+# Loads study: figures of a run
+
+RUN = (ROOT / "tests" / "cases" / "ota_run.txt").read_text()
+
+
+def test_bench_figures_are_read():
+    assert study.bench_figures(RUN, "case") == {"dc_gain_db": 57.5206, "ugb_mhz": 225.592,
+                                                 "pm_deg": 67.1343}
+
+
+@pytest.mark.parametrize("output, says", [
+    (RUN.replace("pm_deg = 67.1343\n", ""), "no figure for pm_deg"),
+    (RUN.replace("ugb_mhz = 225.592\n", ""), "no figure for ugb_mhz"),
+    (RUN + "dc_gain_db = 57.5206\n", "printed twice"),
+    (RUN.replace("ugb_mhz = 225.592", "ugb_mhz = 22x.592"), "unparsed number"),
+    (RUN.replace("pm_deg = 67.1343", "pm_deg ="), "unparsed line"),
+    (RUN.replace("pm_deg = 67.1343", "pm_deg = nan"), "pm_deg is nan"),
+    (RUN.replace("dc_gain_db = 57.5206\nugb_mhz = 225.592\npm_deg = 67.1343\n",
+                 "ota bench: response out of shape, no figures\n"), "out of shape"),
+    (RUN + "ota bench: response out of shape, no figures\n", "out of shape"),
+])
+def test_bench_output_out_of_shape_fails(output, says):
+    with pytest.raises(study.StudyError, match=says):
+        study.bench_figures(output, "case")
+
+
+# Loads study: errors, worst errors and tolerances
+
+def result(corner, load, gain=0.0, ugb=0.0, pm=0.0):
+    return {"corner": corner, "load": load, "errors": {"gain_db": gain, "ugb_pct": ugb, "pm_deg": pm}}
+
+
+def test_errors_are_predicted_minus_simulated():
+    errors = study.load_errors({"dc_gain_db": 58.0, "ugb_mhz": 210.0, "pm_deg": 66.0},
+                               {"dc_gain_db": 57.5, "ugb_mhz": 200.0, "pm_deg": 67.0})
+    assert errors == pytest.approx({"gain_db": 0.5, "ugb_pct": 5.0, "pm_deg": -1.0})
+
+
+def test_errors_without_a_simulated_ugb_fail():
+    with pytest.raises(study.StudyError, match="simulated UGB"):
+        study.load_errors({"dc_gain_db": 58.0, "ugb_mhz": 210.0, "pm_deg": 66.0},
+                          {"dc_gain_db": 57.5, "ugb_mhz": 0.0, "pm_deg": 67.0})
+
+
+@pytest.mark.parametrize("key", ["gain_db", "ugb_pct", "pm_deg"])
+@pytest.mark.parametrize("values, expected", [
+    ((0.2, -0.4), -0.4), ((-0.4, 0.2), -0.4), ((0.4, -0.2), 0.4), ((-0.2, 0.4), 0.4),
+    ((0.1, 0.3, -0.2), 0.3), ((-0.2, 0.3, 0.1), 0.3),
+])
+def test_largest_error_is_the_largest_magnitude(key, values, expected):
+    results = [result(f"c{index}", 1e-12) for index in range(len(values))]
+    for entry, value in zip(results, values):
+        entry["errors"][key] = value
+    found, error = study.largest_error(results, key)
+    assert error == expected
+    assert found["corner"] == f"c{values.index(expected)}"
+
+
+@pytest.mark.parametrize("results", [[], [result("tt", 1e-12, gain=float("nan"))],
+                                     [result("tt", 1e-12, gain=None)]])
+def test_largest_error_refuses_bad_input(results):
+    with pytest.raises(study.StudyError):
+        study.largest_error(results, "gain_db")
+
+
+@pytest.mark.parametrize("key, tolerance, line", [
+    ("gain_db", study.GAIN_TOLERANCE, 0), ("ugb_pct", study.UGB_TOLERANCE, 1),
+    ("pm_deg", study.PM_TOLERANCE, 2),
+])
+@pytest.mark.parametrize("scale, verdict", [(0.99, "within"), (-0.99, "within"),
+                                            (1.01, "outside"), (-1.01, "outside")])
+def test_tolerance_either_side(key, tolerance, line, scale, verdict):
+    entry = result("ss_hot", 3e-12)
+    entry["errors"][key] = scale * tolerance
+    text = study.error_lines([entry])[line]
+    say(text)
+    assert f"{verdict} {tolerance:g}" in text
+    assert "at ss_hot, 3 pF" in text
+
+
+def test_tolerances_are_the_model_targets():
+    assert (study.GAIN_TOLERANCE, study.UGB_TOLERANCE, study.PM_TOLERANCE) == (0.3, 5.0, 1.5)
+
+
+# Loads study: the flow with a stand-in ngspice
+
+PREDICTED = {"dc_gain_db": 57.7, "ugb_mhz": 230.0, "pm_deg": 66.5}
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    """A project copy with a schematic netlist, a fixed prediction and canned ngspice output."""
+    root = copy_project(tmp_path / "project")
+    (root / "build" / "netlist").mkdir(parents=True)
+    (root / "build" / "netlist" / "ota.spice").write_text(NETLIST)
+    monkeypatch.setattr(study, "predict", lambda *arguments: dict(PREDICTED))
+    decks = []
+
+    def run(output):
+        def ngspice(deck, label, report=study.progress, files=()):
+            decks.append(deck)
+            report(label)
+            return output, {}
+        monkeypatch.setattr(study, "ngspice", ngspice)
+        return decks
+
+    return root, run
+
+
+def test_loads_table_from_canned_runs(stand_in):
+    root, run = stand_in
+    decks = run(RUN)
+    text = study.loads(DESIGN, root, "tt,ss_hot", "1p,3p", "schematic", report=say)
+    say(text)
+    assert len(decks) == 4
+    assert sum("Cloadp outp 0 3e-12" in deck for deck in decks) == 2
+    rows = [line for line in text.splitlines() if line.startswith("| tt") or line.startswith("| ss_hot")]
+    assert len(rows) == 4
+    assert rows[0].startswith("| tt | 1 | 57.70 | 57.52 | +0.18 | 230.0 | 225.6 | +2.0 | 66.50 | 67.13 | -0.63 |")
+    assert "DC gain: largest error +0.18 dB at tt, 1 pF, within 0.3 dB" in text
+    assert "PM: largest error -0.63 deg at tt, 1 pF, within 1.5 deg" in text
+
+
+@pytest.mark.parametrize("output, says", [
+    (RUN.replace("ugb_mhz = 225.592\n", ""), "no figure for ugb_mhz"),
+    (RUN + "ota bench: response out of shape, no figures\n", "out of shape"),
+])
+def test_loads_run_with_a_bad_output_fails(stand_in, output, says):
+    root, run = stand_in
+    run(output)
+    with pytest.raises(study.StudyError, match=says):
+        study.loads(DESIGN, root, "tt", "1p", "schematic", report=say)
+
+
+def test_loads_without_a_schematic_netlist_fails(project):
+    with pytest.raises(study.StudyError, match="run make build first"):
+        study.loads(DESIGN, project, "tt", "1p", "schematic", report=say)
+
+
+def test_loads_without_signoff_fails(project, monkeypatch):
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(study.StudyError, match="signoff is not on PATH"):
+        study.loads(DESIGN, project, "tt", "1p", "extracted", report=say)
+
+
+@pytest.mark.parametrize("script, says", [
+    ("echo 'extract: no build/gds/ota.gds' >&2\nexit 3\n", "exited with 3.*no build/gds/ota.gds"),
+    ("exit 0\n", "left no"),
+])
+def test_loads_with_a_failed_extraction_fails(project, tmp_path, monkeypatch, script, says):
+    # a stand-in signoff first on PATH
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "signoff").write_text("#!/bin/sh\n" + script)
+    (folder / "signoff").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    with pytest.raises(study.StudyError, match=says):
+        study.loads(DESIGN, project, "tt", "1p", "extracted", report=say)
+
+
+@pytest.mark.parametrize("arguments, status, says", [
+    (["loads", "--loads", "1x"], 1, "load '1x' is not a number"),
+    (["loads", "--corners", "ss_warm"], 1, "unknown corner 'ss_warm'"),
+    (["headroom", "--loads", "1p"], 2, "belong to the loads study"),
+    (["loads", "--netlist", "layout"], 2, "invalid choice"),
+])
+def test_bad_loads_arguments_on_the_command_line_fail(arguments, status, says):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    done = subprocess.run([sys.executable, "-m", "atalaya.study"] + arguments, cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=60)
+    say(done.stderr.strip().splitlines()[-1])
+    assert done.returncode == status
+    assert done.stdout == ""
+    assert says in done.stderr
+
+
+# Loads study: a real run at tt
+
+def test_loads_study_on_the_schematic_at_tt():
+    netlist = ROOT / "build" / "netlist" / "ota.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make build before the tests")
+    text = study.loads(DESIGN, ROOT, "tt", "1p", "schematic", report=say)
+    say(text)
+    rows = [line for line in text.splitlines() if line.startswith("| tt | 1 |")]
+    assert len(rows) == 1
+    cells = [float(cell) for cell in rows[0].strip("| ").split(" | ")[2:]]
+    gain, ugb, pm = cells[1], cells[4], cells[7]
+    assert 30 < gain < 100 and 10 < ugb < 2000 and 20 < pm < 120
+    for name in ("DC gain", "UGB", "PM"):
+        assert sum(line.startswith(f"{name}: largest error") for line in text.splitlines()) == 1

@@ -25,7 +25,7 @@ if {[catch {
     puts "layout bias: generating 11 device cells"
     set c0 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 2 l 1 nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1]
     set c1 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 2 l 1 nf 2 m 1 guard 0 topc 1 botc 0 full_metal 1]
-    set c2 [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 2.99 nx 4 m 1 guard 0]
+    set c2 [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 2.97 nx 4 m 1 guard 0]
     set c3 [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 4 l 1 nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1]
     set c4 [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 2 l 1 nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1]
     set c5 [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 1 l 1 nf 1 m 1 guard 0 topc 1 botc 0 full_metal 1]
@@ -45,7 +45,7 @@ if {[catch {
     place $c1 0 6905 1745 {6618 1488 7192 2002}
     place $c1 0 7799 1745 {7512 1488 8086 2002}
     place $c0 0 8564 1745 {8406 1488 8722 2002}
-    place $c2 90 10811 1684 {10096 1400 11526 1968}
+    place $c2 90 10809 1684 {10096 1400 11522 1968}
     place $c6 0 3393 4015 {3300 3858 3486 4172}
     place $c6 0 3899 4015 {3806 3858 3992 4172}
     place $c6 0 4405 4015 {4312 3858 4498 4172}
@@ -80,10 +80,10 @@ if {[catch {
     rect psd 2960 2170 9062 2290
     rect psd 2960 1120 3080 2290
     rect psd 8942 1120 9062 2290
-    rect psd 9542 1120 12080 1240
-    rect psd 9542 2128 12080 2248
+    rect psd 9542 1120 12076 1240
+    rect psd 9542 2128 12076 2248
     rect psd 9542 1120 9662 2248
-    rect psd 11960 1120 12080 2248
+    rect psd 11956 1120 12076 2248
     rect psd 2960 3490 4838 3610
     rect psd 2960 4340 4838 4460
     rect psd 2960 3490 3080 4460
@@ -108,10 +108,10 @@ if {[catch {
     rect locali 2960 2170 9062 2290
     rect locali 2960 1120 3080 2290
     rect locali 8942 1120 9062 2290
-    rect locali 9542 1120 12080 1240
-    rect locali 9542 2128 12080 2248
+    rect locali 9542 1120 12076 1240
+    rect locali 9542 2128 12076 2248
     rect locali 9542 1120 9662 2248
-    rect locali 11960 1120 12080 2248
+    rect locali 11956 1120 12076 2248
     rect locali 2960 3490 4838 3610
     rect locali 2960 4340 4838 4460
     rect locali 2960 3490 3080 4460
@@ -169,18 +169,18 @@ if {[catch {
     rect metal1 2960 2170 9062 2290
     rect metal1 2960 1120 3080 2290
     rect metal1 8942 1120 9062 2290
-    rect metal1 11099 1410 11690 1460
+    rect metal1 11095 1410 11686 1460
     rect metal1 9932 1410 10523 1460
-    rect metal1 11099 1576 11800 1626
+    rect metal1 11095 1576 11796 1626
     rect metal1 9822 1576 10523 1626
-    rect metal1 11099 1742 11690 1792
+    rect metal1 11095 1742 11686 1792
     rect metal1 9932 1742 10523 1792
-    rect metal1 11099 1908 11800 1958
+    rect metal1 11095 1908 11796 1958
     rect metal1 9822 1908 10523 1958
-    rect metal1 9542 1120 12080 1240
-    rect metal1 9542 2128 12080 2248
+    rect metal1 9542 1120 12076 1240
+    rect metal1 9542 2128 12076 2248
     rect metal1 9542 1120 9662 2248
-    rect metal1 11960 1120 12080 2248
+    rect metal1 11956 1120 12076 2248
     rect metal1 3240 4116 3486 4180
     rect metal1 3240 3770 3546 3834
     rect metal1 3306 3834 3352 3884
@@ -320,9 +320,9 @@ if {[catch {
     rect metal1 7452 1400 7516 1464
     rect metal1 8346 1400 8410 1464
     rect metal1 2988 1148 3052 1212
-    rect metal1 11626 1403 11690 1467
+    rect metal1 11622 1403 11686 1467
     rect metal1 9932 1403 9996 1467
-    rect metal1 11736 1569 11800 1633
+    rect metal1 11732 1569 11796 1633
     rect metal1 9822 1569 9886 1633
     rect metal1 9570 1148 9634 1212
     rect metal1 3350 1946 3414 2010
@@ -332,9 +332,9 @@ if {[catch {
     rect metal1 6558 1946 6622 2010
     rect metal1 7452 1946 7516 2010
     rect metal1 8346 1946 8410 2010
-    rect metal1 11626 1735 11690 1799
+    rect metal1 11622 1735 11686 1799
     rect metal1 9932 1735 9996 1799
-    rect metal1 11736 1901 11800 1965
+    rect metal1 11732 1901 11796 1965
     rect metal1 9822 1901 9886 1965
     rect metal1 3240 3770 3304 3834
     rect metal1 3746 3770 3810 3834
@@ -488,15 +488,15 @@ if {[catch {
     rect metal2 2988 1148 3052 1212
     rect metal2 2990 680 3050 1180
     rect metal2 2982 642 3058 718
-    rect metal2 11626 1403 11690 1467
-    rect metal2 11628 680 11688 1435
-    rect metal2 11620 642 11696 718
+    rect metal2 11622 1403 11686 1467
+    rect metal2 11624 680 11684 1435
+    rect metal2 11616 642 11692 718
     rect metal2 9932 1403 9996 1467
     rect metal2 9934 680 9994 1435
     rect metal2 9926 642 10002 718
-    rect metal2 11736 1569 11800 1633
-    rect metal2 11738 880 11798 1601
-    rect metal2 11730 842 11806 918
+    rect metal2 11732 1569 11796 1633
+    rect metal2 11734 880 11794 1601
+    rect metal2 11726 842 11802 918
     rect metal2 9822 1569 9886 1633
     rect metal2 9824 880 9884 1601
     rect metal2 9816 842 9892 918
@@ -540,15 +540,15 @@ if {[catch {
     rect metal2 8340 2852 8416 2928
     rect metal2 8663 1714 8723 2890
     rect metal2 8655 2852 8731 2928
-    rect metal2 11626 1735 11690 1799
-    rect metal2 11628 1767 11688 2530
-    rect metal2 11620 2492 11696 2568
+    rect metal2 11622 1735 11686 1799
+    rect metal2 11624 1767 11684 2530
+    rect metal2 11616 2492 11692 2568
     rect metal2 9932 1735 9996 1799
     rect metal2 9934 1767 9994 2890
     rect metal2 9926 2852 10002 2928
-    rect metal2 11736 1901 11800 1965
-    rect metal2 11738 1933 11798 2890
-    rect metal2 11730 2852 11806 2928
+    rect metal2 11732 1901 11796 1965
+    rect metal2 11734 1933 11794 2890
+    rect metal2 11726 2852 11802 2928
     rect metal2 9822 1901 9886 1965
     rect metal2 9824 1933 9884 2890
     rect metal2 9816 2852 9892 2928
@@ -853,15 +853,15 @@ if {[catch {
     rect metal3 7446 842 7522 918
     rect metal3 8340 642 8416 718
     rect metal3 2982 642 3058 718
-    rect metal3 11620 642 11696 718
+    rect metal3 11616 642 11692 718
     rect metal3 9926 642 10002 718
-    rect metal3 11730 842 11806 918
+    rect metal3 11726 842 11802 918
     rect metal3 9816 842 9892 918
     rect metal3 9564 642 9640 718
-    rect metal3 642 600 11696 760
+    rect metal3 642 600 11692 760
     rect metal3 642 642 718 718
     rect metal3 3870 840 9892 920
-    rect metal3 11730 840 12702 920
+    rect metal3 11726 840 12702 920
     rect metal3 12626 842 12702 918
     rect metal3 3344 2852 3420 2928
     rect metal3 3549 2852 3625 2928
@@ -877,9 +877,9 @@ if {[catch {
     rect metal3 7761 2652 7837 2728
     rect metal3 8340 2852 8416 2928
     rect metal3 8655 2852 8731 2928
-    rect metal3 11620 2492 11696 2568
+    rect metal3 11616 2492 11692 2568
     rect metal3 9926 2852 10002 2928
-    rect metal3 11730 2852 11806 2928
+    rect metal3 11726 2852 11802 2928
     rect metal3 9816 2852 9892 2928
     rect metal3 3234 2852 3310 2928
     rect metal3 3740 2852 3816 2928
@@ -894,13 +894,13 @@ if {[catch {
     rect metal3 9668 3212 9744 3288
     rect metal3 5592 3212 5668 3288
     rect metal3 5340 2852 5416 2928
-    rect metal3 642 2810 11806 2970
+    rect metal3 642 2810 11802 2970
     rect metal3 642 2852 718 2928
     rect metal3 402 2490 7522 2570
     rect metal3 402 2492 478 2568
     rect metal3 882 2650 7837 2730
     rect metal3 882 2652 958 2728
-    rect metal3 11620 2490 12702 2570
+    rect metal3 11616 2490 12702 2570
     rect metal3 12626 2492 12702 2568
     rect metal3 9448 3050 9684 3130
     rect metal3 2162 3050 5888 3130
@@ -1039,10 +1039,10 @@ if {[catch {
     rect psc 3003 2213 9019 2247
     rect psc 3003 1163 3037 2247
     rect psc 8985 1163 9019 2247
-    rect psc 9585 1163 12037 1197
-    rect psc 9585 2171 12037 2205
+    rect psc 9585 1163 12033 1197
+    rect psc 9585 2171 12033 2205
     rect psc 9585 1163 9619 2205
-    rect psc 12003 1163 12037 2205
+    rect psc 11999 1163 12033 2205
     rect psc 3003 3533 4795 3567
     rect psc 3003 4383 4795 4417
     rect psc 3003 3533 3037 4417
@@ -1067,10 +1067,10 @@ if {[catch {
     rect mcon 3003 2213 9019 2247
     rect mcon 3003 1163 3037 2247
     rect mcon 8985 1163 9019 2247
-    rect mcon 9585 1163 12037 1197
-    rect mcon 9585 2171 12037 2205
+    rect mcon 9585 1163 12033 1197
+    rect mcon 9585 2171 12033 2205
     rect mcon 9585 1163 9619 2205
-    rect mcon 12003 1163 12037 2205
+    rect mcon 11999 1163 12033 2205
     rect mcon 3003 3533 4795 3567
     rect mcon 3003 4383 4795 4417
     rect mcon 3003 3533 3037 4417
@@ -1130,9 +1130,9 @@ if {[catch {
     rect via1 7458 1406 7510 1458
     rect via1 8352 1406 8404 1458
     rect via1 2994 1154 3046 1206
-    rect via1 11632 1409 11684 1461
+    rect via1 11628 1409 11680 1461
     rect via1 9938 1409 9990 1461
-    rect via1 11742 1575 11794 1627
+    rect via1 11738 1575 11790 1627
     rect via1 9828 1575 9880 1627
     rect via1 9576 1154 9628 1206
     rect via1 3356 1952 3408 2004
@@ -1142,9 +1142,9 @@ if {[catch {
     rect via1 6564 1952 6616 2004
     rect via1 7458 1952 7510 2004
     rect via1 8352 1952 8404 2004
-    rect via1 11632 1741 11684 1793
+    rect via1 11628 1741 11680 1793
     rect via1 9938 1741 9990 1793
-    rect via1 11742 1907 11794 1959
+    rect via1 11738 1907 11790 1959
     rect via1 9828 1907 9880 1959
     rect via1 3246 3776 3298 3828
     rect via1 3752 3776 3804 3828
@@ -1221,9 +1221,9 @@ if {[catch {
     rect via2 7456 852 7512 908
     rect via2 8350 652 8406 708
     rect via2 2992 652 3048 708
-    rect via2 11630 652 11686 708
+    rect via2 11626 652 11682 708
     rect via2 9936 652 9992 708
-    rect via2 11740 852 11796 908
+    rect via2 11736 852 11792 908
     rect via2 9826 852 9882 908
     rect via2 9574 652 9630 708
     rect via2 652 652 708 708
@@ -1242,9 +1242,9 @@ if {[catch {
     rect via2 7771 2662 7827 2718
     rect via2 8350 2862 8406 2918
     rect via2 8665 2862 8721 2918
-    rect via2 11630 2502 11686 2558
+    rect via2 11626 2502 11682 2558
     rect via2 9936 2862 9992 2918
-    rect via2 11740 2862 11796 2918
+    rect via2 11736 2862 11792 2918
     rect via2 9826 2862 9882 2918
     rect via2 3244 2862 3300 2918
     rect via2 3750 2862 3806 2918

@@ -65,15 +65,16 @@ Set `PDK_ROOT` if your PDK is not under `/opt/pdk`.
 
 A corner is named by its locked name (ss_hot) or by its process (ss), which stands for every locked corner with that process, with its temperature and passive corners. A name that `signoff/npath300.limits.toml` does not hold is an error. `--device` takes a comma list, and `--plot` also writes gm/ID, gm/gds and fT curves as PNG beside the tables.
 
-`atalaya lut` runs one single-threaded ngspice process a device and corner, each in its own folder under `build/lut/runs/`, side by side on the cores, and writes `build/lut/DEVICE/CORNER.npz`. Each table holds ID, gm, gds, gmb, V_TH, V_DSAT and the gate capacitances per µm of width against |V_GS|, |V_DS|, V_SB, L (0.35 µm to 8 µm) and finger width (0.5 µm to 12 µm), the drain junction capacitance, and the res_high_po sheet and end resistance and the MIM density of that corner. A table is written whole through a temporary file, so a failed run leaves the old one in place. Both devices at five corners take about 10 s on 8 cores.
+`atalaya lut` runs one single-threaded ngspice process a device and corner, each in its own folder under `build/lut/runs/`, side by side on the cores, and writes `build/lut/DEVICE/CORNER.npz`. Each table holds ID, gm, gds, gmb, V_TH, V_DSAT and the capacitances per µm of width against |V_GS| (25 mV steps), |V_DS|, V_SB, L (0.35 µm to 8 µm) and finger width (0.5 µm to 12 µm). The |V_DS| axis steps 12.5 mV up to 0.5 V and 50 mV from there to 1.5 V, so that gds read 50 mV to 100 mV above V_DSAT is within 3 % of ngspice's own value. The capacitances are BSIM4's intrinsic C_xy = dQ_x/dV_y (cgg, cgs, cgd, cdd, cdg, cds, csg, csd and css), the overlaps cgso and cgdo, and the drain junction capbd. Note that cgs and cgd are stored as magnitudes, while cdg, cds, csg, csd and css keep BSIM4's sign, which is the same for a pfet as for an nfet. A table also holds the drain junction capacitance per area and perimeter, the res_high_po sheet and end resistance and its substrate capacitance (per µm of length and a fixed part, at each drawn width), and the MIM density of that corner. A table is written whole through a temporary file, so a failed run leaves the old one in place. Tables carry a format number (2 at present), and atalaya refuses a table of another format until you run `atalaya lut` again. Both devices at five corners take about 50 s on 8 cores, and the ten tables take about 1 GB on disk and in memory.
 
-`atalaya size ota` needs those tables, and `atalaya size npath` needs them and the OTA that `size ota` wrote. Each refuses a request that it can't meet, names the constraint that binds, and writes nothing then. The OTA's method, its predictions and the extracted figures beside them are in `doc/ota.md`, those of the bias cell in `doc/bias.md`, and the method and predictions of the N-path part in `doc/npath.md`. `designs/npath300/predictions.json` holds every prediction for each locked corner, and the `ota` testbench's post script `benches/post/ota.py` prints `gain_error_db` and `ugb_error_pct` against it for the corner that `signoff` runs.
+`atalaya size ota` needs those tables, and `atalaya size npath` needs them and the OTA that `size ota` wrote. `size ota` also reads the drawn OTA's wiring capacitance from `designs/npath300/ota_wiring.toml`, which `python3 -m atalaya.wiring --design npath300` writes from `signoff extract` after `make build`. Rerun it, and then `make emit`, when the OTA's sizes or layout generator change; a test fails while the committed file differs from the layout. Each refuses a request that it can't meet, names the constraint that binds, and writes nothing then. The OTA's method, its predictions and the extracted figures beside them are in `doc/ota.md`, those of the bias cell in `doc/bias.md`, and the method and predictions of the N-path part in `doc/npath.md`. `designs/npath300/predictions.json` holds every prediction for each locked corner, and the `ota` testbench's post script `benches/post/ota.py` prints `gain_error_db` and `ugb_error_pct` against it for the corner that `signoff` runs.
 
 `atalaya emit` reads `designs/npath300/design.toml` and checks it before it writes anything. A missing field, a garbled value or a kit other than sky130 stops it with a message that names the file and the field, and no file is written. Every output is written whole through a temporary file, and a file whose text has not changed is left alone.
 
 | output | contents |
 |---|---|
 | `designs/npath300/design.toml` | sizes, written by `atalaya size ota` and `atalaya size npath` |
+| `designs/npath300/ota_wiring.toml` | the drawn OTA's wiring capacitance on the nodes of its half circuit, written by `python3 -m atalaya.wiring` |
 | `designs/npath300/predictions.json` | predictions per locked corner, written by `atalaya size ota` and `atalaya size npath` |
 | `designs/npath300/xschem/CELL.sch` | schematic of kit symbols and subcell symbols, each pin joined to its net by a label, for `ota`, `bias`, `branch`, `branch_side`, `driver`, `path` and `npath300` |
 | `designs/npath300/xschem/CELL.sym` | symbol with the cell's pins in port order |
@@ -96,8 +97,9 @@ The OTA's output swing, common-mode loop and the crossings of the specification'
     python3 -m atalaya.study cmloop --design npath300
     python3 -m atalaya.study crossings --design npath300
     python3 -m atalaya.study core --design npath300
+    python3 -m atalaya.study loads --design npath300
 
-Each prints a markdown table. The tone testbenches of the filter have a second simulation of their own, which runs the shared sweep run against one run a tone on a mismatch sample at tt and prints the difference at each offset:
+Each prints a markdown table. The `loads` study puts the OTA's predictions beside a copy of the `ota` testbench at 0.3 pF, 1 pF and 3 pF on the extracted cell at tt, ss_hot and ff_cold (`--loads`, `--corners` and `--netlist schematic` change that). The tone testbenches of the filter have a second simulation of their own, which runs the shared sweep run against one run a tone on a mismatch sample at tt and prints the difference at each offset:
 
     python3 -m atalaya.tone_study images --seed 7
 
