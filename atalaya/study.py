@@ -3,8 +3,6 @@
 import argparse
 import math
 import re
-import shutil
-import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -567,7 +565,6 @@ LOAD_CORNERS = "tt,ss_hot,ff_cold"
 LOADS = "0.3p,1p,3p"
 NETLISTS = ("extracted", "schematic")
 BENCH_FIGURES = ("dc_gain_db", "ugb_mhz", "pm_deg")
-EXTRACT_TIMEOUT = 300
 
 # targets of the OTA model, held by this study alone
 GAIN_TOLERANCE = 0.3
@@ -692,22 +689,13 @@ def loads_table(results):
 
 def extract(name, root, report=progress):
     """The extracted OTA netlist, freshly written by signoff extract."""
-    executable = shutil.which("signoff")
-    if not executable:
-        raise StudyError("signoff is not on PATH")
+    from . import wiring
+
     report(f"extracting ota with signoff/{name}.toml")
     try:
-        done = subprocess.run([executable, "extract", f"signoff/{name}.toml", "ota"], cwd=root,
-                              capture_output=True, text=True, timeout=EXTRACT_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"signoff extract ran past {EXTRACT_TIMEOUT} s") from None
-    if done.returncode != 0:
-        raise StudyError(f"signoff extract exited with {done.returncode}: "
-                         f"{kit.tail(done.stdout + done.stderr)}")
-    path = Path(root) / "build" / "extracted" / "ota.spice"
-    if not path.is_file():
-        raise StudyError(f"signoff extract left no {path}")
-    return path
+        return wiring.extract(name, root)
+    except wiring.WiringError as error:
+        raise StudyError(str(error)) from None
 
 
 def ota_netlist(name, root, kind, report=progress):

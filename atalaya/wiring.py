@@ -165,7 +165,7 @@ def load(name, root="."):
 
 
 def extract(name, root="."):
-    """The drawn OTA's netlist as signoff extract writes it."""
+    """The path of the drawn OTA's netlist, freshly written by signoff extract."""
     executable = shutil.which("signoff")
     if not executable:
         raise WiringError("signoff is not on PATH")
@@ -179,8 +179,8 @@ def extract(name, root="."):
                           f"{(done.stdout + done.stderr).strip()[-400:]}")
     netlist = Path(root) / EXTRACTED
     if not netlist.is_file():
-        raise WiringError(f"signoff extract wrote no {EXTRACTED}")
-    return netlist.read_text()
+        raise WiringError(f"signoff extract left no {EXTRACTED}")
+    return netlist
 
 
 def main(argv=None):
@@ -193,7 +193,7 @@ def main(argv=None):
 
     command = f"python3 -m atalaya.wiring --design {arguments.design}"
     try:
-        text = extract(arguments.design, arguments.root)
+        text = extract(arguments.design, arguments.root).read_text()
         pairs = fold(capacitors(text, "ota", str(EXTRACTED)))
         design_file.replace_file(path(arguments.design, arguments.root), render(pairs, command))
     except WiringError as error:
