@@ -133,9 +133,12 @@ FINGERS = {"input": 10, "pcas": 10, "ncas": 10, "load": 4, "tail": 10, "cmpair":
 FINGER_STEP = {"input": 4, "cmpair": 2}
 
 # Lengths searched by atalaya size ota, in order of preference on a tie. Loads of 1 um
-# match better than shorter ones, and longer ones only cost area.
+# match better than shorter ones. Longer loads are not searched, because cmload takes the
+# load's length and its gates set the CMFB's second pole: with 1.5 um loads the CMFB loop
+# kept 50 deg against 64 deg, and the core's output common mode and VCM missed their
+# start-up rows (471 ns at ss_hot, 166 ns at sf).
 CHOICES = {
-    "load_l": (1.0, 1.5, 2.0, 0.75, 0.5),
+    "load_l": (1.0, 0.75, 0.5),
     "ncas_l": (0.5, 0.35, 0.75),
     "pcas_l": (0.35, 0.5),
 }
@@ -477,7 +480,7 @@ def half_circuit(points, frequencies, junctions, string, load, wiring, every_nod
 
     points holds each role's operating point, junctions the junction capacitance on each node,
     string the sense string (segments, resistance and substrate capacitance of a segment, and the
-    bypass across the whole string), and wiring the folded wiring pairs of wiring_pairs.
+    bypass across the whole string), and wiring the pairs that wiring.fold gives.
     """
     segments, resistance, substrate, bypass = string
     taps = [f"rs{k}" for k in range(1, segments)]
