@@ -33,21 +33,21 @@ The command refuses a bandwidth outside the specification's 4 to 12 MHz and a ga
 
 `atalaya/lptv.py` solves a linear network whose switches change state at the eight equal steps of a clock period. In each step the network is a fixed linear system, so the tool takes its exact transition over the step with a matrix exponential. The periodic steady state for a tone e^(jωt) then follows from one linear solve over the period, and the amplitude of every output harmonic at ω + n·ω_clock comes from integrals over each step in closed form, without sampling. A waveform with steps therefore gives its small harmonics exactly.
 
-`atalaya/npath.py` builds the filter in that form: the 100 Ω differential source through 10 pF a pin, the pin junctions of the 24 down-conversion switches a pin, the twelve branches with their switch resistance, resistor halves and midpoint capacitors, RF‖CF, each OTA as a transconductor with its output resistance, output capacitance, input capacitance and one further pole, the up-conversion pairs, and 50 fF with the pairs' junctions on each output pin. The OTA macromodel comes from the tables at each corner: gm of the pair, the DC gain, the output capacitance as the prediction of `atalaya size ota` counts it, and a further pole that gives the predicted phase margin. The gain is the differential output over the differential pin voltage at the tone's own frequency, as the gain testbench will take it (DR-3).
+`atalaya/npath.py` builds the filter in that form: the 100 Ω differential source through 10 pF a pin, the pin junctions of the 24 down-conversion switches a pin, the twelve branches with their switch resistance, resistor halves and midpoint capacitors, RF‖CF, each OTA as a transconductor with its output resistance, output capacitance, input capacitance and one further pole, the up-conversion pairs, and 50 fF with the pairs' junctions on each output pin. The OTA macromodel is fitted at each corner to the OTA's own half circuit (the model of `doc/ota.md`, with its capacitance matrix and the drawn OTA's wiring). The half circuit is solved bare and with a probe load, which gives its Norton transconductance and output admittance. gm and the output resistance are their values at 1 kHz, the further pole gives the transconductance's phase at the clock frequency, and the output capacitance is the admittance's capacitance there, where the path's loop crosses over. Each gain is predicted with the macromodel fitted at its own clock. Until commit 891e9a0 the macromodel took the pair's gm, the DC gain, the output capacitance without the cascode couplings and a pole from the predicted phase margin, which put its UGB at 1 pF 10% to 16% above the half circuit's and left out about 150 fF of output capacitance. The gain is the differential output over the differential pin voltage at the tone's own frequency, as the gain testbench will take it (DR-3).
 
 ## Predictions
 
-Made by `atalaya size npath --fclk 300e6 --gain 10 --bw 8e6` on commit 06a936e.
+Made by `atalaya size npath --fclk 300e6 --gain 10 --bw 8e6` on commit ce68c07.
 
 | corner | T0 | gain at 100 MHz (dB) | at 300 MHz | at 500 MHz | bandwidth (MHz) | attenuation at 50 MHz (dB) | HR3 (dB) | HR5 (dB) | \|Zout·Y\| | loop gain at 2·fclk | at 4·fclk |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 11.45 | 10.77 | 10.00 | 9.08 | 7.99 | 34.87 | 73.61 | 83.72 | 0.13 | 0.60 | 0.23 |
-| ss_hot | 12.12 | 10.52 | 9.51 | 8.23 | 6.27 | 39.03 | 73.43 | 84.80 | 0.14 | 0.49 | 0.18 |
-| ff_cold | 11.20 | 11.05 | 10.48 | 9.86 | 10.49 | 30.24 | 74.74 | 83.05 | 0.11 | 0.79 | 0.33 |
-| sf | 11.20 | 10.79 | 10.09 | 9.29 | 7.99 | 34.84 | 73.70 | 83.58 | 0.13 | 0.59 | 0.23 |
-| fs | 11.37 | 10.70 | 9.82 | 8.75 | 7.99 | 34.92 | 73.20 | 83.72 | 0.14 | 0.59 | 0.23 |
+| tt | 11.47 | 10.72 | 10.00 | 9.10 | 7.96 | 34.93 | 71.84 | 83.21 | 0.13 | 0.39 | 0.13 |
+| ss_hot | 12.18 | 10.47 | 9.52 | 8.25 | 6.25 | 39.04 | 72.44 | 84.57 | 0.14 | 0.31 | 0.10 |
+| ff_cold | 11.25 | 11.01 | 10.46 | 9.88 | 10.44 | 30.33 | 71.73 | 81.73 | 0.11 | 0.54 | 0.19 |
+| sf | 11.23 | 10.75 | 10.10 | 9.31 | 7.96 | 34.90 | 71.94 | 83.11 | 0.13 | 0.39 | 0.13 |
+| fs | 11.41 | 10.64 | 9.82 | 8.77 | 7.95 | 34.98 | 71.52 | 83.22 | 0.13 | 0.37 | 0.12 |
 
-Every binding row of the specification holds in the prediction, and so do the stretch rows on the gain at 500 MHz and the attenuation at 50 MHz. HR3 and HR5 are those of a filter without mismatch or skew, so they show only how well the weights and the windows work. The output loading |Zout·Y| stays within the plan's 0.15.
+Every binding row of the specification holds in the prediction, and so do the stretch rows on the gain at 500 MHz and the attenuation at 50 MHz. HR3 and HR5 are those of a filter without mismatch or skew, so they show only how well the weights and the windows work. The output loading |Zout·Y| stays within the plan's 0.15. Beside the predictions of commit 06a936e, the gains moved by 0.06 dB at most, and the loop gain at 2·fclk and 4·fclk fell by a third or more (0.60 to 0.39 and 0.23 to 0.13 at tt), because the fitted macromodel has 473 fF of output capacitance at tt where the former one had 334 fF. HR3 fell by 1.0 dB to 3.0 dB with it.
 
 ## Comparisons
 
@@ -266,7 +266,19 @@ The study asks for 2% and 1°. `tests/test_loop_post.py` holds the post script t
 
 ## Figures on the schematic
 
-The tables give `signoff run signoff/npath300.toml` on the schematic at commit 9dfe850 (the run of `.ci/run` on a clean clone), beside the predictions of `atalaya size npath` (commit 06a936e), at the five locked corners.
+The OTA's model and sizes changed on commit ce68c07 (`doc/ota.md`). The gain testbench on that commit (`signoff sim signoff/npath300.toml gain --schematic --corner NAME`) gave these figures beside its predictions:
+
+| corner | gain at 100 MHz, predicted (dB) | simulated | at 300 MHz, predicted | simulated | error | at 500 MHz, predicted | simulated |
+|---|---|---|---|---|---|---|---|
+| tt | 10.72 | 10.80 | 10.00 | 9.28 | 0.72 | 9.10 | 7.16 |
+| ss_hot | 10.47 | 10.36 | 9.52 | 8.40 | 1.12 | 8.25 | 5.06 |
+| ff_cold | 11.01 | 11.07 | 10.46 | 9.96 | 0.50 | 9.88 | 8.75 |
+| sf | 10.75 | 10.71 | 10.10 | 9.42 | 0.67 | 9.31 | 7.73 |
+| fs | 10.64 | 10.69 | 9.82 | 8.96 | 0.86 | 8.77 | 6.01 |
+
+The rows `gain` and `gain_prediction` still hold at every corner, the least gain 8.40 dB at ss_hot and 300 MHz (0.05 dB under the former sizes) and the largest error 1.12 dB there. The loop testbench on the same commit gives the OTA loop at least 82.83° (ss_hot, pair off) and the CMFB loop at least 78.17° (ff_cold).
+
+The remaining tables give `signoff run signoff/npath300.toml` on the schematic at commit 9dfe850 (the run of `.ci/run` on a clean clone), beside the predictions of `atalaya size npath` (commit 06a936e), at the five locked corners.
 
 | corner | gain at 100 MHz, predicted (dB) | simulated | at 300 MHz, predicted | simulated | at 500 MHz, predicted | simulated |
 |---|---|---|---|---|---|---|

@@ -54,9 +54,23 @@ The CMFB sense node sits behind 1 MΩ strings, so the strings' own capacitance m
 
 Every combination of load length (0.5 µm to 2 µm), NMOS cascode length (0.35 µm to 0.75 µm) and PMOS cascode length (0.35 µm or 0.5 µm) is predicted at the five locked corners. A choice is kept if, at every corner, the DC gain is at least the request plus 4.5 dB (1.5 dB of prediction error and 3 dB that the crossings took in `doc/ota_study.md`), the phase margin is at least the request plus 2°, the swing is at least 0.165 V and the pair gives the requested gm. Of those, the one with the widest worst-corner swing is taken, and the preferred lengths (loads of 1 µm, NMOS cascodes of 0.5 µm, PMOS cascodes of 0.35 µm) win a tie within 2 mV. When no choice passes, the command names the constraint that the closest choice misses and writes nothing. It takes about 12 s on this machine once the tables exist.
 
-Each prediction walks the operating point down the stack from the tables: the reference and its mirrors, the tail and the pair's common source, the pair drain held at the booster's replica level, and the NMOS side with the outputs at VCM. The small-signal figures then come from a nodal half circuit of five nodes (output, pair drain, cascode gate, fold node and NMOS cascode source) with every device's gm, gmb, gds, cgs, cgd and gate-to-bulk capacitance from the tables, the drain and source junctions as Magic extracts the generator's fingers (ad = 0.145 w, pd = w + 0.29 µm a finger), the sense strings with their bypass, and the load. Wiring capacitance is not counted.
+Each prediction walks the operating point down the stack from the tables: the reference and its mirrors, the tail and the pair's common source, the pair drain held at the booster's replica level, and the NMOS side with the outputs at VCM. The small-signal figures then come from a nodal half circuit (`ota.half_circuit`) on the output, the pair drain, the cascode gate, the fold node, the NMOS cascode source and the 15 taps of the sense string. Its parts are:
 
-The command chose input gm/ID 14 (440 µm in 44 fingers, where the first hand sizing had 480 µm), PMOS cascodes of 600 µm at L = 0.35 µm (640 µm before), and the hand sizing's lengths and other widths.
+| part | stamped as |
+|---|---|
+| each device | gm, gmb and gds, and BSIM4's whole capacitance matrix over gate, drain and source (cgg, cgd, cgs, cdg, cdd, cds, csg, csd, css) with the gate overlaps, from the tables |
+| junctions | drain and source junctions as Magic extracts the generator's fingers (ad = 0.145 w, pd = w + 0.29 µm a finger) |
+| sense strings | 16 res_high_po segments each, with half of each segment's substrate capacitance at each end, and the bypass capacitor across the string |
+| wiring | the drawn OTA's wiring capacitance, from `designs/npath300/ota_wiring.toml` |
+| load | the requested load on each output |
+
+The capacitance matrix is not reciprocal. In the input pair cdg is about −128 fF where cgd is −11 fF, so a reciprocal stamp misses a feed-forward through the gate that delays the pair's current by about 40 ps. The PMOS cascode's cds is +65 fF. At tt with 0.3 pF on each output, stamping the pair's matrix as reciprocal capacitors raises the predicted phase margin by 7.1°, the cascode's by 2.1° and every device's by 9.0°. At 1 pF the whole difference is 5.0°, and at 3 pF 2.4°.
+
+The wiring file is written by `python3 -m atalaya.wiring --design npath300`, which runs `signoff extract` on the drawn OTA and folds every extracted capacitor onto the half circuit. A capacitor between two nets of one side joins the two nodes, one between a net and a net of the other side joins a node to the mirror image of the other, and one between `outp` and `outn` counts twice on each output, because the midpoint is a virtual ground. Each capacitor and its mirror image give half each, so an asymmetric layout is averaged over its sides. Every other net is AC ground. Rerun the command after the OTA's sizes or layout generator change. `tests/test_ota_model.py` extracts the built layout again and fails when the committed file differs from it. The sizing reads the file as it stands, so a change of sizes is followed by a new layout, a new wiring file and a second sizing, which keeps the sizes when the search is settled.
+
+The command chose input gm/ID 14 (440 µm in 44 fingers), loads of 40 µm at L = 1 µm, NMOS cascodes of 60 µm at L = 0.35 µm and PMOS cascodes of 610 µm at L = 0.35 µm. Until the model carried the whole capacitance matrix and the tables a finer V_DS axis, it chose NMOS cascodes of 80 µm at L = 0.5 µm and PMOS cascodes of 600 µm (commit 6fed612). The finer tables put the DC gain of the short NMOS cascodes higher, so that choice now keeps the 54.5 dB at ss_hot (55.28 dB predicted, 55.33 dB extracted), and its worst-corner swing is 0.179 V at fs against 0.171 V at ss_hot for the former choice. The search takes the wider swing.
+
+The search also took loads of 1.5 µm for a while, with 60 µm loads and 58.5 µm `cmload` devices, because they widened the swing by another 2 mV. The `cmload` gates set the CMFB's second pole, so the common-mode loop of the `cmloop` study fell from 64° to 50° of margin, and `signoff run` on the rebuilt cells (commit 891e9a0) missed `core_cm_startup` at ss_hot (471 ns against 450 ns) and `core_vcm_startup` at three corners (up to 166 ns at sf against 130 ns). The loads are therefore searched at 1 µm and shorter only.
 
 ## Hand calculation
 
@@ -64,21 +78,33 @@ The table gives the tool's operating points at tt, 27 °C, as `ota.Stack` walks 
 
 | device | ID (µA) | gm/ID (1/V) | gm/gds | V_DS (V) | V_DSAT (V) |
 |---|---|---|---|---|---|
-| `inp` | 194.6 | 14.20 | 8.4 | 0.189 | 0.105 |
-| `pcasn` | 194.6 | 15.48 | 9.8 | 0.382 | 0.071 |
-| `ncasn` | 194.6 | 16.41 | 46.4 | 0.312 | 0.099 |
-| `loadn` | 100.6 | 12.15 | 16.1 | 0.188 | 0.132 |
-| `cmloadn` | 94.0 | 12.97 | 19.4 | 0.188 | 0.125 |
-| `boostn` | 9.2 | 20.92 | 71.2 | 0.594 | 0.068 |
-| `bfoldn` | 10.8 | 8.57 | 17.0 | 0.459 | 0.206 |
-| `bloadn` | 10.8 | 12.36 | 73.5 | 0.447 | 0.132 |
-| `tail` | 389.2 | 9.50 | 45.5 | 0.429 | 0.183 |
+| `inp` | 194.7 | 14.24 | 8.7 | 0.189 | 0.105 |
+| `pcasn` | 194.7 | 15.56 | 9.8 | 0.383 | 0.071 |
+| `ncasn` | 194.7 | 16.84 | 41.7 | 0.325 | 0.095 |
+| `loadn` | 100.8 | 12.10 | 14.7 | 0.175 | 0.133 |
+| `cmloadn` | 93.9 | 12.92 | 17.8 | 0.175 | 0.125 |
+| `boostn` | 9.1 | 20.99 | 70.7 | 0.584 | 0.068 |
+| `bfoldn` | 10.9 | 8.54 | 16.5 | 0.448 | 0.207 |
+| `bloadn` | 10.9 | 12.35 | 73.6 | 0.447 | 0.133 |
+| `tail` | 389.5 | 9.51 | 46.0 | 0.429 | 0.183 |
 
 By hand, with the same points, the DC gain is gm of the pair times the output resistance, the NMOS cascode side in parallel with the regulated PMOS side and the 1.10 MΩ sense string, and the UGB is gm over the output capacitance. `tests/test_size_ota.py` repeats this calculation on the tool's points and holds the half circuit to it.
 
 ## Prediction and measurement
 
-The predictions are those of `designs/npath300/predictions.json`, written by `atalaya size ota --dc-gain 50 --pm 60 --load 1p` on commit 6fed612. The extracted figures are from `signoff run signoff/npath300.toml` on the same commit, and the schematic figures from `signoff sim signoff/npath300.toml ota --schematic --corner NAME`. The tables were built with the kit's ngspice start-up line `set ngbehavior=hsa`, which `signoff` also applies.
+The predictions are those of `designs/npath300/predictions.json`, written by `atalaya size ota --dc-gain 50 --pm 60 --load 1p` on commit ce68c07. The extracted figures are from `signoff sim signoff/npath300.toml ota --corner NAME` on the same commit, and the schematic figures from the same command with `--schematic`. The tables were built with the kit's ngspice start-up line `set ngbehavior=hsa`, which `signoff` also applies.
+
+| corner | DC gain, predicted (dB) | schematic | extracted | UGB, predicted (MHz) | schematic | extracted | PM, predicted (°) | schematic | extracted |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 56.34 | 56.41 | 56.41 | 257.2 | 312.4 | 257.2 | 68.72 | 71.83 | 68.71 |
+| ss_hot | 55.28 | 55.27 | 55.33 | 228.5 | 279.1 | 228.0 | 67.37 | 70.19 | 67.45 |
+| ff_cold | 57.40 | 57.63 | 57.61 | 310.4 | 375.0 | 312.4 | 70.32 | 73.90 | 70.18 |
+| sf | 56.75 | 56.55 | 56.63 | 255.1 | 311.6 | 255.5 | 68.50 | 72.42 | 68.63 |
+| fs | 55.45 | 55.74 | 55.69 | 250.7 | 300.2 | 249.7 | 69.16 | 71.43 | 69.18 |
+
+The rows `ota_gain_prediction` (at most 1.5 dB) and `ota_ugb_prediction` (at most 20%) are judged on the extracted cell. The gain error is 0.06 dB to 0.24 dB and the UGB error at most 0.63%. Against the schematic, which has neither the layout's junction areas nor its wiring, the UGB prediction is 16% to 18% low and the phase margin 2.3° to 3.9° low.
+
+The predictions and figures of the former model, on the former sizes (commit 6fed612, the extracted figures from `signoff run`), were:
 
 | corner | DC gain, predicted (dB) | schematic | extracted | UGB, predicted (MHz) | schematic | extracted | PM, predicted (°) | schematic | extracted |
 |---|---|---|---|---|---|---|---|---|---|
@@ -88,11 +114,31 @@ The predictions are those of `designs/npath300/predictions.json`, written by `at
 | sf | 57.42 | 58.19 | 58.23 | 289.2 | 308.8 | 253.0 | 74.8 | 72.6 | 68.6 |
 | fs | 56.83 | 57.66 | 57.67 | 280.5 | 295.5 | 245.5 | 76.3 | 71.6 | 69.3 |
 
-The rows `ota_gain_prediction` (at most 1.5 dB) and `ota_ugb_prediction` (at most 20%) are judged by `signoff run` on the extracted cell. The gain error is 0.44 dB to 0.84 dB, with the prediction low at every corner. The UGB error is 13.5% to 14.5%, with the prediction high, because the prediction counts the device junctions but not the wiring. In the extracted netlist each output carries 164 fF to 172 fF of wiring capacitance, of which 71 fF to 76 fF couples it to the pair drain through the straps of the PMOS cascodes. Against the schematic, which has no junction areas, the prediction is 5% to 7% low.
+That model stamped cgs and cgd alone, as reciprocal capacitors, and read gds on a 50 mV V_DS grid, where an NMOS load 56 mV above V_DSAT read 14.5% high. It left out the wiring, so its UGB was 13.5% to 14.5% above the extracted cell's and its phase margin 4.3° to 7.0° above.
+
+### Other loads
+
+`python3 -m atalaya.study loads` runs a copy of the `ota` testbench with other loads on the netlist that `signoff extract` writes, at tt, ss_hot and ff_cold, and puts the prediction at the same load beside each run. On commit ce68c07 it gave:
+
+| corner | load (pF) | gain pred (dB) | gain sim (dB) | gain error (dB) | UGB pred (MHz) | UGB sim (MHz) | UGB error (%) | PM pred (deg) | PM sim (deg) | PM error (deg) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.3 | 56.34 | 56.40 | -0.07 | 455.8 | 455.1 | +0.2 | 55.70 | 55.70 | +0.00 |
+| tt | 1 | 56.34 | 56.40 | -0.07 | 257.2 | 257.2 | -0.0 | 68.72 | 68.71 | +0.00 |
+| tt | 3 | 56.34 | 56.40 | -0.07 | 115.4 | 115.6 | -0.1 | 78.26 | 78.22 | +0.04 |
+| ss_hot | 0.3 | 55.28 | 55.33 | -0.06 | 396.1 | 394.9 | +0.3 | 54.34 | 54.42 | -0.09 |
+| ss_hot | 1 | 55.28 | 55.33 | -0.06 | 228.5 | 228.0 | +0.2 | 67.37 | 67.45 | -0.08 |
+| ss_hot | 3 | 55.28 | 55.33 | -0.06 | 104.3 | 104.1 | +0.2 | 77.43 | 77.43 | +0.00 |
+| ff_cold | 0.3 | 57.40 | 57.61 | -0.21 | 563.8 | 565.8 | -0.4 | 57.38 | 57.23 | +0.15 |
+| ff_cold | 1 | 57.40 | 57.61 | -0.21 | 310.4 | 312.4 | -0.6 | 70.32 | 70.18 | +0.14 |
+| ff_cold | 3 | 57.40 | 57.61 | -0.21 | 136.5 | 137.7 | -0.8 | 79.35 | 79.25 | +0.10 |
+
+Every phase margin is within 0.15° of the prediction, every UGB within 0.9% and every DC gain within 0.21 dB. The same comparison on commit bb3e5f3, with the former model and sizes, gave errors at 0.3 pF of up to +26.4% in UGB and +9.5° in phase margin. With `--netlist schematic` the same study puts the prediction 8% to 31% under the schematic's UGB, because the schematic has neither the layout's junctions nor its wiring.
+
+The small-signal model has a second simulation of its own in `tests/test_ota_model.py`. The half circuit is rebuilt from ngspice's operating point of the OTA schematic at tt (gm, gds, gmb, the capacitance matrix, the overlaps and the junctions of every device). It reproduces ngspice's open-loop response within 0.1 dB, 1% in UGB and 0.5° in phase margin (71.73° against 71.83° on commit ce68c07). The model from the tables, with the junctions and wiring left out of both, is then held within 1° of that rebuilt circuit (77.38° against 77.39°).
 
 ## Corners
 
-The rows `ota_dc_gain` (at least 50 dB) and `ota_phase_margin` (at least 60°) are judged by `signoff run signoff/npath300.toml` on the netlist that Magic extracts from the layout. In the run on commit 6fed612, given in the table above, both rows are met at every corner with at least 7.3 dB and 7.5° to spare, the least at ss_hot. The extracted UGB is about 18% below the schematic's, because the layout adds the junctions of the cascode fingers and about 170 fF of wiring to each output.
+The rows `ota_dc_gain` (at least 50 dB) and `ota_phase_margin` (at least 60°) are judged by `signoff run signoff/npath300.toml` on the netlist that Magic extracts from the layout. In the runs on commit ce68c07, given in the table above, both rows are met at every corner with at least 5.33 dB and 7.45° to spare, the least at ss_hot. The extracted UGB is 17% to 18% below the schematic's, because the layout adds the junctions of the cascode fingers and about 170 fF of wiring to each output. The former sizes, signed off on commit 6fed612, kept 7.3 dB and 7.5°.
 
 The first hand sizing (480 µm pair, 640 µm PMOS cascodes), signed off on commit dc8c96c, gave 57.5 dB to 59.4 dB and 67.1° to 69.8° extracted.
 
