@@ -64,7 +64,19 @@ The predictions in `designs/npath300/predictions.json` under `bias` solve the ru
 
 ## Results
 
-The table gives `signoff run signoff/npath300.toml` on the extracted cells of commit 1dad717, with the predictions that `atalaya size ota` wrote on the same commit.
+The table gives `signoff sim signoff/npath300.toml core_startup core_supply --corner NAME` on the extracted cells of commit ce68c07, where the OTA was resized (`doc/ota.md`), with the predictions that `atalaya size ota` wrote on the same commit.
+
+| corner | output current, predicted (µA) | simulated (µA) | VCM (V) | VCM τ, predicted (ns) | supply, predicted (mA) | simulated (mA) | reference (ns) | VCM (ns) | output cm (ns) | pins (ns) | power-down (µA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 10.30 | 10.39 | 0.4956 | 20.3 | 2.253 | 2.269 | 58 | 75 | 337 | 330 | 0.0020 |
+| ss_hot | 10.11 | 10.21 | 0.4953 | 25.5 | 2.212 | 2.234 | 67 | 100 | 414 | 313 | 0.0116 |
+| ff_cold | 10.28 | 10.25 | 0.4961 | 15.1 | 2.239 | 2.229 | 43 | 84 | 271 | 357 | 0.0004 |
+| sf | 10.00 | 9.96 | 0.4948 | 18.4 | 2.100 | 2.093 | 68 | 110 | 353 | 322 | 0.0010 |
+| fs | 10.61 | 10.74 | 0.4960 | 23.4 | 2.388 | 2.411 | 56 | 78 | 331 | 345 | 0.0695 |
+
+Every row is met at every locked corner. The output current is predicted within 1.3%, and the supply within 1.0%. VCM settles 4 mV to 5 mV below vdda/3, through the resistance of `mpv` in series with the upper units. The pin nodes settle at the OTA output common mode, 0.485 V to 0.506 V, and no DC current flows from them into the divider.
+
+On commit 1dad717, before the OTA was resized, `signoff run` gave:
 
 | corner | output current, predicted (µA) | simulated (µA) | VCM (V) | VCM τ, predicted (ns) | supply, predicted (mA) | simulated (mA) | reference (ns) | VCM (ns) | output cm (ns) | pins (ns) | power-down (µA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -74,9 +86,9 @@ The table gives `signoff run signoff/npath300.toml` on the extracted cells of co
 | sf | 9.93 | 9.89 | 0.4948 | 18.4 | 2.083 | 2.075 | 69 | 111 | 348 | 326 | 0.0011 |
 | fs | 10.66 | 10.67 | 0.4961 | 23.4 | 2.391 | 2.386 | 55 | 77 | 326 | 350 | 0.0696 |
 
-Every row is met at every locked corner. The output current is predicted within 1.7%, and the supply within 1.7%. VCM settles 4 mV to 5 mV below vdda/3, through the resistance of `mpv` in series with the upper units. The pin nodes settle at the OTA output common mode, 0.486 V to 0.504 V, and no DC current flows from them into the divider.
+with every row met, the output current within 1.7% and the supply within 1.7% of their predictions.
 
-The OTA output common mode still overshoots to 0.76 V to 0.96 V during start-up before it settles, which is listed in `signoff/pending` (`atalaya:ota_enable_order`).
+On commit 1dad717 the OTA output common mode still overshot to 0.76 V to 0.96 V during start-up before it settled, which is listed in `signoff/pending` (`atalaya:ota_enable_order`).
 
 ## Crossings
 
@@ -84,12 +96,12 @@ The study runs both testbenches on the extracted cells at crossings of the speci
 
     python3 -m atalaya.study core --design npath300
 
-Each crossing takes the process and passive corners of a locked corner and sets its own temperature and supply. The table was made on commit 1dad717.
+Each crossing takes the process and passive corners of a locked corner and sets its own temperature and supply. The table was made on commit ce68c07 (on commit 1dad717, before the OTA was resized, it gave 144 ns, 417 ns and 3.210 mA where it now gives 146 ns, 422 ns and 3.237 mA).
 
 | crossing | corner | temp (C) | vdda (V) | reference (ns) | VCM (ns) | output cm (ns) | pins (ns) | supply (mA) | power-down (µA) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_low | ss_hot | −40 | 1.425 | 37 | 144 | 417 | 329 | 1.391 | 0.000 |
-| ff_hot_low | ff_cold | 85 | 1.425 | 52 | 63 | 255 | 346 | 3.014 | 0.333 |
-| ff_hot_high | ff_cold | 85 | 1.575 | 46 | 64 | 259 | 365 | 3.210 | 0.347 |
+| ss_cold_low | ss_hot | −40 | 1.425 | 36 | 146 | 422 | 323 | 1.409 | 0.000 |
+| ff_hot_low | ff_cold | 85 | 1.425 | 53 | 63 | 260 | 343 | 3.040 | 0.333 |
+| ff_hot_high | ff_cold | 85 | 1.575 | 46 | 64 | 264 | 362 | 3.237 | 0.347 |
 
-The supply stays under 4 mA at the hot, fast, low-resistor crossing at 1.575 V, where it is highest. At ss_cold_low, VCM misses its 130 ns budget (144 ns). It is within 5 mV by about 105 ns, and then the OTA outputs' start-up overshoot lifts it by 10 mV. A smaller `cvcm` (16 ns) gave 140 ns there on an earlier sizing, so the miss is not the divider's time constant, and it stays listed (`atalaya:bias_vcm_crossing`) with the overshoot.
+The supply stays under 4 mA at the hot, fast, low-resistor crossing at 1.575 V, where it is highest. At ss_cold_low, VCM misses its 130 ns budget (146 ns). It is within 5 mV by about 105 ns, and then the OTA outputs' start-up overshoot lifts it by 10 mV. A smaller `cvcm` (16 ns) gave 140 ns there on an earlier sizing, so the miss is not the divider's time constant, and it stays listed (`atalaya:bias_vcm_crossing`) with the overshoot.
