@@ -364,13 +364,14 @@ wrdata loop.txt loop
 
 # Open loop and crossings
 
-def open_loop(design, corner, report=progress):
-    """Differential gain, UGB and PM with the inputs at VCM, output common mode and supply current."""
-    check_kit(design)
+def open_loop_deck(design, corner, operating_point=()):
+    """The open-loop deck: inputs at VCM with a differential AC drive, the design's load, the
+    operating point's own lines, and the differential gain written to gain.txt."""
     cell = ota.cell(design)
     vcm = common_mode(design, corner)
     load = design["ota"]["load"]
-    deck = f"""OTA open-loop gain
+    lines = "\n".join(operating_point)
+    return f"""OTA open-loop gain
 {models(corner)}
 {cell.spice()}
 {bias(design, corner, vcm)}
@@ -381,16 +382,20 @@ cloadp outp 0 {load:.6g}
 cloadn outn 0 {load:.6g}
 .control
 op
-let cm = (v(outp) + v(outn)) / 2
-let idd = -i(vdd)
-echo "study cm = $&cm"
-echo "study idd = $&idd"
+{lines}
 ac dec 40 1 10g
 let gain = v(outp) - v(outn)
 wrdata gain.txt gain
 .endc
 .end
 """
+
+
+def open_loop(design, corner, report=progress):
+    """Differential gain, UGB and PM with the inputs at VCM, output common mode and supply current."""
+    check_kit(design)
+    deck = open_loop_deck(design, corner, ['let cm = (v(outp) + v(outn)) / 2', 'let idd = -i(vdd)',
+                                           'echo "study cm = $&cm"', 'echo "study idd = $&idd"'])
     label = f"{corner.name} open loop"
     output, written = ngspice(deck, label, report, files=["gain.txt"])
     values = figures(output, ["cm", "idd"], label)

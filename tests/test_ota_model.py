@@ -237,31 +237,12 @@ def schematic_run(data, corner):
     """ngspice's operating point of every half-circuit device, and the open-loop response."""
     cell = ota.cell(data)
     models = {device.name: device.model for device in cell.devices}
-    vcm = study.common_mode(data, corner)
     lines = []
     for role, name in HALF_DEVICES.items():
         for quantity in OPERATING:
             lines.append(f"let {name}_{quantity} = @m.xdut.x{name}.m{models[name]}[{quantity}]")
             lines.append(f'echo "op {name} {quantity} = $&{name}_{quantity}"')
-    load = data["ota"]["load"]
-    deck = f"""OTA operating point and open-loop gain
-{kit.header(corner)}
-{cell.spice()}
-{study.bias(data, corner, vcm)}
-vip inp 0 dc {vcm:.9g} ac 0.5
-vin inn 0 dc {vcm:.9g} ac -0.5
-xdut vdda 0 inp inn outp outn vcm iref en ota
-cloadp outp 0 {load:.6g}
-cloadn outn 0 {load:.6g}
-.control
-op
-{chr(10).join(lines)}
-ac dec 40 1 10g
-let gain = v(outp) - v(outn)
-wrdata gain.txt gain
-.endc
-.end
-"""
+    deck = study.open_loop_deck(data, corner, lines)
     output, written = kit.ngspice(deck, "tt operating point", files=["gain.txt"])
     found = {}
     for match in re.finditer(r"^op (\w+) (\w+) = (\S+)$", output, re.M):
