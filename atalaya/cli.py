@@ -111,10 +111,13 @@ def size_npath(arguments):
     report = say("size npath")
     started = time.monotonic()
     try:
-        _, predictions = npath.run_size(arguments.design, arguments.root, request, command, report)
+        _, predictions, schematic = npath.run_size(arguments.design, arguments.root, request,
+                                                   command, report)
     except (npath.NpathError, mos.TableError, kit.KitError, DesignError) as error:
         return fail("size npath", error)
     print(npath.prediction_table(predictions))
+    print("schematic view")
+    print(npath.prediction_table(schematic))
     report(f"wrote designs/{arguments.design}/design.toml and predictions.json in "
            f"{time.monotonic() - started:.1f} s")
     return 0

@@ -309,8 +309,9 @@ def update_predictions(name, root, key, values, command):
     return file
 
 
-def predictions_text(name, root, key, values, command):
-    """The new text of predictions.json, checked against the old one before anything is written."""
+def predictions_text(name, root, key, values, command, beside=None):
+    """The new text of predictions.json, checked against the old one before anything is written.
+    beside holds further blocks that the same command writes."""
     import json
 
     file = predictions_path(name, root)
@@ -326,4 +327,5 @@ def predictions_text(name, root, key, values, command):
     commands[key] = command
     current["generated_by"] = dict(sorted(commands.items()))
     current[key] = values
+    current.update(beside or {})
     return file, json.dumps(current, indent=2, sort_keys=True) + "\n"

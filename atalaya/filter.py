@@ -48,18 +48,15 @@ def bench_context(design, bench):
     if bench == "loop":
         return dict(common, **LOOP_BENCH)
     if bench == "psrr":
-        # the ripple window is one period of the offset, a whole number of clock periods
-        offset = PSRR_BENCH["offset_mhz"] * 1e6
-        periods = fclk / offset
-        if abs(periods - round(periods)) > 1e-9 * periods:
-            raise ValueError(f"fclk {fclk:g} Hz is no whole multiple of the psrr testbench's "
-                             f"{PSRR_BENCH['offset_mhz']} MHz offset, so its window can't be "
-                             f"coherent")
+        # The ripple window is one period of the offset, a whole number of clock periods, so
+        # the offset is the whole fraction of fclk nearest the nominal one.
+        periods = max(1, round(fclk / (PSRR_BENCH["offset_mhz"] * 1e6)))
+        offset = fclk / periods
         ripples = [(supply, name, frequency, label) for supply in ("vdda", "vddd")
                    for name, frequency, label in (("baseband", offset, "the offset"),
                                                   ("clock", fclk + offset, "fclk plus the offset"))]
-        return dict(common, **PSRR_BENCH, ripples=ripples,
-                    ripple_periods=round(periods) + 2 * PSRR_BENCH["shift_periods"])
+        return dict(common, **dict(PSRR_BENCH, offset_mhz=offset / 1e6), ripples=ripples,
+                    ripple_periods=periods + 2 * PSRR_BENCH["shift_periods"])
 
     # the sweep's window is one period of its grid, a whole number of clock periods
     periods = fclk / (SWEEP_BENCH["grid_mhz"] * 1e6)

@@ -97,6 +97,64 @@ def locked_corners(name, root="."):
     return corners
 
 
+@dataclass(frozen=True)
+class ClockedRow:
+    name: str
+    clocks: tuple
+    stretch: bool
+
+
+def clocked_rows(name, root=".", bench="gain"):
+    """The [[spec]] rows of signoff/NAME.limits.toml on a bench's figures, by name, each with
+    the clocks of its at table. A row without fclk in at runs at the design's own clock and
+    holds no clocks here."""
+    file = Path(root) / "signoff" / f"{name}.limits.toml"
+    label = f"signoff/{name}.limits.toml"
+    if not file.is_file():
+        raise KitError(f"{label}: no such limits file")
+    try:
+        with open(file, "rb") as handle:
+            limits = tomllib.load(handle)
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise KitError(f"{label}: not readable: {error}") from None
+    check_kit(limits.get("kit"), label)
+    entries = limits.get("spec")
+    if not isinstance(entries, list) or not entries:
+        raise KitError(f"{label}: no [[spec]] entries")
+
+    # take the rows whose figure the bench prints
+    rows = {}
+    for entry in entries:
+        figure = entry.get("figure") if isinstance(entry, dict) else None
+        if not isinstance(figure, str) or not figure.startswith(f"{bench}."):
+            continue
+        row = entry.get("name")
+        if row in rows:
+            raise KitError(f"{label}: spec {row} appears twice")
+        at = entry.get("at", {})
+        if not isinstance(at, dict):
+            raise KitError(f"{label}: spec {row}: at = {at!r} is not a table")
+
+        # read fclk, one clock or a list of them in Hz
+        clocks = at.get("fclk", [])
+        clocks = clocks if isinstance(clocks, list) else [clocks]
+        if "fclk" in at and not clocks:
+            raise KitError(f"{label}: spec {row}: at.fclk is an empty list")
+        for clock in clocks:
+            if (isinstance(clock, bool) or not isinstance(clock, (int, float))
+                    or not math.isfinite(clock) or clock <= 0):
+                raise KitError(f"{label}: spec {row}: at.fclk entry {clock!r} is not a positive "
+                               f"number of Hz")
+        rows[row] = ClockedRow(row, tuple(float(clock) for clock in clocks),
+                               entry.get("stretch", False) is True)
+    return rows
+
+
+def every_clock(rows):
+    """The clocks of all rows, each once, rising."""
+    return sorted({clock for row in rows.values() for clock in row.clocks})
+
+
 def select(locked, names):
     """Locked corners named by a comma list of corner or process names, in the lock's order.
 

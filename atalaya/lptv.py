@@ -19,15 +19,22 @@ class ModelError(Exception):
 
 @dataclass
 class Network:
-    """A linear network whose switches change state at equal steps of one clock period."""
+    """A linear network whose switches change state at the starts of its intervals.
+
+    Without starts the period is cut into equal intervals. A switch holds a conductance in
+    each interval, so an edge can be drawn as a staircase of short intervals.
+    """
     period: float
     intervals: int
+    starts: tuple = None
     nodes: list = field(default_factory=list)
     resistors: list = field(default_factory=list)
     switches: list = field(default_factory=list)
     capacitors: list = field(default_factory=list)
     transconductors: list = field(default_factory=list)
     sources: list = field(default_factory=list)
+    varying: list = field(default_factory=list)
+    charges: list = field(default_factory=list)
 
     def node(self, name):
         if name == "0":
@@ -41,6 +48,22 @@ class Network:
             raise ModelError(f"resistor {a}-{b}: {value!r} ohm must be positive")
         self.resistors.append((self.node(a), self.node(b), float(value)))
 
+    def __post_init__(self):
+        if not (isinstance(self.intervals, int) and self.intervals >= 1):
+            raise ModelError(f"{self.intervals!r} intervals: need a whole number of at least one")
+        if self.starts is None:
+            self.starts = tuple(k * self.period / self.intervals for k in range(self.intervals))
+        self.starts = tuple(float(start) for start in self.starts)
+        if len(self.starts) != self.intervals:
+            raise ModelError(f"{len(self.starts)} interval starts for {self.intervals} intervals")
+        ends = self.starts[1:] + (self.period,)
+        if self.starts[0] != 0 or any(not end > start for start, end in zip(self.starts, ends)):
+            raise ModelError("interval starts must begin at 0 and rise within the period")
+
+    @property
+    def lengths(self):
+        return tuple(end - start for start, end in zip(self.starts, self.starts[1:] + (self.period,)))
+
     def switch(self, a, b, resistance, closed):
         closed = tuple(bool(state) for state in closed)
         if len(closed) != self.intervals:
@@ -48,6 +71,26 @@ class Network:
         if not resistance > 0:
             raise ModelError(f"switch {a}-{b}: on-resistance {resistance!r} must be positive")
         self.switches.append((self.node(a), self.node(b), float(resistance), closed))
+
+    def charge(self, a, b, values):
+        """A capacitor whose value in farads is given for each interval. Its charge, not its
+        voltage, carries over from one interval to the next, as a channel's charge does when
+        the gate moves."""
+        values = tuple(float(value) for value in values)
+        if len(values) != self.intervals:
+            raise ModelError(f"capacitor {a}-{b}: {len(values)} values for {self.intervals} intervals")
+        if not all(math.isfinite(value) and value >= 0 for value in values):
+            raise ModelError(f"capacitor {a}-{b}: values must be finite and not negative")
+        self.charges.append((self.node(a), self.node(b), values))
+
+    def conductance(self, a, b, values):
+        """A switch whose conductance in siemens is given for each interval."""
+        values = tuple(float(value) for value in values)
+        if len(values) != self.intervals:
+            raise ModelError(f"switch {a}-{b}: {len(values)} conductances for {self.intervals} intervals")
+        if not all(math.isfinite(value) and value >= 0 for value in values):
+            raise ModelError(f"switch {a}-{b}: conductances must be finite and not negative")
+        self.varying.append((self.node(a), self.node(b), values))
 
     def capacitor(self, a, b, value):
         if not value >= 0:
@@ -106,67 +149,89 @@ class Solver:
         for node, resistance, weight in network.sources:
             conductance[node, node] += 1 / resistance
             drive[node] += weight / resistance
-        inverse = np.linalg.inv(capacitance)
         self.size = size
-        self.step = network.period / network.intervals
-        self.drive = inverse @ drive
-        self.states = []
-        for interval in range(network.intervals):
+        self.begins = np.array(network.starts)
+        self.lengths = np.array(network.lengths)
+        matrices, drives, capacities = [], [], []
+        for interval, length in enumerate(self.lengths):
             total = conductance.copy()
             for a, b, resistance, closed in network.switches:
                 stamp(total, a, b, 1 / resistance if closed[interval] else SWITCH_OFF)
-            state = -inverse @ total
-            self.states.append((state, expm(state * self.step)))
+            for a, b, values in network.varying:
+                stamp(total, a, b, values[interval] + SWITCH_OFF)
+            held = capacitance.copy()
+            for a, b, values in network.charges:
+                stamp(held, a, b, values[interval])
+            inverse = np.linalg.inv(held)
+            matrices.append(-inverse @ total)
+            drives.append(inverse @ drive)
+            capacities.append(held)
+        transitions = expm(np.array(matrices) * self.lengths[:, None, None])
+
+        # Keep each node's charge across a change of capacitance: the voltages jump by
+        # C(next)^-1 C(this) at the end of each interval.
+        capacities = np.array(capacities)
+        jumps = np.linalg.solve(np.roll(capacities, -1, axis=0), capacities)
+
+        # stacked for the solves of every interval at once, and the whole period's transition
+        self.matrices = np.array(matrices)
+        self.transitions = np.array(jumps) @ np.array(transitions)
+        self.jumps = np.array(jumps)
+        self.drives = np.array(drives)
+        self.moved = np.einsum("kij,kj->ki", np.array(transitions), self.drives)
+        self.within = np.array(transitions)
+        self.chain = np.eye(size)
+        for transition in self.transitions:
+            self.chain = transition @ self.chain
 
     def steady_state(self, omega):
-        """Node voltages at the start of each interval for the input e^(j omega t)."""
+        """Node voltages at the start of each interval for the input e^(j omega t), and each
+        interval's forced response (j omega - A)^-1 b to the drive b."""
         identity = np.eye(self.size)
-        step = self.step
-        chain = identity.astype(complex)
+        turns = np.exp(1j * omega * self.lengths)[:, None]
+        right = np.stack([turns * self.drives - self.moved, self.drives], axis=2)
+        solved = np.linalg.solve(1j * omega * identity - self.matrices, right)
+        kicks = np.einsum("kij,kj->ki", self.jumps,
+                          np.exp(1j * omega * self.begins)[:, None] * solved[:, :, 0])
+        responses = solved[:, :, 1]
         forced = np.zeros(self.size, dtype=complex)
-        resolvents = []
-        for interval, (state, transition) in enumerate(self.states):
-            resolvent = np.linalg.solve(1j * omega * identity - state, identity)
-            kick = resolvent @ ((cmath.exp(1j * omega * step) * identity - transition) @ self.drive)
-            forced = transition @ forced + cmath.exp(1j * omega * interval * step) * kick
-            chain = transition @ chain
-            resolvents.append(resolvent)
+        for transition, kick in zip(self.transitions, kicks):
+            forced = transition @ forced + kick
         period = self.network.period
-        start = np.linalg.solve(cmath.exp(1j * omega * period) * identity - chain, forced)
+        start = np.linalg.solve(cmath.exp(1j * omega * period) * identity - self.chain, forced)
         starts = [start]
-        for interval, (state, transition) in enumerate(self.states[:-1]):
-            kick = resolvents[interval] @ ((cmath.exp(1j * omega * step) * identity - transition)
-                                           @ self.drive)
-            starts.append(transition @ starts[-1] + cmath.exp(1j * omega * interval * step) * kick)
-        return starts, resolvents
+        for transition, kick in zip(self.transitions[:-1], kicks[:-1]):
+            starts.append(transition @ starts[-1] + kick)
+        return starts, responses
 
     def harmonics(self, omega, probes, orders):
         """Complex amplitude of each probe at omega + n times the clock, for every order n.
 
         The integrals over each interval are taken in closed form, so a switched waveform
-        with steps gives its small harmonics without sampling error.
+        with steps gives its small harmonics without sampling error. The integral of the
+        transition and the forced response commute, so each interval needs one solve an order.
         """
-        starts, resolvents = self.steady_state(omega)
+        starts, responses = self.steady_state(omega)
         identity = np.eye(self.size)
-        step, period = self.step, self.network.period
+        period = self.network.period
         clock = 2 * math.pi / period
         results = {order: np.zeros(len(probes), dtype=complex) for order in orders}
         rows = np.array(probes)
+        both = np.stack([np.array(starts), responses], axis=2)
+        moved = self.within @ both
         for order in orders:
             shifted = omega + order * clock
             if abs(shifted) < 1e-9 * clock:
                 raise ModelError(f"order {order} of {omega / 2 / math.pi:g} Hz falls at DC")
-            tone = step if order == 0 else \
-                (1 - cmath.exp(-1j * order * clock * step)) / (1j * order * clock)
-            total = np.zeros(self.size, dtype=complex)
-            for interval, (state, transition) in enumerate(self.states):
-                begin = interval * step
-                shift = state - 1j * shifted * identity
-                integral = np.linalg.solve(shift, transition * cmath.exp(-1j * shifted * step)
-                                           - identity)
-                part = integral @ starts[interval] + cmath.exp(1j * omega * begin) * (
-                    resolvents[interval] @ (tone * self.drive - integral @ self.drive))
-                total += cmath.exp(-1j * shifted * begin) * part
+            if order == 0:
+                tones = self.lengths
+            else:
+                tones = (1 - np.exp(-1j * order * clock * self.lengths)) / (1j * order * clock)
+            turns = np.exp(-1j * shifted * self.lengths)[:, None, None]
+            solved = np.linalg.solve(self.matrices - 1j * shifted * identity, turns * moved - both)
+            parts = solved[:, :, 0] + np.exp(1j * omega * self.begins)[:, None] * (
+                tones[:, None] * responses - solved[:, :, 1])
+            total = (np.exp(-1j * shifted * self.begins)[:, None] * parts).sum(axis=0)
             results[order] = rows @ total / period
         return results
 
@@ -194,14 +259,19 @@ def claim(base, taken):
     return name
 
 
-def control_pulses(closed, step, period):
+def control_pulses(closed, step, period, starts=None):
     """Arguments of PULSE sources in series whose sum is 1 V exactly in the closed intervals.
 
     A run of closed intervals that holds interval 0 is drawn as a dip from 1 V over the
     open gap after it. No source then needs a negative delay, and every control is right
-    from t = 0.
+    from t = 0. Without starts the intervals are step long.
     """
     intervals = len(closed)
+    starts = [k * step for k in range(intervals)] if starts is None else list(starts)
+
+    def at(index):
+        return starts[index % intervals] + period * (index // intervals)
+
     if all(closed):
         return ["dc 1"]
     if not any(closed):
@@ -217,9 +287,29 @@ def control_pulses(closed, step, period):
             low, high, begin, width = 1, 0, end % intervals, intervals - length
         else:
             low, high, begin, width = 0, 1, start, length
-        timing = [begin * step - EDGE / 2, EDGE, EDGE, width * step - EDGE, period]
+        timing = [at(begin) - EDGE / 2, EDGE, EDGE, at(begin + width) - at(begin) - EDGE, period]
         pulses.append(f"pulse({low} {high} " + " ".join(number(value) for value in timing) + ")")
     return pulses
+
+
+def conductance_wave(values, starts, period):
+    """Points of a repeating PWL source that holds each interval's conductance in volts.
+
+    Each step is centred on its interval start and takes EDGE, as the pulses do.
+    """
+    count = len(values)
+    middle = (values[-1] + values[0]) / 2
+    points = [(0.0, middle)]
+    for index, value in enumerate(values):
+        begin = starts[index] + (EDGE / 2 if index else 0.0)
+        end = (starts[index + 1] if index + 1 < count else period) - EDGE / 2
+        if index:
+            points.append((begin, value))
+        elif value != middle:
+            points.append((EDGE / 2, value))
+        points.append((end, value))
+    points.append((period, middle))
+    return "pwl(" + " ".join(f"{number(time)} {number(level)}" for time, level in points) + ") r=0"
 
 
 def probe_expression(vector, names):
@@ -255,6 +345,8 @@ def deck(network, frequency, probes, settle, window, amplitude=1.0, title=None,
         raise ModelError(f"{frequency / 1e6:g} MHz makes {cycles:g} cycles in {window} clock "
                          f"periods, not a whole number")
     step = period / network.intervals
+    if any(value <= EDGE for value in network.lengths):
+        raise ModelError(f"an interval is no longer than the {EDGE:g} s control edge")
 
     # name the nodes
     taken = {"0"}
@@ -286,11 +378,29 @@ def deck(network, frequency, probes, settle, window, amplitude=1.0, title=None,
         switches.append((node(a), node(b), controls[closed], models[resistance]))
     clocks = []
     for closed, name in controls.items():
-        pulses = control_pulses(closed, step, period)
+        pulses = control_pulses(closed, step, period, network.starts)
         chain = [name] + [claim(f"{name}_{k}", taken) for k in range(1, len(pulses))] + ["0"]
         clocks.append({"pattern": "".join("1" if state else "0" for state in closed),
                        "sources": [(chain[k], chain[k + 1], pulse)
                                    for k, pulse in enumerate(pulses)]})
+
+    # give every conductance staircase one control, in volts for siemens
+    staircases, conductances = {}, []
+    for a, b, values in network.varying:
+        if values not in staircases:
+            staircases[values] = claim(f"stair{len(staircases)}", taken)
+        conductances.append((node(a), node(b), staircases[values]))
+    # and every capacitance staircase one control, in volts for picofarads
+    charges = []
+    for a, b, values in network.charges:
+        scaled = tuple(value * 1e12 for value in values)
+        if ("charge", scaled) not in staircases:
+            staircases[("charge", scaled)] = claim(f"stair{len(staircases)}", taken)
+        charges.append((node(a), node(b), staircases[("charge", scaled)],
+                        claim(f"charge{len(charges)}", taken), claim(f"held{len(charges)}", taken)))
+    stairs = [(name, conductance_wave(values[1] if values[:1] == ("charge",) else values,
+                                      network.starts, period))
+              for values, name in staircases.items()]
 
     # render the deck
     environment = jinja2.Environment(
@@ -300,11 +410,14 @@ def deck(network, frequency, probes, settle, window, amplitude=1.0, title=None,
         title=title or f"Switched network, tone at {frequency / 1e6:g} MHz",
         frequency=number(frequency), sources=sources, resistors=resistors,
         capacitors=capacitors, floors=floors, transconductors=transconductors, clocks=clocks,
-        switches=switches, models=[(name, number(value), number(1 / SWITCH_OFF))
+        switches=switches, stairs=stairs, conductances=conductances, floor=number(1 / SWITCH_OFF),
+        charges=charges,
+        models=[(name, number(value), number(1 / SWITCH_OFF))
                                    for value, name in models.items()],
         probes=[probe_expression(vector, names) for vector in probes], record=RECORD,
         step=number(period / steps),
-        start=number(max(settle * period - step, 0.0)), stop=number((settle + window) * period))
+        start=number(max(settle * period - max(network.lengths), 0.0)),
+        stop=number((settle + window) * period + period / steps))
 
 
 def read_record(text, count):

@@ -4,8 +4,9 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import brentq
 
-from . import kit, lptv, mos
+from . import edges, kit, lptv, mos
 from .measure import FigureError, loop_figures as crossing_figures
 
 NFET_DEVICE = "nfet_01v8_lvt"
@@ -47,6 +48,11 @@ DRIVER_FIRST = {"n": 1.0, "p": 2.0}
 DRIVER_TAPER = 4.0
 PFET_DEVICE = "pfet_01v8_lvt"
 
+# Wiring that the floorplan allows each output net and each phase line, in metal 3. The
+# up-conversion pairs sit around the output pins in the middle of the four paths, and each
+# phase line runs from its driver on one edge to three paths.
+FLOORPLAN = {"output_net_um": 400.0, "phase_line_um": 600.0}
+
 
 class NpathError(Exception):
     pass
@@ -62,14 +68,42 @@ class Macromodel:
     pole: float
 
 
-def macromodel(design, tables, corner, fclk):
+# Views of the filter. The layout view holds the devices' junctions, the OTA's drawn wiring
+# and the floorplan's wiring, as the extracted filter will. The schematic view leaves them
+# out, as the emitted schematics do (their devices carry no junction areas).
+LAYOUT = "layout"
+SCHEMATIC = "schematic"
+VIEWS = (LAYOUT, SCHEMATIC)
+
+
+def check_view(view):
+    view = LAYOUT if view is None else view
+    if view not in VIEWS:
+        raise NpathError(f"view {view!r} is neither {LAYOUT} nor {SCHEMATIC}")
+    return view
+
+
+def macromodel(design, tables, corner, fclk, view=None):
     """The OTA's macromodel fitted to its own half circuit at the clock frequency.
 
     gm and rout are the Norton form's at low frequency. The further pole takes the phase of the
     Norton transconductance at fclk, and cout the output admittance's capacitance there, which
     holds what the cascode couplings and the wiring add. Near fclk the path's loop crosses over.
     """
-    port = ota_port(design, tables, corner, np.array([FIT_LOW, fclk]))
+    view = check_view(view)
+    key = (id(tables), id(design["ota"]), corner.name, fclk, view)
+    if key not in FITTED:
+        FITTED[key] = fit_macromodel(design, tables, corner, fclk, view)
+    return FITTED[key]
+
+
+# Fits made in this run, by the tables, the OTA's table in the design, the corner and fclk.
+# The sizing copies the design without touching its OTA, so one OTA keeps one entry.
+FITTED = {}
+
+
+def fit_macromodel(design, tables, corner, fclk, view):
+    port = ota_port(design, tables, corner, np.array([FIT_LOW, fclk]), view)
     lag = -float(np.angle(port.gm[1]))
     if not 0 < lag < math.pi / 2:
         raise NpathError(f"{corner.name}: the OTA's transconductance lags {math.degrees(lag):.1f} deg "
@@ -101,16 +135,38 @@ def build(values, macro, fclk, ideal=False):
     """The four paths, the pins, the source and the output load as one switched network.
 
     values holds the resistances, capacitances and switch resistances at one corner. With
-    ideal, the OTA is a transconductor of a thousand times its gm with no capacitance.
+    ideal, the OTA is a transconductor of a thousand times its gm with no capacitance. Where
+    values holds the drivers' edges, each switch follows its gate line's conductance in a
+    staircase of short intervals; otherwise it is ideal in its eighths of the period.
     """
-    network = lptv.Network(period=1 / fclk, intervals=PHASES)
+    stairs = values["edges"](fclk) if "edges" in values else None
+    if stairs is None:
+        network = lptv.Network(period=1 / fclk, intervals=PHASES)
+    else:
+        network = lptv.Network(period=1 / fclk, intervals=len(stairs.starts), starts=stairs.starts)
+
+    def connect(a, b, resistance, kind, phases, closed):
+        """A switch, or with edges the drawn device whose terminals carry their junction,
+        overlap and channel. An up-conversion pair is two devices about a middle node."""
+        if stairs is None:
+            network.switch(a, b, resistance, closed)
+        elif kind == "up":
+            up_pair(network, stairs, a, b, phases)
+        else:
+            network.conductance(a, b, stairs.conductances(kind, phases))
+            for node in (a, b):
+                network.charge(node, "0", stairs.capacitances(kind, phases[0]))
 
     # source and coupling, 100 ohm differential
+    # with edges every switch terminal carries its own capacitance
+    fixed = {"pin": values["pin_cap"], "out": values["out_cap"], "o": values.get("o_cap", 0.0)}
+    if stairs is not None:
+        fixed = {"pin": 0.0, "out": values["out_load"], "o": 0.0}
     for side, weight in (("p", 0.5), ("n", -0.5)):
         network.source(f"src{side}", SOURCE, weight)
         network.capacitor(f"src{side}", f"pin{side}", values["coupling"])
-        network.capacitor(f"pin{side}", "0", values["pin_cap"])
-        network.capacitor(f"out{side}", "0", values["out_cap"])
+        network.capacitor(f"pin{side}", "0", fixed["pin"])
+        network.capacitor(f"out{side}", "0", fixed["out"])
     for path in range(PATHS):
         vg = {side: f"vg{path}{side}" for side in "pn"}
         out = {side: f"o{path}{side}" for side in "pn"}
@@ -123,8 +179,9 @@ def build(values, macro, fclk, ideal=False):
                 node = f"a{path}{offset}{side}"
                 straight = [phase_high(phase, k) for k in range(PHASES)]
                 crossed = [phase_high(phase + 4, k) for k in range(PHASES)]
-                network.switch(f"pin{side}", node, switch, straight)
-                network.switch(f"pin{other}", node, switch, crossed)
+                kind = "side" if offset else "down"
+                connect(f"pin{side}", node, switch, kind, (phase,), straight)
+                connect(f"pin{other}", node, switch, kind, ((phase + 4) % PHASES,), crossed)
                 middle = f"m{path}{offset}{side}"
                 share = values.get("split_side", 0.5) if offset else 0.5
                 network.resistor(node, middle, resistance * share)
@@ -150,14 +207,34 @@ def build(values, macro, fclk, ideal=False):
                 network.capacitor(out[side], "0", macro.cout)
                 network.capacitor(vg[side], "0", macro.cin)
 
-        # up-conversion: straight in window path, crossed in window path + 4
+        # up-conversion: straight in window path while phases path and path + 5 are both high,
+        # crossed in window path + 4 while phases path + 4 and path + 1 are
         for side, other in (("p", "n"), ("n", "p")):
             straight = [k == path for k in range(PHASES)]
             crossed = [k == path + 4 for k in range(PHASES)]
-            network.switch(out[side], f"out{side}", values["ron_up"], straight)
-            network.switch(out[side], f"out{other}", values["ron_up"], crossed)
-            network.capacitor(out[side], "0", values.get("o_cap", 0.0))
+            connect(out[side], f"out{side}", values["ron_up"], "up",
+                    (path, (path + 5) % PHASES), straight)
+            connect(out[side], f"out{other}", values["ron_up"], "up",
+                    ((path + 4) % PHASES, (path + 1) % PHASES), crossed)
+            network.capacitor(out[side], "0", fixed["o"])
     return network
+
+
+def up_pair(network, stairs, a, b, phases):
+    """An up-conversion pair from a to b, its first device on phases[0] and its second on
+    phases[1].
+
+    The gate edges are slow against each device's own time constant, so a channel fills
+    from and empties into the side that a conducting path holds, not the middle node, which
+    floats between the pair's two windows. Each channel is drawn whole at its outer
+    terminal, and the middle node keeps the devices' capacitance when off.
+    """
+    middle = f"{a}_{b}"
+    for first, second, phase in ((a, middle, phases[0]), (middle, b, phases[1])):
+        network.conductance(first, second, stairs.conductances("up", (phase,)))
+        outer = a if first == a else b
+        network.charge(outer, "0", stairs.capacitances("up", phase, channel=2.0))
+        network.capacitor(middle, "0", stairs.capacitances("up", phase, channel=0.0)[0])
 
 
 def transfers(network, frequency, orders, fclk):
@@ -181,6 +258,12 @@ def ideal_gain(r1, ron, rf):
 
 def db(value):
     return 20 * math.log10(abs(value))
+
+
+# band edges are found to this many hertz, first inside a guess that holds every band
+# of the specification
+EDGE_TOLERANCE = 1e3
+EDGE_GUESS = 15e6
 
 
 class Model:
@@ -214,20 +297,19 @@ class Model:
         low, high = 0.0, 60e6
         if self.gain(self.fclk + sign * high) > target:
             raise NpathError(f"the gain is still within 3 dB at {high / 1e6:g} MHz from fclk")
-        for _ in range(30):
-            middle = (low + high) / 2
-            if self.gain(self.fclk + sign * middle) > target:
-                low = middle
-            else:
-                high = middle
-        return (low + high) / 2
+        if self.gain(self.fclk + sign * EDGE_GUESS) < target:
+            high = EDGE_GUESS
+        return brentq(lambda offset: self.gain(self.fclk + sign * offset) - target, low, high,
+                      xtol=EDGE_TOLERANCE)
 
-    def figures(self):
+    def band(self):
         passband = self.gain()
         bandwidth = self.edge(1, passband) + self.edge(-1, passband)
-        return {"gain_db": db(passband), "bw_mhz": bandwidth / 1e6,
-                "att50_db": db(passband / self.gain(self.fclk + 50e6)),
-                "hr3_db": self.rejection(3), "hr5_db": self.rejection(5)}
+        return {"bw_mhz": bandwidth / 1e6, "att50_db": db(passband / self.gain(self.fclk + 50e6))}
+
+    def figures(self):
+        return {"gain_db": db(self.gain()), **self.band(), "hr3_db": self.rejection(3),
+                "hr5_db": self.rejection(5)}
 
 
 def loop_figures(values, macro, fclk):
@@ -280,7 +362,7 @@ class OtaPort:
     cin: float
 
 
-def ota_port(design, tables, corner, frequencies=LOOP_FREQUENCIES):
+def ota_port(design, tables, corner, frequencies=LOOP_FREQUENCIES, view=None):
     """Short-circuit transconductance and output admittance from the OTA's own network.
 
     The macromodel's output capacitance leaves out what the boosted cascodes add at the output,
@@ -289,11 +371,13 @@ def ota_port(design, tables, corner, frequencies=LOOP_FREQUENCIES):
     """
     from . import ota
 
+    view = check_view(view)
     frequencies = np.asarray(frequencies, dtype=float)
     responses = []
     for load in (0.0, PROBE_LOAD):
         stack = ota.Stack(dict(design, ota=dict(design["ota"], load=load)), tables, corner)
-        responses.append(stack.response(frequencies))
+        drawn = view == LAYOUT
+        responses.append(stack.response(frequencies, junctions=drawn, wiring=drawn))
     bare, loaded = responses
     s = 2j * np.pi * frequencies
     gm = s * PROBE_LOAD / (1 / loaded - 1 / bare)
@@ -387,8 +471,10 @@ def capacitor(table, mim):
     return mim["count"] * table.mim(mim["side"], mim["side"])
 
 
-def corner_values(design, tables, corner, vddd=None):
-    """Resistances, switch resistances and capacitances of the drawn filter at a corner."""
+def corner_values(design, tables, corner, vddd=None, view=None):
+    """Resistances, switch resistances and capacitances of the drawn filter at a corner, in
+    the layout view unless the schematic view is asked for."""
+    view = check_view(view)
     n = tables.get(NFET_DEVICE, corner.name)
     sizes = design["npath"]
     vddd = corner.vdd if vddd is None else vddd
@@ -421,7 +507,35 @@ def corner_values(design, tables, corner, vddd=None):
     values["pin_cap"] = PATHS * 2 * (down + 2 * side)
     values["out_cap"] = PIN_LOAD + PATHS * 2 * up
     values["o_cap"] = 2 * up
+
+    # wiring of the floorplan in the layout view, then the drivers' edges
+    if "floorplan" in sizes and "driver" in sizes:
+        wire = edges.wire_capacitance() if view == LAYOUT else 0.0
+        values["out_wire"] = sizes["floorplan"]["output_net_um"] * wire
+        values["out_cap"] += values["out_wire"]
+        values["out_load"] = PIN_LOAD + values["out_wire"]
+        values["phase_wire"] = sizes["floorplan"]["phase_line_um"] * wire
+        values["edges"] = Edges(design, tables, corner, values["phase_wire"], vddd, view == LAYOUT)
     return values
+
+
+class Edges:
+    """The drawn drivers' edges at a corner, as a staircase of switch conductances at each clock."""
+
+    def __init__(self, design, tables, corner, wiring, vddd, junctions=True):
+        self.design, self.tables, self.corner, self.wiring = design, tables, corner, wiring
+        self.vddd, self.junctions = vddd, junctions
+        self.found = {}
+
+    def __call__(self, fclk):
+        if fclk not in self.found:
+            try:
+                self.found[fclk] = edges.switch_staircase(self.design, self.tables, self.corner, fclk,
+                                                          self.wiring, vddd=self.vddd,
+                                                          junctions=self.junctions)
+            except edges.EdgeError as error:
+                raise NpathError(f"{self.corner.name}: {error}") from None
+        return self.found[fclk]
 
 
 def terminal_capacitance(table, size, vddd, vcm):
@@ -446,12 +560,21 @@ class Request:
     def check(self):
         if not 50e6 <= self.fclk <= 1e9:
             raise NpathError(f"fclk = {self.fclk:g} Hz lies outside 50 MHz to 1 GHz")
+        grid = self.fclk / CLOCK_GRID
+        if abs(grid - round(grid)) > 1e-9 * grid:
+            raise NpathError(f"fclk = {self.fclk:g} Hz is no whole multiple of {CLOCK_GRID / 1e6:g} MHz, "
+                             f"the grid of the sweep testbench's coherent window")
         if not BANDWIDTH[0] <= self.bw <= BANDWIDTH[1]:
             raise NpathError(f"bandwidth {self.bw / 1e6:g} MHz lies outside the specification's "
                              f"{BANDWIDTH[0] / 1e6:g} to {BANDWIDTH[1] / 1e6:g} MHz")
         if not GAIN_LIMIT <= self.gain_db <= 30:
             raise NpathError(f"gain {self.gain_db:g} dB lies outside {GAIN_LIMIT:g} to 30 dB")
 
+
+STRETCH_CLOCK = 500e6
+
+# the sweep testbench puts its tones on this grid, so fclk must be a whole multiple of it
+CLOCK_GRID = 2e6
 
 # the specification's binding rows, and the margin kept over the gain row at every corner
 BANDWIDTH = (4e6, 12e6)
@@ -500,7 +623,7 @@ def size(design, tables, corners, request, report=lambda line: None):
     period = 1 / request.fclk
 
     # down-conversion switch: on-resistance at the slowest corner, overdrive at vddd 1.425 V
-    worst, _ = slowest_switch(tables, corners, vcm / design["design"]["vdd"])
+    worst, where = slowest_switch(tables, corners, vcm / design["design"]["vdd"])
     down = fingers(worst / (RON_SHARE * BRANCH), SWITCH_FINGER)
     side = {"w": snap(down["w"] / math.sqrt(2)), "l": SWITCH_L, "nf": down["nf"]}
 
@@ -514,51 +637,61 @@ def size(design, tables, corners, request, report=lambda line: None):
                  "units": [main_units, side_units], "rf_width": FEEDBACK_WIDTH,
                  "rf_segments": FEEDBACK_SEGMENTS}
 
-    # Up-conversion pair: the width with the most gain at tt in the model. A wider pair settles
-    # the pin faster in its window but loads it with eight devices' gates and junctions, and
-    # past a few um the loading costs more than the settling gains.
-    typical_macro = macromodel(design, tables, typical, request.fclk)
+    # Up-conversion pairs and drivers together, at the slowest corner: a wider pair settles the
+    # pin faster in its window but loads the pin and the phase line, and a stronger driver
+    # opens the window sooner.
+    slow = next(corner for corner in corners if corner.name == where)
+    up, chain = pairs_and_drivers(design, tables, typical, slow, request, down, side, resistors,
+                                  on, report)
     trial = dict(design)
-    best_gain = None
-    for width in UP_WIDTHS:
-        candidate = fingers(width, UP_FINGER)
-        place(trial, tables, typical, request, typical_macro, SECOND_POLES[0], down, side,
-              candidate, dict(resistors), on, lambda line: None, steps=1)
-        gain = db(Model(corner_values(trial, tables, typical), typical_macro, request.fclk).gain())
-        report(f"up-conversion pairs of {candidate['w']:g} um: {gain:.2f} dB at {typical.name}")
-        if best_gain is None or gain > best_gain + 0.01:
-            best_gain, up = gain, candidate
     settling = settling_time(trial, tables, corners, up, vcm)
     report(f"up-conversion pairs of {up['w']:g} um settle the pin with tau up to "
            f"{settling * 1e12:.0f} ps, against {period / PHASES / SETTLING * 1e12:.0f} ps for 1% in T/8")
 
-    # second pole: the highest on the list that gives the attenuation row at the fast corner
-    # with the bandwidth inside its rows at every corner
+    # Second pole: the highest on the list that gives the attenuation row at the fast corner
+    # with the bandwidth inside its rows at every corner. A lower pole attenuates more, so
+    # the list is searched by halves.
     macros = {corner.name: macromodel(design, tables, corner, request.fclk) for corner in corners}
-    best = None
-    for pole in SECOND_POLES:
+    tried = {}
+
+    def trial(index):
+        pole = SECOND_POLES[index]
         sized = place(dict(design), tables, typical, request, macros[typical.name], pole, down, side, up,
-                      dict(resistors), on, report)
-        edges = {}
+                      dict(resistors), on, report, chain=chain)
+        spans = {}
         for corner in corners:
             model = Model(corner_values(sized, tables, corner), macros[corner.name], request.fclk)
             passband = model.gain()
-            edges[corner.name] = (model.edge(1, passband) + model.edge(-1, passband),
+            spans[corner.name] = (model.edge(1, passband) + model.edge(-1, passband),
                                   db(passband / model.gain(request.fclk + 50e6)))
-        inside = all(BANDWIDTH[0] <= width <= BANDWIDTH[1] for width, _ in edges.values())
-        least = min(attenuation for _, attenuation in edges.values())
-        report(f"second pole {pole / 1e6:g} MHz: bandwidth {min(w for w, _ in edges.values()) / 1e6:.2f} "
-               f"to {max(w for w, _ in edges.values()) / 1e6:.2f} MHz, attenuation at 50 MHz at least "
+        inside = all(BANDWIDTH[0] <= width <= BANDWIDTH[1] for width, _ in spans.values())
+        least = min(attenuation for _, attenuation in spans.values())
+        report(f"second pole {pole / 1e6:g} MHz: bandwidth {min(w for w, _ in spans.values()) / 1e6:.2f} "
+               f"to {max(w for w, _ in spans.values()) / 1e6:.2f} MHz, attenuation at 50 MHz at least "
                f"{least:.1f} dB")
+        tried[index] = (sized, inside, least, pole)
+        return inside and least >= ATTENUATION
+
+    low, high = 0, len(SECOND_POLES) - 1
+    while low <= high:
+        middle = (low + high) // 2
+        if trial(middle):
+            high = middle - 1
+        else:
+            low = middle + 1
+    best = None
+    for index in sorted(tried):
+        sized, inside, least, pole = tried[index]
+        meets = inside and least >= ATTENUATION
+        if meets:
+            best = (sized, least, pole)
+            break
         if inside and (best is None or least > best[1]):
             best = (sized, least, pole)
-        if inside and least >= ATTENUATION:
-            break
     if best is None:
         raise NpathError("no second pole keeps the bandwidth inside its rows at every corner")
     sized, least, pole = best
     sized["npath"]["second_pole"] = pole
-    sized["npath"]["driver"] = driver(tables, typical, sized["npath"]["switches"], vcm)
     report("driver: {stages} inverters tapered by {taper:g} into {load_ff:g} fF".format(
         **sized["npath"]["driver"]))
     if least < ATTENUATION:
@@ -597,7 +730,7 @@ def settling_time(design, tables, corners, up, vcm):
 
 
 def place(design, tables, typical, request, macro, pole, down, side, up, resistors, on, report,
-          steps=8):
+          steps=8, chain=None):
     """Midpoint capacitors for a second pole, then RF and CF for the gain and bandwidth at tt."""
     n = tables.get(NFET_DEVICE, typical.name)
     main_units, side_units = UNITS
@@ -608,11 +741,17 @@ def place(design, tables, typical, request, macro, pole, down, side, up, resisto
     rf = 10 ** (request.gain_db / 20) / ideal_gain(drawn, on, 1.0)
     cf = 1 / (math.pi * rf * request.bw)
     sized = design
-    for _ in range(steps):
+    for _ in range(max(steps, 1)):
         resistors["rf_length"] = resistor_length(n, FEEDBACK_WIDTH, rf / FEEDBACK_SEGMENTS)
         capacitors["cf"] = mim(cf, n)
         sized["npath"] = {"fclk": request.fclk, "switches": {"down": down, "side": side, "up": up},
-                          "resistors": dict(resistors), "capacitors": dict(capacitors)}
+                          "resistors": dict(resistors), "capacitors": dict(capacitors),
+                          "floorplan": dict(FLOORPLAN)}
+        if chain is not None:
+            sized["npath"]["driver"] = driver(tables, typical, sized["npath"]["switches"],
+                                              design["design"]["vcm"], *chain)
+        if steps == 0:
+            return sized
         model = Model(corner_values(sized, tables, typical), macro, request.fclk)
         passband = model.gain()
         gain = db(passband)
@@ -637,8 +776,10 @@ def gate_capacitance(table, size, vgs, vsb):
     return device.point(vgs, 0.0, vsb).cgg
 
 
-def driver(tables, typical, switches, vcm):
-    """Stages of the tapered inverter chain that drives one phase's switch gates."""
+def driver(tables, typical, switches, vcm, stages=None, fanout=None):
+    """Stages of the tapered inverter chain that drives one phase's switch gates and its share
+    of the floorplan's phase line. The last stage drives fanout times its own gate capacitance,
+    and each stage before it is smaller by the same taper."""
     n = tables.get(NFET_DEVICE, typical.name)
     p = tables.get(PFET_DEVICE, typical.name)
     vdd = typical.vdd
@@ -646,26 +787,108 @@ def driver(tables, typical, switches, vcm):
     # each phase drives two weight-1 switches, four side switches and four up-conversion devices
     load = (2 * gate_capacitance(n, switches["down"], vdd - vcm, vcm)
             + 4 * gate_capacitance(n, switches["side"], vdd - vcm, vcm)
-            + 4 * gate_capacitance(n, switches["up"], vdd - vcm, vcm))
+            + 4 * gate_capacitance(n, switches["up"], vdd - vcm, vcm)
+            + FLOORPLAN["phase_line_um"] * edges.wire_capacitance())
     first = (mos.Mos(n, DRIVER_FIRST["n"], SWITCH_L, 1).point(vdd / 2, vdd / 2, 0.0).cgg
              + mos.Mos(p, DRIVER_FIRST["p"], SWITCH_L, 1).point(vdd / 2, vdd / 2, 0.0).cgg)
-    stages = max(2, 2 * round(math.log(load / first) / math.log(DRIVER_TAPER) / 2))
-    taper = (load / first) ** (1 / stages)
+    if stages is None:
+        stages = max(2, 2 * round(math.log(load / first) / math.log(DRIVER_TAPER) / 2))
+    if fanout is None:
+        fanout = (load / first) ** (1 / stages)
+    taper = (load / fanout / first) ** (1 / (stages - 1))
     return {"stages": stages, "taper": round(taper, 3), "load_ff": round(load * 1e15, 2),
             "first_n": DRIVER_FIRST["n"], "first_p": DRIVER_FIRST["p"], "length": SWITCH_L}
 
 
-def predict(design, tables, corner, fclk):
-    """Every filter prediction at one corner."""
-    macro = macromodel(design, tables, corner, fclk)
-    values = corner_values(design, tables, corner)
+# driver chains tried, as stages and the fanout of the last stage (None for an equal taper),
+# and the up-conversion width that the first choice of chain is made at
+CHAINS = ((2, None), (4, None), (4, 2.0), (4, 1.0), (6, None), (6, 2.0))
+FIRST_UP = 5.0
+PAIR_TIE = 0.05
+
+
+def pairs_and_drivers(design, tables, typical, slow, request, down, side, resistors, on, report):
+    """Up-conversion width and driver chain with the most gain at fclk at the slowest corner.
+
+    The chain is chosen at a first width, then the width with that chain.
+    Candidates go from the smallest, and a larger one is taken only for PAIR_TIE dB more.
+    Returns the pair's size and the chain as (stages, fanout).
+    """
+    macro = macromodel(design, tables, slow, request.fclk)
+    trial = dict(design)
     found = {}
-    for frequency, name in ((100e6, "gain_100_db"), (300e6, "gain_300_db"), (500e6, "gain_500_db")):
-        clocked = macro if frequency == fclk else macromodel(design, tables, corner, frequency)
+
+    def gain(width, chain):
+        if (width, chain) not in found:
+            candidate = fingers(width, UP_FINGER)
+            place(trial, tables, typical, request, macro, SECOND_POLES[0], down, side, candidate,
+                  dict(resistors), on, lambda line: None, steps=0, chain=chain)
+            found[width, chain] = db(Model(corner_values(trial, tables, slow), macro,
+                                           request.fclk).gain())
+            report(f"up-conversion pairs of {candidate['w']:g} um, {chain[0]} driver stages "
+                   f"{'tapered evenly' if chain[1] is None else f'with a fanout of {chain[1]:g}'}: "
+                   f"{found[width, chain]:.2f} dB at {slow.name} before RF is set")
+        return found[width, chain]
+
+    def best(options, score):
+        chosen = options[0]
+        for option in options[1:]:
+            if score(option) > score(chosen) + PAIR_TIE:
+                chosen = option
+        return chosen
+
+    chain = best(CHAINS, lambda option: gain(FIRST_UP, option))
+    width = best(UP_WIDTHS, lambda option: gain(option, chain))
+    up = fingers(width, UP_FINGER)
+    report(f"up-conversion pairs of {up['w']:g} um and {chain[0]} driver stages, "
+           f"{gain(width, chain):.2f} dB at {slow.name} before RF is set")
+    return up, chain
+
+
+def gain_key(clock):
+    """Prediction key of the gain at a clock, the clock in MHz as gain_300_db or gain_137.5_db."""
+    return f"gain_{clock / 1e6:g}_db"
+
+
+def gain_clocks(figures):
+    """The clock in Hz of every gain key among a corner's figures, by key."""
+    clocks = {}
+    for key in figures:
+        if not (key.startswith("gain_") and key.endswith("_db")):
+            continue
+        try:
+            megahertz = float(key[len("gain_"):-len("_db")])
+        except ValueError:
+            continue
+        if math.isfinite(megahertz) and megahertz > 0:
+            clocks[key] = megahertz * 1e6
+    return clocks
+
+
+def predict(design, tables, corner, fclk, clocks, view=None):
+    """Every filter prediction at one corner, with the gain at fclk and at each of the clocks.
+
+    The schematic view gives the gains and the band, which its testbenches measure; the
+    loop's held-state figures come from the layout view only.
+    """
+    view = check_view(view)
+    macro = macromodel(design, tables, corner, fclk, view)
+    values = corner_values(design, tables, corner, view=view)
+
+    # Find the gain at each clock with the macromodel fitted there. Where a clock of the limits
+    # rounds to the same key as fclk, the gain at fclk itself is kept.
+    frequencies = {gain_key(clock): clock for clock in clocks}
+    frequencies[gain_key(fclk)] = fclk
+    found = {}
+    for name, frequency in sorted(frequencies.items(), key=lambda item: item[1]):
+        clocked = macro if frequency == fclk else macromodel(design, tables, corner, frequency, view)
         found[name] = db(Model(values, clocked, frequency).gain())
-    figures = Model(values, macro, fclk).figures()
-    found.update({"bw_mhz": figures["bw_mhz"], "att50_db": figures["att50_db"],
-                  "hr3_db": figures["hr3_db"], "hr5_db": figures["hr5_db"]})
+    model = Model(values, macro, fclk)
+    if view == SCHEMATIC:
+        found.update(model.band())
+        return found
+    found.update(model.figures())
+    del found["gain_db"]
     found.update(loop_figures(values, macro, fclk))
     found.update(held_figures(values, ota_port(design, tables, corner),
                               held_capacitances(design, tables, corner), corner.name))
@@ -675,6 +898,18 @@ def predict(design, tables, corner, fclk):
 # Command
 
 PREDICTION_DIGITS = 3
+
+# predictions.json block of the schematic view, beside npath
+SCHEMATIC_BLOCK = "npath_schematic"
+
+
+def binding_clocks(rows, fclk, label):
+    """Clocks of the binding gain row, or fclk alone where its at table names none."""
+    row = rows.get("gain")
+    if row is None or row.stretch:
+        raise NpathError(f"{label}: no binding row named gain on the gain testbench's figures; "
+                         f"nothing written")
+    return row.clocks or (fclk,)
 
 
 def run_size(name, root, request, command, report=lambda line: None):
@@ -687,22 +922,37 @@ def run_size(name, root, request, command, report=lambda line: None):
         hint = "; run atalaya size ota first" if " ota." in str(error) else ""
         raise NpathError(f"{error}{hint}") from None
     corners = list(kit.locked_corners(name, root).values())
+    rows = kit.clocked_rows(name, root)
+    binding = binding_clocks(rows, request.fclk, f"signoff/{name}.limits.toml")
+    clocks = kit.every_clock(rows)
     tables = mos.Tables(root)
     sized = size(data, tables, corners, request, report)
-    predictions = {}
+    predictions, schematic = {}, {}
     for corner in corners:
-        figures = predict(sized, tables, corner, request.fclk)
+        figures = predict(sized, tables, corner, request.fclk, clocks)
         predictions[corner.name] = {key: round(float(value), PREDICTION_DIGITS)
                                     for key, value in figures.items()}
         report(f"{corner.name}: " + ", ".join(f"{key} {value:.2f}"
                                               for key, value in predictions[corner.name].items()))
+        figures = predict(sized, tables, corner, request.fclk, clocks, SCHEMATIC)
+        schematic[corner.name] = {key: round(float(value), PREDICTION_DIGITS)
+                                  for key, value in figures.items()}
+        report(f"{corner.name}, schematic view: " + ", ".join(
+            f"{key} {value:.2f}" for key, value in schematic[corner.name].items()))
+
+    # report the stretch row's clock
+    stretch = gain_key(STRETCH_CLOCK)
+    if all(stretch in figures for figures in predictions.values()):
+        least = min(predictions, key=lambda corner: predictions[corner][stretch])
+        report(f"gain at {STRETCH_CLOCK / 1e6:g} MHz at least {predictions[least][stretch]:.2f} dB at "
+               f"{least}, against the {GAIN_LIMIT:g} dB stretch row")
 
     # refuse a sizing that misses a binding row at any corner
     for corner, figures in predictions.items():
-        for key, limit, label in (("gain_100_db", GAIN_LIMIT + GAIN_MARGIN, "gain at 100 MHz"),
-                                  ("gain_300_db", GAIN_LIMIT + GAIN_MARGIN, "gain at 300 MHz"),
-                                  ("hr3_db", REJECTION, "HR3"), ("hr5_db", REJECTION, "HR5"),
-                                  ("t0", T0_LIMIT, "loop gain T0")):
+        gains = [(gain_key(clock), GAIN_LIMIT + GAIN_MARGIN, f"gain at {clock / 1e6:g} MHz")
+                 for clock in binding]
+        for key, limit, label in gains + [("hr3_db", REJECTION, "HR3"), ("hr5_db", REJECTION, "HR5"),
+                                          ("t0", T0_LIMIT, "loop gain T0")]:
             if figures[key] < limit:
                 raise NpathError(f"{label} {figures[key]:.2f} at {corner}, under the {limit:g} "
                                  f"that the specification and its margin need; nothing written")
@@ -714,22 +964,31 @@ def run_size(name, root, request, command, report=lambda line: None):
     written = dict(data, npath=sized["npath"])
     try:
         design_file.write(name, root, written, command, check_only=True)
-        file, text = design_file.predictions_text(name, root, "npath", predictions, command)
+        file, text = design_file.predictions_text(name, root, "npath", predictions, command,
+                                                  {SCHEMATIC_BLOCK: schematic})
         design_file.write(name, root, written, command)
         design_file.replace_file(file, text)
     except design_file.DesignError as error:
         raise NpathError(str(error)) from None
-    return sized, predictions
+    return sized, predictions, schematic
 
 
 def prediction_table(predictions):
-    names = ("t0", "gain_100_db", "gain_300_db", "gain_500_db", "bw_mhz", "att50_db", "hr3_db",
-             "hr5_db", "zout_y", "loop_2f", "loop_4f", "loop_ugb_mhz", "loop_pm_deg")
-    header = ("corner", "T0", "G100 (dB)", "G300 (dB)", "G500 (dB)", "BW (MHz)", "att50 (dB)",
-              "HR3 (dB)", "HR5 (dB)", "|Zout Y|", "T(2f)", "T(4f)", "UGB (MHz)", "PM (deg)",
-              "held pair")
+    clocks = {}
+    for figures in predictions.values():
+        clocks.update(gain_clocks(figures))
+    gains = sorted(clocks, key=clocks.get)
+    names = ("t0", *gains, "bw_mhz", "att50_db", "hr3_db", "hr5_db", "zout_y", "loop_2f",
+             "loop_4f", "loop_ugb_mhz", "loop_pm_deg")
+    header = ("corner", "T0", *(f"G{clocks[key] / 1e6:g} (dB)" for key in gains), "BW (MHz)",
+              "att50 (dB)", "HR3 (dB)", "HR5 (dB)", "|Zout Y|", "T(2f)", "T(4f)", "UGB (MHz)",
+              "PM (deg)", "held pair")
     lines = ["  ".join(f"{title:>10}" for title in header)]
     for corner, figures in predictions.items():
+        if "loop_pm_state" not in figures:
+            lines.append(f"{corner:>10}  " + "  ".join(
+                f"{figures[key]:10.2f}" if key in figures else f"{'':>10}" for key in names))
+            continue
         state = "on" if figures["loop_pm_state"] == PAIR_ON else "off"
         lines.append(f"{corner:>10}  " + "  ".join(f"{figures[key]:10.2f}" for key in names)
                      + f"  {state:>10}")

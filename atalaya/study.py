@@ -783,7 +783,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m atalaya.study",
                                      description="OTA headroom, common-mode loop, crossing and "
                                                  "load study")
-    parser.add_argument("kind", choices=list(STUDIES) + ["core", "loads"])
+    parser.add_argument("kind", choices=list(STUDIES) + ["core", "loads", "substitution"])
     parser.add_argument("--design", default="npath300", help="folder name under designs/")
     parser.add_argument("--root", default=".", help="project root (default: .)")
     parser.add_argument("--corners", help="comma list of locked corners, or crossings for "
@@ -793,10 +793,23 @@ def main(argv=None):
                                         f"with an optional f, p or n suffix (default: {LOADS})")
     parser.add_argument("--netlist", choices=NETLISTS,
                         help="loads study: OTA netlist to simulate (default: extracted)")
+    parser.add_argument("--clocks", help="substitution study: comma list of clock frequencies "
+                                         "in Hz (default: 300e6,500e6)")
+    parser.add_argument("--cases", help="substitution study: comma list of case numbers or "
+                                        "names (default: all of them)")
     arguments = parser.parse_args(argv)
     if arguments.kind != "loads" and (arguments.loads or arguments.netlist):
         parser.error("--loads and --netlist belong to the loads study")
+    if arguments.kind != "substitution" and (arguments.clocks or arguments.cases):
+        parser.error("--clocks and --cases belong to the substitution study")
     try:
+        if arguments.kind == "substitution":
+            from . import substitution
+            text, ok = substitution.run(arguments.design, arguments.root,
+                                        arguments.corners or "tt", arguments.clocks,
+                                        arguments.cases)
+            print(text, end="")
+            return 0 if ok else 1
         if arguments.kind == "loads":
             text = loads(arguments.design, arguments.root, arguments.corners, arguments.loads,
                          arguments.netlist or "extracted")

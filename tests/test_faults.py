@@ -73,26 +73,23 @@ def test_weight_half_misses_the_design_row_in_the_model(tmp_path, tables, corner
     assert rejection < 35
 
 
-@pytest.mark.parametrize("side, refused", [
-    pytest.param(24, False, marks=pytest.mark.xfail(
-        strict=True, reason="listed miss: with the OTA's whole capacitance matrix and wiring and "
-                            "the macromodel fitted at fclk, the model gives 24 side units an HR3 of "
-                            "29.89 dB at ff_cold, so size npath refuses them; the schematic gave "
-                            "31.1 dB for a side weight of 1/2 at ff_cold")),
-    (25, True)], ids=["24 side units kept", "25 side units refused"])
-def test_sizing_near_the_rejection_row(tmp_path, monkeypatch, side, refused):
-    # expect 24 side units (weight 0.50) to pass just above 30 dB at ff_cold after RF and CF
-    # are sized again, and 25 (weight 0.48) to be refused with the corner, figure and row named
+@pytest.mark.parametrize("side, refused, ceiling", [(24, False, None), (27, False, 30.5), (28, True, None)],
+                         ids=["24 side units kept", "27 side units kept", "28 side units refused"])
+def test_sizing_near_the_rejection_row(tmp_path, monkeypatch, side, refused, ceiling):
+    # expect 24 side units (weight 0.50) to be kept, as the schematic's 31.1 dB to 31.8 dB allow,
+    # 27 (weight 0.44) to pass just above 30 dB after RF and CF are sized again, and 28 to be
+    # refused with the corner, figure and row named
     root = copy_project(tmp_path / "project")
     (root / "build").symlink_to(ROOT / "build", target_is_directory=True)
     monkeypatch.setattr(npath, "UNITS", (12, side))
     request = npath.Request(fclk=300e6, gain_db=10.0, bw=8e6)
     command = "atalaya size npath --fclk 300e6 --gain 10 --bw 8e6"
     if not refused:
-        _, predictions = npath.run_size(DESIGN, root, request, command)
+        _, predictions, _ = npath.run_size(DESIGN, root, request, command)
         least = min(figures["hr3_db"] for figures in predictions.values())
         print(f"\n  {side} side units: kept, least HR3 {least:.2f} dB")
-        assert 30 <= least < 30.5
+        assert least >= 30
+        assert ceiling is None or least < ceiling
         return
     before = (root / "designs" / DESIGN / "design.toml").read_bytes()
     with pytest.raises(npath.NpathError) as refusal:

@@ -69,3 +69,16 @@ def test_up_conversion_pairs_open_one_window_each():
     say(str(gates))
     assert gates == {"muspa": "pb", "muspb": "pcn", "musna": "pb", "musnb": "pcn",
                      "muxpa": "pbn", "muxpb": "pc", "muxna": "pbn", "muxnb": "pc"}
+
+
+def test_psrr_offset_is_a_whole_fraction_of_fclk():
+    # expect exactly 3 MHz at 300 MHz, and the whole fraction nearest 3 MHz at 200 MHz
+    drawn = design.load(DESIGN, ROOT)
+    for fclk, periods in ((300e6, 100), (200e6, 67)):
+        shifted = dict(drawn, npath=dict(drawn["npath"], fclk=fclk))
+        context = filter_cell.bench_context(shifted, "psrr")
+        offset = context["offset_mhz"] * 1e6
+        say(f"fclk {fclk / 1e6:g} MHz: ripple offset {offset / 1e6:.4f} MHz, "
+            f"{context['ripple_periods']} periods a window")
+        assert offset == fclk / periods
+        assert context["ripple_periods"] == periods + 2 * filter_cell.PSRR_BENCH["shift_periods"]

@@ -93,6 +93,31 @@ def test_one_point(tmp_path):
     assert "void" not in done.stderr
 
 
+@pytest.mark.parametrize("flag, expected", [([], 0.2), (["--schematic"], 0.7)])
+def test_schematic_view(tmp_path, flag, expected):
+    # expect --schematic to take the gain of the schematic view, and the layout view without it
+    table = json.dumps({"npath": {"tt": PREDICTED},
+                        "npath_schematic": {"tt": {**PREDICTED, "gain_300_db": 10.7}}})
+    done, figures = run_post(tmp_path, table=table,
+                             arguments=[str(tmp_path / "predictions.json"), *flag])
+    print(f"\n  {' '.join(flag) or 'layout view'}: gain_error_db {figures.get('gain_error_db')}")
+    assert done.returncode == 0, done.stderr
+    assert figures["gain_error_db"] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("flag", [["--schematics"], ["--schematic", "--schematic"]])
+def test_garbled_view_flag_fails(tmp_path, flag):
+    done, figures = run_post(tmp_path, arguments=[str(tmp_path / "predictions.json"), *flag])
+    assert done.returncode != 0
+    assert "usage" in done.stderr and "gain_db" not in figures
+
+
+def test_schematic_view_missing_fails(tmp_path):
+    done, figures = run_post(tmp_path, arguments=[str(tmp_path / "predictions.json"), "--schematic"])
+    assert done.returncode != 0
+    assert "npath_schematic" in done.stderr
+
+
 def test_project_predictions(tmp_path):
     # expect the project's own file, read from the root as the bench line gives it
     entry = json.loads((ROOT / PREDICTIONS).read_text())["npath"]["tt"]
@@ -170,15 +195,69 @@ def test_error_magnitude(tmp_path, offset):
     assert figures["gain_error_db"] == pytest.approx(1.51, abs=0.005)
 
 
-def test_other_clock(tmp_path):
-    # expect gain_db alone at a clock with no prediction
-    fclk = 200e6
-    print("\n  fclk 200 MHz")
-    done, figures = run_post(tmp_path, data=standard_data(fclk), log=run_log(fclk), fclk="2e+08")
-    assert done.returncode == 0
+def run_at(folder, fclk, entry=PREDICTED, **options):
+    """Run the script on a run at fclk against one corner's predictions."""
+    return run_post(folder, data=standard_data(fclk), log=run_log(fclk), fclk=f"{fclk:g}",
+                    table=predictions(entry), **options)
+
+
+@pytest.mark.parametrize("fclk, entry, held", [
+    (200e6, PREDICTED, ", only at 100, 300, 500 MHz"),
+    (300e6, {"gain_100_db": 10.3, "gain_500_db": 9.4}, ", only at 100, 500 MHz"),
+    (300.33e6, PREDICTED, ", only at 100, 300, 500 MHz"),
+    (300e6, {"bw_mhz": 8.0}, " or any other clock"),
+], ids=["200 MHz", "300 MHz not held", "0.11 % from 300 MHz", "no gain key"])
+def test_clock_not_predicted(tmp_path, fclk, entry, held):
+    # expect gain_db, then an error that names the clock and the clocks held
+    print(f"\n  fclk {fclk / 1e6:g} MHz against {', '.join(entry)}")
+    done, figures = run_at(tmp_path, fclk, entry)
+    print(f"  {done.stderr.strip().splitlines()[-1]}")
+    assert done.returncode == 1
     assert set(figures) == {"cpu_s", "gain_db"}
     assert figures["gain_db"] == pytest.approx(10.0, abs=0.01)
-    assert "gain_error_db skipped" in done.stderr
+    assert f"gain post: error: {tmp_path / 'predictions.json'} holds no gain prediction of corner " \
+           f"tt at fclk {fclk / 1e6:g} MHz{held}" in done.stderr
+
+
+def test_unsettled_clock_not_predicted(tmp_path):
+    # expect the missing prediction to fail a void run too
+    fclk = 200e6
+    start, stop = window(fclk)
+    times = uneven_grid(start, stop, 1 / (fclk * 200))
+    out = [(1 + 0.02 * (time - start) / (stop - start)) * value
+           for time, value in zip(times, tone(times, OUT, 1, 0.7, fclk))]
+    data = wrdata(times, tone(times, PIN, fclk=fclk), out)
+    print("\n  fclk 200 MHz, out rising 2 % over the window")
+    done, figures = run_post(tmp_path, data=data, log=run_log(200e6), fclk="2e+08")
+    assert done.returncode == 1
+    assert done.stdout == CPU
+    assert "void" in done.stderr and "at fclk 200 MHz, only at 100, 300, 500 MHz" in done.stderr
+
+
+@pytest.mark.parametrize("fclk, key", [(200e6, "gain_200_db"), (137.5e6, "gain_137.5_db"),
+                                       (300.27e6, "gain_300_db")],
+                         ids=["200 MHz", "137.5 MHz", "0.09 % from 300 MHz"])
+def test_prediction_at_own_clock(tmp_path, fclk, key):
+    # expect a design sized at another clock to find its own key
+    entry = {**PREDICTED, key: 11.1}
+    print(f"\n  fclk {fclk / 1e6:g} MHz against {key} = 11.1")
+    done, figures = run_at(tmp_path, fclk, entry)
+    assert done.returncode == 0
+    assert figures["gain_error_db"] == pytest.approx(1.1, abs=0.01)
+    assert f"({key})" in done.stderr
+
+
+@pytest.mark.parametrize("fclk, expected", [(300e6, 0.2), (30e6, 5.0), (300.2e6, 1.0)],
+                         ids=["300 MHz", "30 MHz", "300.2 MHz"])
+@pytest.mark.parametrize("reverse", [False, True], ids=["rising keys", "falling keys"])
+def test_nearest_key(tmp_path, fclk, expected, reverse):
+    # expect the nearest clock's key whichever comes first in the file
+    keys = [("gain_30_db", 5.0), ("gain_300_db", 10.2), ("gain_300.2_db", 11.0)]
+    entry = dict(reversed(keys) if reverse else keys)
+    print(f"\n  fclk {fclk / 1e6:g} MHz against {', '.join(f'{k} = {v}' for k, v in entry.items())}")
+    done, figures = run_at(tmp_path, fclk, entry)
+    assert done.returncode == 0
+    assert figures["gain_error_db"] == pytest.approx(expected, abs=0.01)
 
 
 def test_clock_within_tolerance(tmp_path):
@@ -344,7 +423,6 @@ def analysis_time(value):
 
 FIRST_VALUE = DEFAULT_DATA.splitlines()[40].split()[1]
 HEADER = DEFAULT_DATA.splitlines(keepends=True)[0]
-STRIPPED = {name: value for name, value in PREDICTED.items() if name != "gain_300_db"}
 FAILURES = {
     "no gain.txt": dict(data=None),
     "empty file": dict(data=""),
@@ -381,7 +459,10 @@ FAILURES = {
     "garbled predictions": dict(table=predictions()[:-2]),
     "no npath table": dict(table=json.dumps({"ota": {"tt": {}}})),
     "unknown corner": dict(corner="ff_hot"),
-    "missing key": dict(table=predictions(STRIPPED)),
+    "clock key garbled": dict(table=predictions({**PREDICTED, "gain_3x0_db": 10.2})),
+    "clock key zero": dict(table=predictions({**PREDICTED, "gain_0_db": 10.2})),
+    "clock key negative": dict(table=predictions({**PREDICTED, "gain_-300_db": 10.2})),
+    "clock key infinite": dict(table=predictions({**PREDICTED, "gain_1e999_db": 10.2})),
     "key not a number": dict(table=predictions({**PREDICTED, "gain_300_db": "10.2"})),
     "key true": dict(table=predictions({**PREDICTED, "gain_300_db": True})),
     "no argument": dict(arguments=[]),

@@ -318,3 +318,56 @@ def test_swapped_side_branches_move_phase(runs):
         assert abs(simulated[1] - model[1]) < PHASE_DEG
         assert abs(simulated[2] - model[2]) < HR3_DB
     assert abs(found["half swapped"] - found["half"]) > 5 * PHASE_DEG
+
+
+# Intervals of their own length, conductance staircases and charge-keeping capacitors
+
+@pytest.mark.parametrize("starts, says", [((0.1e-9, 5e-9), "begin at 0"), ((0.0, 12e-9), "rise"),
+                                          ((0.0, 0.0), "rise"), ((0.0,), "starts for 2")])
+def test_interval_starts_are_checked(starts, says):
+    with pytest.raises(lptv.ModelError, match=says):
+        lptv.Network(period=10e-9, intervals=2, starts=starts)
+
+
+@pytest.mark.parametrize("values", [(1e-3, -1e-6), (1e-3, float("nan")), (1e-3,)])
+def test_staircase_values_are_checked(values):
+    network = lptv.Network(period=10e-9, intervals=2)
+    with pytest.raises(lptv.ModelError):
+        network.conductance("a", "0", values)
+    with pytest.raises(lptv.ModelError):
+        network.charge("a", "0", values)
+
+
+def test_charge_kept_against_ngspice(tmp_path):
+    """A node fed through 1 kOhm whose capacitance steps from 1 pF to 0.2 pF and back within
+    each period, under a switch that opens for part of it: the solver and an ngspice transient
+    of the same network agree on the node's harmonics within 0.1 dB, and the charge that the
+    capacitor keeps moves them by more than that."""
+    period = 10e-9
+    starts = (0.0, 2e-9, 5e-9, 7e-9)
+
+    def build(keep):
+        network = lptv.Network(period=period, intervals=4, starts=starts)
+        network.source("a", 1e3, 1.0)
+        network.capacitor("a", "0", 0.1e-12)
+        network.conductance("a", "b", (1e-3, 1e-3, 1e-9, 1e-3))
+        values = (1e-12, 0.2e-12, 0.2e-12, 1e-12)
+        if keep:
+            network.charge("b", "0", values)
+        else:
+            network.capacitor("b", "0", sum(values) / len(values))
+        return network
+
+    network = build(True)
+    frequency = 1 / period * 3 / 5
+    probes = [network.probe("b")]
+    orders = [0, 1]
+    found = lptv.cosine_harmonics(lptv.Solver(network), 2 * math.pi * frequency, probes, orders)
+    simulated = lptv.transient(network, frequency, probes, orders, 60, 25, folder=tmp_path / "run",
+                               steps=400)
+    plain = lptv.cosine_harmonics(lptv.Solver(build(False)), 2 * math.pi * frequency, probes, orders)
+    for order in orders:
+        model, spice, mean = (db(abs(values[order][0])) for values in (found, simulated, plain))
+        say(f"order {order}: solver {model:.3f} dB, ngspice {spice:.3f} dB, mean capacitor {mean:.3f} dB")
+        assert abs(model - spice) < 0.1
+    assert max(abs(db(abs(found[order][0])) - db(abs(plain[order][0]))) for order in orders) > 0.1

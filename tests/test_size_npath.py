@@ -13,7 +13,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from atalaya import npath
+from atalaya import kit, npath
 from conftest import CASES, DESIGN, ROOT, copy_project, snapshot
 
 DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
@@ -124,6 +124,18 @@ def test_request_past_the_limit_is_refused(gain, bandwidth, says):
 def test_request_at_the_limit_passes(gain, bandwidth):
     npath.Request(300e6, gain, bandwidth).check()
     print(f"\n--gain {gain:g} --bw {bandwidth:g}: accepted")
+
+
+@pytest.mark.parametrize("fclk, accepted", [(200e6, True), (201e6, False), (300.5e6, False),
+                                           (137.5e6 + 0.5e6, True)])
+def test_clock_off_the_sweep_grid_is_refused(fclk, accepted):
+    # expect a clock that is no whole multiple of the sweep's 2 MHz grid to be refused
+    request = npath.Request(fclk, 10, 8e6)
+    if accepted:
+        request.check()
+        return
+    with pytest.raises(npath.NpathError, match="whole multiple of 2 MHz"):
+        request.check()
 
 
 def test_refused_request_writes_nothing(runs):
@@ -305,3 +317,92 @@ def test_switch_just_under_the_overdrive_is_refused():
         else:
             npath.slowest_switch(tables, corners, 1 / 3)
         print(f"  threshold {vth} V: {'refused' if refused else 'kept'}")
+
+
+# Clocks of the limits file
+
+def limits_clock_cases():
+    with open(CASES / "limits_clocks_errors.toml", "rb") as handle:
+        return tomllib.load(handle)["case"]
+
+
+def limits_copy(root, pattern=None, replacement=None):
+    """A root that holds the project's limits file alone, edited once where a pattern is given."""
+    text = (ROOT / "signoff" / f"{DESIGN}.limits.toml").read_text()
+    if pattern is not None:
+        text, count = re.subn(pattern, replacement, text)
+        assert count == 1, f"pattern matched {count} times in the limits file"
+    (root / "signoff").mkdir()
+    (root / "signoff" / f"{DESIGN}.limits.toml").write_text(text)
+    return root
+
+
+def test_project_limits_give_the_gain_clocks():
+    rows = kit.clocked_rows(DESIGN, ROOT)
+    print("\n" + "\n".join(f"  {row.name}: {', '.join(f'{clock:g}' for clock in row.clocks)} Hz"
+                           f"{', stretch' if row.stretch else ''}" for row in rows.values()))
+    assert kit.every_clock(rows) == [100e6, 300e6, 500e6]
+    assert kit.every_clock(dict(reversed(rows.items()))) == [100e6, 300e6, 500e6]
+    assert rows["gain"].clocks == (100e6, 300e6) and not rows["gain"].stretch
+    assert rows["gain_500"].stretch
+    assert npath.binding_clocks(rows, 200e6, "limits") == (100e6, 300e6)
+
+
+@pytest.mark.parametrize("case", limits_clock_cases(), ids=lambda case: case["name"])
+def test_garbled_limits_clock_is_refused(tmp_path, case):
+    root = limits_copy(tmp_path, case["pattern"], case["replacement"])
+    with pytest.raises(kit.KitError) as refused:
+        kit.clocked_rows(DESIGN, root)
+    print(f"\n{case['name']}: {refused.value}")
+    assert case["says"] in str(refused.value)
+
+
+def test_small_positive_clock_passes(tmp_path):
+    root = limits_copy(tmp_path, r"at = \{fclk = 500e6\}", "at = {fclk = 1e-3}")
+    clocks = kit.every_clock(kit.clocked_rows(DESIGN, root))
+    print(f"\nfclk = 1e-3 in gain_500: {clocks}")
+    assert clocks == [1e-3, 100e6, 300e6]
+
+
+def test_missing_limits_file_is_refused(tmp_path):
+    with pytest.raises(kit.KitError, match="no such limits file"):
+        kit.clocked_rows(DESIGN, tmp_path)
+    print("\nno limits file: refused")
+
+
+@pytest.mark.parametrize("rows, says", [
+    ({}, "no binding row named gain"),
+    ({"gain": kit.ClockedRow("gain", (100e6,), True)}, "no binding row named gain"),
+], ids=["no gain row", "gain row stretch"])
+def test_binding_gain_row_is_required(rows, says):
+    with pytest.raises(npath.NpathError, match=says):
+        npath.binding_clocks(rows, 300e6, "limits")
+    print(f"\n{', '.join(rows) or 'no rows'}: refused")
+
+
+def test_binding_row_without_clocks_takes_fclk():
+    rows = {"gain": kit.ClockedRow("gain", (), False)}
+    print("\ngain row without fclk, sized at 200 MHz")
+    assert npath.binding_clocks(rows, 200e6, "limits") == (200e6,)
+
+
+# Gain keys
+
+@pytest.mark.parametrize("clock, key", [(100e6, "gain_100_db"), (300e6, "gain_300_db"),
+                                        (500e6, "gain_500_db"), (200e6, "gain_200_db"),
+                                        (137.5e6, "gain_137.5_db"), (30e6, "gain_30_db")])
+def test_gain_key_names_the_clock_in_megahertz(clock, key):
+    print(f"\n{clock:g} Hz: {npath.gain_key(clock)}")
+    assert npath.gain_key(clock) == key
+    assert npath.gain_clocks({key: 1.0, "gain_db": 1.0, "bw_mhz": 8.0}) == {key: clock}
+
+
+def test_prediction_table_has_a_column_a_clock():
+    row = {name: 1.0 for name in ("t0", "bw_mhz", "att50_db", "hr3_db", "hr5_db", "zout_y",
+                                  "loop_2f", "loop_4f", "loop_ugb_mhz", "loop_pm_deg")}
+    gains = {"gain_300_db": 3.0, "gain_137.5_db": 2.0, "gain_30_db": 1.0}
+    table = npath.prediction_table({"tt": dict(row, **gains, loop_pm_state=0.0)})
+    print(f"\n{table}")
+    header, line = table.splitlines()
+    assert re.search(r"T0\s+G30 \(dB\)\s+G137\.5 \(dB\)\s+G300 \(dB\)\s+BW \(MHz\)", header)
+    assert line.split()[1:5] == ["1.00", "1.00", "2.00", "3.00"]

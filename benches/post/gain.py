@@ -3,16 +3,17 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
-from records import read_predictions, read_table
+from records import VALUE, read_predictions, read_table
 from tones import PARTS, db, parts, phasor, read_cpu, read_window, remaining, span, spread_db
 
 COLUMNS = ("time", "pin", "out")
 
-# prediction key for each clock
-KEYS = ((100e6, "gain_100_db"), (300e6, "gain_300_db"), (500e6, "gain_500_db"))
+# Each gain prediction is keyed by its clock in MHz, as gain_300_db or gain_137.5_db.
+GAIN_KEY = re.compile(r"gain_(.+)_db")
 FCLK_TOLERANCE = 1e-3
 SETTLED_DB = 0.05
 
@@ -25,14 +26,27 @@ class PostError(Exception):
 
 
 def read_predicted(arguments, corner):
-    return read_predictions(arguments, corner, "npath", "gain.py", PostError)
+    return read_predictions(arguments, corner, "npath", "gain.py", PostError, views=True)
 
 
-def prediction_key(fclk):
-    for clock, key in KEYS:
-        if abs(fclk / clock - 1) <= FCLK_TOLERANCE:
-            return key
-    return None
+def predicted_clocks(path, entry, corner):
+    """The clock in Hz of every gain key of the corner's predictions, by key."""
+    clocks = {}
+    for key in entry:
+        found = GAIN_KEY.fullmatch(key)
+        if not found:
+            continue
+        if not VALUE.fullmatch(found[1]) or not 0 < float(found[1]) < math.inf:
+            raise PostError(f"{path}: npath.{corner}.{key} names no clock in MHz")
+        clocks[key] = float(found[1]) * 1e6
+    return clocks
+
+
+def prediction_key(clocks, fclk):
+    """The key whose clock lies nearest fclk within the tolerance, or None."""
+    near = [(abs(fclk / clock - 1), key) for key, clock in clocks.items()
+            if abs(fclk / clock - 1) <= FCLK_TOLERANCE]
+    return min(near)[1] if near else None
 
 
 def predicted_gain(path, entry, corner, key):
@@ -102,7 +116,8 @@ def main():
         gain_db = db(abs(gain))
 
         # look up the prediction for this clock
-        key = prediction_key(fclk)
+        clocks = predicted_clocks(path, entry, corner)
+        key = prediction_key(clocks, fclk)
         predicted = predicted_gain(path, entry, corner, key) if key else None
     except PostError as error:
         print(f"gain post: error: {error}", file=sys.stderr)
@@ -116,19 +131,25 @@ def main():
     print(f"cpu_s = {cpu:#.4g}")
 
     # void both figures on a run still settling
-    if error_db > SETTLED_DB:
+    settled = error_db <= SETTLED_DB
+    if settled:
+        print(f"gain_db = {gain_db:#.6g}")
+    else:
         print(f"gain post: gain_db and gain_error_db void: the settling left in the window may "
               f"move the gain by {error_db:.4f} dB, more than {SETTLED_DB:g} dB, so the run has "
               f"not settled", file=sys.stderr)
+
+    # fail a clock without a prediction
+    if predicted is None:
+        held = ", ".join(f"{clock / 1e6:g}" for clock in sorted(clocks.values()))
+        print(f"gain post: error: {path} holds no gain prediction of corner {corner} at fclk "
+              f"{fclk / 1e6:g} MHz" + (f", only at {held} MHz" if held else " or any other clock"),
+              file=sys.stderr)
+        return 1
+    if not settled:
         return 0
 
-    # print the figures
-    print(f"gain_db = {gain_db:#.6g}")
-    if predicted is None:
-        clocks = ", ".join(f"{clock / 1e6:g}" for clock, _ in KEYS)
-        print(f"gain post: gain_error_db skipped: {path} predicts the gain only at {clocks} MHz, "
-              f"not at fclk {fclk / 1e6:g} MHz", file=sys.stderr)
-        return 0
+    # print the error
     print(f"gain post: {path} predicts {predicted:g} dB ({key})", file=sys.stderr)
     print(f"gain_error_db = {abs(predicted - gain_db):#.6g}")
     return 0

@@ -96,14 +96,23 @@ def reject_constant(word):
     raise ValueError(f"{word} is not a number")
 
 
-def read_predictions(arguments, corner, block, script, error):
-    """The predictions of one corner from the block of predictions.json given as argument."""
+# The flag that takes a block's schematic view, for a cell that is drawn as a schematic only
+SCHEMATIC_FLAG = "--schematic"
+
+
+def read_predictions(arguments, corner, block, script, error, views=False):
+    """The predictions of one corner from the block of predictions.json given as argument.
+    Where views are allowed, a --schematic after the file takes the block's schematic view."""
     import json
     from pathlib import Path
 
-    # find the predictions file and corner
+    # find the predictions file, the view and the corner
+    usage = f"usage: {script} PREDICTIONS_JSON" + (f" [{SCHEMATIC_FLAG}]" if views else "")
+    if views and len(arguments) == 2 and arguments[1] == SCHEMATIC_FLAG:
+        block = f"{block}_schematic"
+        arguments = arguments[:1]
     if len(arguments) != 1:
-        raise error(f"usage: {script} PREDICTIONS_JSON")
+        raise error(usage)
     if not corner:
         raise error("SIGNOFF_CORNER is not set")
     path = Path(arguments[0])

@@ -157,7 +157,7 @@ def edge(levels):
 
 
 def predicted_bandwidth(arguments, corner):
-    path, entry = read_predictions(arguments, corner, "npath", "sweep.py", PostError)
+    path, entry = read_predictions(arguments, corner, "npath", "sweep.py", PostError, views=True)
     value = entry.get("bw_mhz")
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
             or value <= 0:

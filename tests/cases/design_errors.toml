@@ -109,3 +109,9 @@ replacement = 'ref = { w = 0.84, l = 1.0, nf = 2 }'
 name = "sense_at_minimum"
 pattern = '(?m)^w = .*$'
 replacement = 'w = 0.35'
+
+[[case]]
+name = "fclk_off_the_sweep_grid"
+pattern = '(?m)^fclk = 300000000$'
+replacement = 'fclk = 301000000'
+says = "the sweep testbench can't be made: fclk 3.01e+08 Hz is no whole multiple of the sweep's 2 MHz grid"
