@@ -20,7 +20,10 @@ Their rules are not yet part of the plan. DR-20 is an architecture change of
 the OTA that was made after both reviews, and DR-21 to DR-25 come from the
 review of that change. DR-29 to DR-33 come from the review of the plan after
 the first filter on the schematic, DR-34 from the second simulations of the
-harmonics bench, and DR-35 from its first mismatch samples.
+harmonics bench, and DR-35 from its first mismatch samples. DR-36 and DR-37
+were found while building the loop testbench, and DR-44 by the substitution
+study (DR-38 to DR-43 belong to the plan's review of the short form of the
+testbenches).
 
 Findings
 --------
@@ -410,8 +413,12 @@ Findings
        0.44 dB of gain margin is left.
      - Midpoint MIMs counted in the area, up-conversion pairs gathered at
        the output pins, output and phase wiring carried into the model.
-     - Not yet covered: the model and layout steps of the order of work
-       (pending rows ``atalaya:cell_path`` and ``atalaya:cell_npath300``).
+     - The model carries 400 µm of output net and 600 µm of phase line in
+       its layout view, from the kit's capacitance per µm of metal 3, and
+       the sizing holds the rows with them (``doc/npath.md``, "Switch
+       edges" and "Views"). The layouts must meet those lengths and replace
+       them by extraction (pending rows ``atalaya:cell_path`` and
+       ``atalaya:cell_npath300``).
    * - DR-34
      - medium
      - On the schematic the transfer of a 3·fclk or 5·fclk tone to fclk
@@ -466,6 +473,23 @@ Findings
        the OTA loop's crossing 8% to 11% under the schematic's. The extracted
        filter will carry them, as the extracted OTA does.
      - Not yet covered: pending row ``atalaya:schematic_junctions``.
+   * - DR-44
+     - serious
+     - Found by the substitution study on commit 87e84f8: the model gave
+       the gain 0.72 dB high at 300 MHz and 1.94 dB high at 500 MHz at tt,
+       and replacing only the up-conversion pairs by ideal switches brought
+       the schematic within 0.06 dB of it (``python3 -m atalaya.study
+       substitution``). The drivers' edges of 250 ps to 370 ps, in windows of
+       417 ps and 250 ps, decide how long a pair conducts, and the pair's
+       middle node floats between its two windows.
+     - The model draws every switch as the drawn device under its driver's
+       edges, from the tables, with each pair's channels at its outer
+       terminals, and the sizing chooses the pairs and drivers with it
+       (``doc/npath.md``, "Switch edges" and "The up-conversion pair").
+     - ``python3 -m atalaya.pair_study`` (within 0.13 dB of the transistor
+       pairs at tt), the gain testbench on the schematic at every corner
+       (within 0.32 dB at 100 MHz and 300 MHz, 0.55 dB at 500 MHz), and
+       ``tests/test_edges.py``.
 
 DR-26 to DR-28 come from a review of the bias cell and the enable kicks by a
 reviewer who had no part in them and had the requirements, the plan, the

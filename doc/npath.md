@@ -17,13 +17,14 @@ and the real gain is lower by the finite loop gain and by the load that each T/8
 | R1 + Ron, weight-1 branch | about 10 kΩ, for T0 of about 11 | 10 kΩ |
 | down-conversion switch | Ron at most 10% of the branch at the slowest corner, with vddd at 1.425 V and the source at VCM; overdrive at least 0.25 V there | 10 µm in 2 fingers, L = 0.35 µm |
 | side-branch switch | the weight-1 switch over √2, so that switch and resistor scale together | 7.07 µm in 2 fingers |
-| up-conversion pair | the width, from 2.5 µm to 20 µm, with the most gain at tt in the model, whose pins carry the junctions and gate capacitance of eight devices | 5 µm in 2 fingers, each device of the pair |
+| up-conversion pair and clock driver | the driver chain first, then the pair's width from 2.5 µm to 20 µm with that chain, each for the most gain at fclk at the slowest corner in the model with the floorplan's wiring, a larger choice taken only for 0.05 dB more; the chains are 2, 4 or 6 inverters from 1 µm NMOS and 2 µm PMOS, tapered evenly or with the last stage driving 1 or 2 times its own gate capacitance | 7.5 µm in 3 fingers, each device of the pair; 4 inverters, the last driving its own gate capacitance |
 | weight resistors | identical res_high_po units, 12 in each side of the weight-1 branch and 17 in a side of a weight-1/√2 branch (0.17% from √2), with the typical Ron subtracted | 1.41 µm × 2.29 µm units |
 | second pole | a MIM at each weight resistor's midpoint, the highest of 20, 17, 15, 13 and 11 MHz that gives 30 dB at 50 MHz from fclk at every corner with the bandwidth inside 4 to 12 MHz | 11 MHz |
-| RF, CF | stepped until the model gives the requested gain and bandwidth at tt | 8 segments of 0.35 µm × 3.02 µm, and a 23.2 µm MIM |
-| clock driver | an even number of inverters from 1 µm NMOS and 2 µm PMOS, tapered by about four into the gates of two weight-1 switches, four side switches and four up-conversion devices a phase | 2 stages tapered by 5.44 into 196 fF |
+| RF, CF | stepped until the model gives the requested gain and bandwidth at tt | 8 segments of 0.35 µm × 4.1 µm, and a 21.3 µm MIM |
+| clock driver load | the gates of two weight-1 switches, four side switches and four up-conversion devices a phase, and the phase line | 276 fF, stages of 1, 3.47, 12.0 and 41.6 µm NMOS (taper 3.47) |
+| floorplan wiring | the metal 3 (0.3 µm) that each output net and each phase line may take, at 85.7 aF/µm from Magic's extraction rules of the kit; the layout must meet these lengths | 400 µm (34.3 fF) an output net, 600 µm (51.4 fF) a phase line |
 
-The plan asked the up-conversion pair to settle each output pin to 1% within its T/8 window at VCM + 0.15 V. A pair wide enough for that loads the pins with the gates of eight devices, and the first transistor-level filter, with pairs of 60 µm sized by that rule, gave 3.5 dB at tt against 10 dB predicted, because the model then counted only the junctions. With ideal switches in place of the transistors the same filter gave 9.9 dB. The model now counts the devices' gate capacitance on every switch terminal, at the mean of its on and off values, and the pair is sized for gain. The 5 µm pairs settle a pin with a time constant of up to 343 ps, against 90 ps for 1% in T/8, which is listed in `signoff/pending`.
+The plan asked the up-conversion pair to settle each output pin to 1% within its T/8 window at VCM + 0.15 V. A pair wide enough for that loads the pins with the gates of eight devices, and the first transistor-level filter, with pairs of 60 µm sized by that rule, gave 3.5 dB at tt against 10 dB predicted. The pair is therefore sized for gain, together with the driver whose edges open and close its window (see "Switch edges" below). The 7.5 µm pairs settle a pin with a time constant of up to 285 ps at VCM + 0.15 V, against 90 ps for 1% in T/8, which is listed in `signoff/pending`. The drivers of four inverters draw their current from vddd, which the supply row leaves out.
 
 The second pole sits after the commutating switches, where the signal is at baseband, so the loop does not suppress it and it also filters the ripple at 2·fclk and 4·fclk that a 3·fclk tone leaves (design review DR-4 and DR-19). The side branches scale the midpoint capacitor by 1/√2, so every branch has the same pole.
 
@@ -31,23 +32,50 @@ The command refuses a bandwidth outside the specification's 4 to 12 MHz and a ga
 
 ## Periodic model
 
-`atalaya/lptv.py` solves a linear network whose switches change state at the eight equal steps of a clock period. In each step the network is a fixed linear system, so the tool takes its exact transition over the step with a matrix exponential. The periodic steady state for a tone e^(jωt) then follows from one linear solve over the period, and the amplitude of every output harmonic at ω + n·ω_clock comes from integrals over each step in closed form, without sampling. A waveform with steps therefore gives its small harmonics exactly.
+`atalaya/lptv.py` solves a linear network whose switches change state at the starts of its intervals, which by default are the eight equal steps of a clock period. In each interval the network is a fixed linear system, so the tool takes its exact transition over the interval with a matrix exponential. A switch can hold its own conductance in each interval, and a capacitor its own value, in which case its charge rather than its voltage carries over into the next interval. The periodic steady state for a tone e^(jωt) then follows from one linear solve over the period, and the amplitude of every output harmonic at ω + n·ω_clock comes from integrals over each step in closed form, without sampling. A waveform with steps therefore gives its small harmonics exactly.
 
 `atalaya/npath.py` builds the filter in that form: the 100 Ω differential source through 10 pF a pin, the pin junctions of the 24 down-conversion switches a pin, the twelve branches with their switch resistance, resistor halves and midpoint capacitors, RF‖CF, each OTA as a transconductor with its output resistance, output capacitance, input capacitance and one further pole, the up-conversion pairs, and 50 fF with the pairs' junctions on each output pin. The OTA macromodel is fitted at each corner to the OTA's own half circuit (the model of `doc/ota.md`, with its capacitance matrix and the drawn OTA's wiring). The half circuit is solved bare and with a probe load, which gives its Norton transconductance and output admittance. gm and the output resistance are their values at 1 kHz, the further pole gives the transconductance's phase at the clock frequency, and the output capacitance is the admittance's capacitance there, where the path's loop crosses over. Each gain is predicted with the macromodel fitted at its own clock. Until commit 891e9a0 the macromodel took the pair's gm, the DC gain, the output capacitance without the cascode couplings and a pole from the predicted phase margin, which put its UGB at 1 pF 10% to 16% above the half circuit's and left out about 150 fF of output capacitance. The gain is the differential output over the differential pin voltage at the tone's own frequency, as the gain testbench will take it (DR-3).
 
+### Switch edges
+
+Once the design holds its drivers and its floorplan, every switch is the drawn device rather than an ideal switch (`atalaya/edges.py`).
+
+1. The driver's edges come from the tables. Each inverter's output is integrated from the NMOS and PMOS drain currents at their gate and drain voltages, into the next stage's gate capacitance, its own drain junctions and its gate-drain overlap, which couples its input to its output. The last stage drives the gates of its phase (two weight-1 switches, four side switches and four up-conversion devices) at the capacitance each gate has at its voltage, so that a gate adds its channel only once the switch turns on, and the phase line's wiring. The input is the testbenches' ideal phase, which turns in T/200. The delay of the drivers is therefore in the model, and so is the uneven duty that a slower rising edge gives.
+2. The period is cut into intervals. Around each of the eight moments where the phases turn, the span in which any switch's conductance is between 2% and 98% of its swing is cut into four equal intervals, and the rest of each eighth is one interval, 41 intervals in all.
+3. In each interval a switch holds its mean channel conductance at zero drain-source voltage with its source at VCM, and each terminal its junction, its gate overlap and its half of the channel's capacitance, with the charge kept from one interval to the next. The channel's charge then leaves each terminal as the gate falls, as it does in the device.
+4. An up-conversion pair is two devices about a middle node. Each device's whole channel is drawn at its outer terminal (the OTA output for the first, the output pin for the second), and the middle node keeps only the two devices' capacitance when off. The gate edges take 200 ps to 300 ps, against a few picoseconds for a device's own time constant, so a channel fills from and empties into whichever side a conducting path holds. The middle node floats between the two windows of a pair, and the charge that it carries from one window to the next then stays as small as in the transistor pair (see "The up-conversion pair" below).
+
+Four intervals an edge give the gain within 0.1 dB of 24 at tt at 300 MHz and 500 MHz, and the model with them stays at the size command's former speed. `tests/test_edges.py` holds the driver's crossings at 10%, 50% and 90% of vdd within 15% of an ngspice run of the emitted driver into the same gates at tt, and the whole network with its staircases and its charge-keeping capacitors within 0.1 dB of an ngspice transient of the same network (`lptv.deck`, in which each such capacitor keeps its charge on an auxiliary node).
+
+### Views
+
+The model knows two views of the filter. The layout view, which the sizing holds to the rows, carries the devices' junctions, the OTA's drawn wiring (`designs/npath300/ota_wiring.toml`) and the floorplan's wiring, as the extracted filter will. The schematic view leaves them out, as the emitted schematics do (their devices carry no junction areas, DR-37). `predictions.json` holds the layout view under `npath` and the gains and band of the schematic view under `npath_schematic`. The filter is drawn as a schematic only, so the `gain` and `sweep` testbenches compare with the schematic view (their post scripts take `--schematic` in `signoff/npath300.toml`), and they must move to the layout view with the filter's layout.
+
 ## Predictions
 
-Made by `atalaya size npath --fclk 300e6 --gain 10 --bw 8e6` on commit ce68c07.
+Made by `atalaya size npath --fclk 300e6 --gain 10 --bw 8e6` on commit b9e2bd5, in the layout view, which counts 400 µm of output net and 600 µm of phase line.
 
 | corner | T0 | gain at 100 MHz (dB) | at 300 MHz | at 500 MHz | bandwidth (MHz) | attenuation at 50 MHz (dB) | HR3 (dB) | HR5 (dB) | \|Zout·Y\| | loop gain at 2·fclk | at 4·fclk |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 11.47 | 10.72 | 10.00 | 9.10 | 7.96 | 34.93 | 71.84 | 83.21 | 0.13 | 0.39 | 0.13 |
-| ss_hot | 12.18 | 10.47 | 9.52 | 8.25 | 6.25 | 39.04 | 72.44 | 84.57 | 0.14 | 0.31 | 0.10 |
-| ff_cold | 11.25 | 11.01 | 10.46 | 9.88 | 10.44 | 30.33 | 71.73 | 81.73 | 0.11 | 0.54 | 0.19 |
-| sf | 11.23 | 10.75 | 10.10 | 9.31 | 7.96 | 34.90 | 71.94 | 83.11 | 0.13 | 0.39 | 0.13 |
-| fs | 11.41 | 10.64 | 9.82 | 8.77 | 7.95 | 34.98 | 71.52 | 83.22 | 0.13 | 0.37 | 0.12 |
+| tt | 11.47 | 12.18 | 10.00 | 7.69 | 7.93 | 34.96 | 76.40 | 87.78 | 0.26 | 0.38 | 0.12 |
+| ss_hot | 12.18 | 11.75 | 8.92 | 5.78 | 6.22 | 39.04 | 75.28 | 84.51 | 0.28 | 0.30 | 0.09 |
+| ff_cold | 11.25 | 12.62 | 10.90 | 9.42 | 10.39 | 30.44 | 75.72 | 86.14 | 0.22 | 0.52 | 0.18 |
+| sf | 11.23 | 12.25 | 10.25 | 8.25 | 7.96 | 34.89 | 75.83 | 87.67 | 0.26 | 0.38 | 0.12 |
+| fs | 11.41 | 12.04 | 9.60 | 6.95 | 7.91 | 35.04 | 74.86 | 83.40 | 0.27 | 0.36 | 0.12 |
 
-Every binding row of the specification holds in the prediction, and so do the stretch rows on the gain at 500 MHz and the attenuation at 50 MHz. HR3 and HR5 are those of a filter without mismatch or skew, so they show only how well the weights and the windows work. The output loading |Zout·Y| stays within the plan's 0.15. Beside the predictions of commit 06a936e, the gains moved by 0.06 dB at most, and the loop gain at 2·fclk and 4·fclk fell by a third or more (0.60 to 0.39 and 0.23 to 0.13 at tt), because the fitted macromodel has 473 fF of output capacitance at tt where the former one had 334 fF. HR3 fell by 1.0 dB to 3.0 dB with it.
+The schematic view of the same design, which its testbenches compare with while the filter is drawn as a schematic only:
+
+| corner | gain at 100 MHz (dB) | at 300 MHz | at 500 MHz | bandwidth (MHz) | attenuation at 50 MHz (dB) |
+|---|---|---|---|---|---|
+| tt | 12.53 | 11.10 | 9.59 | 7.84 | 35.01 |
+| ss_hot | 12.22 | 10.45 | 8.43 | 6.14 | 39.14 |
+| ff_cold | 12.85 | 11.64 | 10.52 | 10.32 | 30.33 |
+| sf | 12.53 | 11.13 | 9.71 | 7.87 | 34.91 |
+| fs | 12.46 | 10.96 | 9.28 | 7.81 | 35.08 |
+
+Every binding row of the specification holds in the layout view, the least gain 8.92 dB at ss_hot and 300 MHz. The stretch row on the gain at 500 MHz is met in the schematic view at every corner but not in the layout view, where the wiring and junctions leave 5.78 dB at ss_hot. HR3 and HR5 are those of a filter without mismatch or skew, so they show only how well the weights and the windows work. |Zout·Y| is 0.22 to 0.28, over the plan's 0.15, because the 34 fF of output net is now counted. Against the predictions of commit ce68c07, the model with the drivers' edges and the wiring asked for RF segments of 4.1 µm where 3.01 µm served before, which lifts the gain at 100 MHz by about 1.4 dB.
+
+The predictions hold the gain at the design's own fclk and at every clock of a row of the gain testbench in the locked limits, each under `gain_<MHz>_db` with the clock written as Python's `f"{fclk / 1e6:g}"` (`gain_300_db`, `gain_137.5_db`), each with the macromodel fitted at that clock. The gain post script takes the key of the clock that its run logged, and it prints `gain_db` and then fails, naming the clock and the clocks that the file holds, where the file has no gain for that clock. In a copy of the project on the working tree of commit b9e2bd5, `atalaya size npath --fclk 200e6 --gain 10 --bw 8e6` was refused, because the row `gain` also runs at 300 MHz, where that design would give 7.77 dB at ss_hot. `--gain 12` was sized and emitted, and `signoff sim signoff/npath300.toml gain --corner tt --schematic --samples 0 --at fclk=200e6` gave 12.72 dB, within 0.001 dB of its prediction. The same run at 250 MHz failed with the post script's message, naming 250 MHz and the clocks 100, 200, 300 and 500 MHz that the file holds. `atalaya size npath` refuses a clock that is no whole multiple of 2 MHz, the grid of the sweep testbench's tones, and the supply testbench takes the whole fraction of fclk nearest 3 MHz as its ripple offset.
 
 ## Comparisons
 
@@ -63,6 +91,92 @@ Every binding row of the specification holds in the prediction, and so do the st
 | HR3 with one side branch at weight 1/2 | 33.97 dB | 33.98 dB |
 
 The test requires 0.1 dB against G∞, 0.2 dB in gain and at the band edges, 2 dB in HR3, and that one weight at 1/2 moves HR3 by more than 10 dB in both. Exchanging the phases of the two side branches gives the mirror image of the filter, which leaves HR3 where it was by symmetry (within 0.1 dB), so the test holds that exchange by the phase of the gain at fclk instead, which it turns by about 9° when the two side weights differ. `tests/test_size_npath.py` holds the half-circuit loop gain to the worked case of design review DR-1.
+
+## Substitution study
+
+Until commit 87e84f8 the periodic model took every switch as ideal in its eighths of the period, and it predicted more gain at high clock frequencies than the schematic gave, 0.72 dB more at 300 MHz and 1.94 dB more at 500 MHz at tt. The substitution study finds which part of the filter causes the difference. It runs the gain testbench on the schematic netlist with one group of cells at a time replaced by what the model assumes for it, and it compares each gain with the model's.
+
+    python3 -m atalaya.study substitution
+
+The command runs at tt at 300 MHz and 500 MHz by default. You can choose other corners with `--corners`, other clocks with `--clocks` and a subset of the cases with `--cases` (numbers or names). Each run has its own folder under `build/substitution/`, and at most three runs go at once, each on one thread. The gain, its settling bound and the CPU seconds are taken by the gain post script's own functions, so a case is measured exactly as the testbench is. A case whose run fails, does not settle within 0.05 dB or leaves a file missing is printed as failed with its reason, and the command then exits with status 1.
+
+| case | what replaces the schematic's cells |
+|---|---|
+| 1 | nothing, the schematic as it is |
+| 2 | each driver is a unity buffer, and the phase sources carry the driver's own 10–90% edges (as linear ramps) and its two 50% delays, measured on case 1 at the same clock |
+| 3 | as case 2 with 1 ps edges |
+| 4 | the four NMOS switches of `branch` and `branch_side` are ideal switches (`ron` and `ron_side` of the model), closed above vdd/2 on the same gate lines |
+| 5 | the eight NMOS of `path` are ideal switches of `ron_up`/2 each |
+| 6 | the OTA is the model's macromodel at the clock, its output common mode held at VCM through rout |
+| 7 | cases 3 to 6 together |
+| 8 | as case 3 with one delay for both edges, the mean of the two, so that every phase is high for exactly half the period |
+| 9 | cases 8 and 4 to 6 together |
+
+Every ideal switch carries the model's terminal capacitance on the terminal that the model loads (the pins, the path outputs and the output pins) and the mean of its device's on and off gate capacitance on its gate line, so that a real driver keeps about its load. Before cases 6 and 7 run, a short AC run at 1 kHz drives the transistor OTA and the macromodel side by side. Both lift `outp` with `inp`, the OTA by 330.5 and the macromodel by 328.0 V/V on `outp` over the differential input, which is gm·rout/2 of the macromodel.
+
+### Results
+
+The table was made on the design of commit 87e84f8 (5 µm pairs, drivers of two inverters). The model column is that commit's model, with every switch ideal, because the design file held no floorplan then. A later run shows the figure of whatever model and design the tree then holds.
+
+| case | fclk (MHz) | simulated gain (dB) | settling bound (dB) | model gain (dB) | model minus simulation (dB) | CPU (s) |
+|---|---|---|---|---|---|---|
+| 1 | 300 | 9.278 | 0.0018 | 9.998 | +0.720 | 61 |
+| 1 | 500 | 7.164 | 0.0007 | 9.104 | +1.940 | 93 |
+| 2 | 300 | 9.335 | 0.0016 | 9.998 | +0.663 | 53 |
+| 2 | 500 | 7.493 | 0.0020 | 9.104 | +1.611 | 88 |
+| 3 | 300 | 9.002 | 0.0016 | 9.998 | +0.996 | 101 |
+| 3 | 500 | 7.462 | 0.0004 | 9.104 | +1.642 | 147 |
+| 4 | 300 | 9.176 | 0.0015 | 9.998 | +0.822 | 65 |
+| 4 | 500 | 6.342 | 0.0074 | 9.104 | +2.762 | 91 |
+| 5 | 300 | 9.935 | 0.0017 | 9.998 | +0.063 | 63 |
+| 5 | 500 | 9.155 | 0.0019 | 9.104 | −0.051 | 100 |
+| 6 | 300 | 9.311 | 0.0016 | 9.998 | +0.687 | 23 |
+| 6 | 500 | 7.129 | 0.0007 | 9.104 | +1.975 | 45 |
+| 7 | 300 | 9.815 | 0.0016 | 9.998 | +0.183 | 15 |
+| 7 | 500 | 8.886 | 0.0021 | 9.104 | +0.218 | 26 |
+| 8 | 300 | 8.900 | 0.0015 | 9.998 | +1.098 | 65 |
+| 8 | 500 | 7.234 | 0.0008 | 9.104 | +1.870 | 88 |
+| 9 | 300 | 10.003 | 0.0019 | 9.998 | −0.005 | 11 |
+| 9 | 500 | 9.110 | 0.0014 | 9.104 | −0.006 | 12 |
+
+The drivers of the schematic (case 1) are slow and uneven. The phase line of ph0 rises in 257 ps (10–90%) at 300 MHz and falls in 166 ps, and it rises 258 ps and falls 374 ps after its phase. At 500 MHz the figures are 251 ps, 163 ps, 256 ps and 372 ps. Every phase line is therefore high for half the period plus 115 ps at its 50% level, a duty of 53.5% at 300 MHz and 55.8% at 500 MHz.
+
+The up-conversion pairs cause the model's error. Case 5, which replaces them alone, leaves 0.06 dB at 300 MHz and −0.05 dB at 500 MHz of the 0.72 dB and 1.94 dB that the baseline shows, and no other group closes more than 0.33 dB. Case 9, with every group replaced and one delay for both edges, lands within 0.006 dB of the model at both clocks, so the rest of the model's network agrees with the schematic.
+
+The pairs' loss is not their resistance. In an operating point run outside the study, one device of the pair gave 745 Ω at vgs = 1.0 V and vsb = 0.5 V, against 716 Ω in the model's tables, and a model with that resistance gives 0.03 dB and 0.06 dB less. Nor is it the drivers' edge time as such. Sharp edges with the transistor switches (cases 3 and 8) lower the gain by up to 0.38 dB at 300 MHz and raise it by at most 0.30 dB at 500 MHz, which leaves 1.0 dB to 1.9 dB of the error, so faster drivers alone will not close the gap. What the model lacks is how the transistor pair conducts while its gates move, and the study does not separate the slow top of the gate waveform from the channel charge at turn-off. Note that the linear ramps of case 2 reproduce the baseline within 0.06 dB at 300 MHz but only within 0.33 dB at 500 MHz, because the real phase line takes about 300 ps more after its 90% point to come within 10 mV of vddd, and the pair's conduction depends on that top.
+
+The drivers' uneven delays cost the ideal switches gain, because they turn at vdd/2, where the phase lines of a branch's straight and crossed switches, and of adjacent up-conversion windows, overlap by 115 ps. Case 7 against case 9 puts that cost at 0.18 dB at 300 MHz and 0.22 dB at 500 MHz. Case 4 loses 0.10 dB and 0.82 dB against the baseline. Its ideal switches see the same overlap, and its drivers also moved (a rising delay of 292 ps and a fall of 198 ps at 300 MHz), because a fixed gate capacitance is not the load of a real gate. These two causes were not separated.
+
+The study took 7.2 minutes on this 8-core machine beside other work, and its runs 1147 s of ngspice analysis time in all.
+
+### Not run
+
+Only tt was run, at 300 MHz and 500 MHz, on the design of commit 87e84f8. The study was not run at 100 MHz, at the other corners, on an extracted netlist or on the resized design. Case 4 with its drivers held to the baseline's timing was not run. The mechanism inside the pair is taken up below.
+
+## The up-conversion pair
+
+`python3 -m atalaya.pair_study` runs the drawn drivers and up-conversion pairs alone at tt on the emitted driver netlist. Every OTA output is a source at VCM, path 0's two outputs 10 mV either side of it, each phase line also carries the gates of its down-conversion and side switches, and each output pin 50 fF. The output at fclk over the differential input is taken by the exact Fourier integral over 20 periods after 40. The same circuit is then solved in the periodic model's schematic view, with the pair drawn three ways:
+
+| variant | the pair in the model |
+|---|---|
+| outer | each channel whole at its outer terminal, the middle node with the devices' capacitance when off (the model) |
+| halves | each channel in halves at both of its terminals, as for a down-conversion switch |
+| lumped | both devices as one conductance in series, with no middle node |
+
+The table gives the study on the resized design of this issue (7.5 µm pairs, drivers of four inverters), in dB of the output at fclk over the differential input, with the phases of the model against those of the transistor pairs.
+
+| fclk (MHz) | transistor pairs (dB) | phase (deg) | outer (dB) | outer minus transistor (dB) | phase (deg) | halves (dB) | halves minus transistor (dB) | phase (deg) | lumped (dB) | lumped minus transistor (dB) | phase (deg) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 100 | -6.22 | -47.3 | -6.35 | -0.13 | +3.5 | -6.43 | -0.22 | +3.7 | -6.27 | -0.05 | +4.6 |
+| 300 | -6.68 | -93.7 | -6.76 | -0.09 | +9.9 | -7.08 | -0.40 | +10.7 | -6.41 | +0.27 | +13.6 |
+| 500 | -7.42 | -139.3 | -7.46 | -0.04 | +14.3 | -8.02 | -0.60 | +16.0 | -6.70 | +0.72 | +20.7 |
+outer: each channel whole at its outer terminal, the middle node with the devices' capacitance when off (the model)
+halves: each channel in halves at both of its terminals, as for a down-conversion switch
+lumped: both devices as one conductance in series, with no middle node
+
+The model's pair stays within 0.13 dB of the transistor pairs at the three clocks. Its phase leads by 3.5° to 14°, about 80 ps to 100 ps, which is the model's drivers being about 10% faster than the emitted ones (`tests/test_edges.py`).
+
+The same comparison was first made on the design of commit 87e84f8 (5 µm pairs, drivers of two inverters), with scripts outside the tree that are not kept. There the halves variant agreed with the transistor pairs within 0.01 dB at 300 MHz when 1 ps edges replaced the drivers, so the devices' capacitance was right, but with the drivers' own edges it read the output 0.8 dB low at 300 MHz and 2.0 dB low at 500 MHz. The transistor pair's middle node fell to about −0.12 V while both devices were off, pulled down by the gate edges and the channel's charge, and it kept only about half of the OTA output's signal there (±4.6 mV to ±5.1 mV on the middle nodes from ±10 mV on path 0). A model that followed the middle node's own large-signal voltage through the period, and took each device's conductance and capacitance along it, was still 0.6 dB to 0.8 dB low at 300 MHz and took several seconds a corner, so it was dropped. Drawing each channel at the side that conducts had the least error of the variants, and it erred low, on the side where a sizing keeps its promise.
 
 ## The filter on the schematic
 
@@ -264,9 +378,90 @@ The current injection was compared at tt with a double injection at broken wires
 
 The study asks for 2% and 1°. `tests/test_loop_post.py` holds the post script to two-pole loops of known crossing and margin (within 0.1°), and `tests/test_loop_study.py` holds the double-injection formula to the return ratio of a one-transistor loop.
 
+## Warm start
+
+`atalaya emit` writes a starting state for the gain testbench at every locked corner and at each of its clocks (100, 300 and 500 MHz), one file a corner and clock under `designs/npath300/benches/warm/` (for example `tt_300mhz.ic`). Each file holds one `.ic` line for each of 42 nodes:
+
+| nodes | where |
+|---|---|
+| `inp`, `inn` | the pins |
+| `vgp`, `vgn` | the virtual grounds of each path `xdut.xpath<k>` |
+| `op`, `on` | the OTA outputs of each path |
+| `mp`, `mn` of `xba`, `xbb`, `xbc` | the midpoints of the branches on phases k − 1, k and k + 1 |
+
+The values are the node voltages at t = 0 in the periodic model's steady state, in its schematic view, for the testbench's own tone (5 mV sin(2π·fclk·t) on each source, 10 mV differential), on the design's VCM scaled with the corner's supply, and are rounded to 0.1 µV so that every emission gives the same file. The model is built only through `npath.corner_values`, `npath.macromodel` and `npath.Model`, so the files follow any change of the model at the next `make emit`, and CI holds them to the committed ones as it does every emitted file. Before the files are written, `atalaya/warm.py` checks the drawn cells against the model: the phases of each path and branch, the sense of the OTA and of RF, and the place of each midpoint (after 8 of the 17 units of a side branch, counted from its switches). Emission in a copy of the project without the gm/ID tables leaves the files as they are and says so.
+
+To start a run from a file, you replace the testbench's own `.ic v(inp)=... v(inn)=...` line with the file's lines, so that every node is given exactly one value. The other nodes of the filter (the OTA's inner nodes, the branch ends at the switches, the output pins and the source side of the coupling capacitors) take the operating point that ngspice solves with the 42 nodes held. Note that ngspice 45 ignores an `.ic` on a node that does not exist and only prints a warning. The study below therefore reads every node back at t = 0, once in a run that sets each node 0.2 mV apart from the next and again in every warm-started run, and it fails on a miss of more than 1 µV or on the warning.
+
+The DC level is the design's VCM, which is an approximation. The CMFB holds the OTA outputs at the bias cell's `vcm`, and no other node of the filter carries DC current, so every node settles at the outputs' level. An operating point of the testbench with no node forced gives these levels, against 0.5 V:
+
+| corner | bias cell `vcm` (mV) | OTA outputs and pins (mV) |
+|---|---|---|
+| tt | −4.41 | −4.54 |
+| ss_hot | −4.73 | −7.34 |
+
+The error is common mode only, so on the symmetric schematic it should not reach the differential gain, which was not measured on its own.
+
+### Comparison with the full settle
+
+`python3 -m atalaya.warm --corners tt,ss_hot --settle 50,100,150` runs the gain testbench at 300 MHz on the schematic at tt and ss_hot, from cold and from the model's state. Each deck is the emitted `gain.sp` with only its settling time changed and the `.ic` lines added, behind the corner's model lines and an `.include` of `build/netlist/npath300.spice`. Two runs go at a time, each on one thread in its own folder under `build/warm/`. The gain and the settling bound are taken by the code of `benches/post/gain.py`, and a run is settled when its bound is at most 0.05 dB. The table was made on the design and model of commit b9e2bd5, on the working tree that became that commit, whose model holds the drivers' delay. The first cold runs at tt shared the machine with forty other ngspice runs, so their CPU (266 s, 125 s and 121 s) is far over what they take alone, and the CPU column compares only roughly.
+
+| corner | start | settling (ns) | gain (dB) | against the full settle (dB) | settling bound (dB) | settled | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | cold | 300 | 10.9891 | +0.0000 | 0.0025 | yes | 266.5 |
+| tt | cold | 50 | 8.4140 | -2.5750 | 4.1137 | no | 125.4 |
+| tt | cold | 100 | 10.4007 | -0.5883 | 0.6516 | no | 120.8 |
+| tt | cold | 150 | 10.8481 | -0.1409 | 0.1502 | no | 36.8 |
+| tt | model, tt | 50 | 10.9204 | -0.0687 | 0.1397 | no | 17.8 |
+| tt | model, tt | 100 | 10.9709 | -0.0182 | 0.0335 | yes | 26.3 |
+| tt | model, tt | 150 | 10.9856 | -0.0035 | 0.0077 | yes | 35.9 |
+| tt | model, ss_hot | 50 | 10.9872 | -0.0018 | 0.2454 | no | 17.6 |
+| ss_hot | cold | 300 | 10.2340 | +0.0000 | 0.0153 | yes | 58.0 |
+| ss_hot | cold | 50 | 6.2135 | -4.0205 | 9.7925 | no | 16.0 |
+| ss_hot | cold | 100 | 9.0351 | -1.1989 | 1.4642 | no | 23.3 |
+| ss_hot | cold | 150 | 9.8576 | -0.3765 | 0.4195 | no | 33.2 |
+| ss_hot | model, ss_hot | 50 | 10.1765 | -0.0575 | 0.3389 | no | 17.9 |
+| ss_hot | model, ss_hot | 100 | 10.2184 | -0.0157 | 0.1116 | no | 26.0 |
+| ss_hot | model, ss_hot | 150 | 10.2371 | +0.0031 | 0.0345 | yes | 33.2 |
+| ss_hot | model, tt | 50 | 10.0326 | -0.2014 | 0.9691 | no | 17.1 |
+| tt | model turned by the fit | 50 | 11.0723 | +0.0832 | 0.0927 | no | 15.3 |
+| ss_hot | model turned by the fit | 50 | 10.3397 | +0.1057 | 0.0982 | no | 17.4 |
+
+From the model's own state the testbench settles within its bound after 100 ns at tt (0.018 dB under the full settle) and after 150 ns at ss_hot (0.003 dB over it), against 300 ns from cold, for about 26 s and 33 s of CPU against 58 s for the full settle at ss_hot. After 50 ns neither corner has settled. Another corner's state is worse than the corner's own at ss_hot (0.20 dB under after 50 ns). The model's state leads the simulation by 3.7° to 6.1° at 300 MHz (the study's fit of the 21 node pairs), where the model of commit 87e84f8, without the drivers' delay, led by 36° at tt and 44° at ss_hot, and from that state no run settled within 150 ns.
+
+By design review DR-39, a gain run may start from the model's state only once that state is shown within the bound. At tt and ss_hot at 300 MHz it now is, after 100 ns and 150 ns, and in any warm-started run the testbench's settled check still decides whether the figure stands. The gain testbench itself still starts cold, and the short form of the testbenches takes this up.
+
+### What was not run
+
+Only 300 MHz was simulated, at tt and ss_hot, on the schematic. The files for 100 MHz and 500 MHz and for ff_cold, sf and fs are emitted but have not been run. Nothing was run on the extracted netlist, on a mismatch sample, with the harmonics or sweep testbenches, or on two cores.
+
 ## Figures on the schematic
 
-The OTA's model and sizes changed on commit ce68c07 (`doc/ota.md`). The gain testbench on that commit (`signoff sim signoff/npath300.toml gain --schematic --corner NAME`) gave these figures beside its predictions:
+The design of commit b9e2bd5 ran the gain testbench on the schematic at every corner and clock (`signoff sim signoff/npath300.toml gain --corner C --schematic --at fclk=F`, each in a folder of its own, six at a time), on the working tree that became that commit. The predictions are those of the schematic view.
+
+| corner | 100 MHz, predicted (dB) | simulated | predicted minus simulated | 300 MHz, predicted | simulated | difference | 500 MHz, predicted | simulated | difference |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 12.53 | 12.42 | +0.11 | 11.10 | 10.99 | +0.11 | 9.59 | 9.20 | +0.39 |
+| ss_hot | 12.22 | void |  | 10.45 | 10.23 | +0.22 | 8.43 | 8.38 | +0.04 |
+| ff_cold | 12.85 | 12.87 | -0.02 | 11.64 | 11.32 | +0.32 | 10.52 | 10.26 | +0.26 |
+| sf | 12.53 | 12.65 | -0.11 | 11.13 | 10.97 | +0.16 | 9.71 | 9.63 | +0.08 |
+| fs | 12.46 | 12.63 | -0.17 | 10.96 | 10.77 | +0.19 | 9.28 | 8.73 | +0.55 |
+
+Every prediction lies within 0.32 dB of the schematic at 100 MHz and 300 MHz and within 0.55 dB at 500 MHz. On the design of commit 87e84f8, whose model took every switch as ideal, the errors were 0.50 dB to 1.12 dB at 300 MHz and 1.1 dB to 3.1 dB at 500 MHz (table below). The least gain at 300 MHz is 10.23 dB at ss_hot, and the stretch row on the gain at 500 MHz is met at every corner, at least 8.38 dB at ss_hot, where the former design gave 5.06 dB. At ss_hot and 100 MHz the run is void: its three parts read 12.30 dB, 12.31 dB and 12.35 dB, so the settled check allows 0.085 dB against the 0.05 dB it needs. The gain in 20 ns windows from 300 ns to 420 ns stays within 0.01 dB of 12.31 dB except for two windows, 120 ns apart, that read 0.08 dB higher. That is a disturbance that recurs rather than settling, and its cause has not been found. The CPU of a run was 33 s to 38 s at 100 MHz, 64 s to 75 s at 300 MHz and 85 s to 106 s at 500 MHz, beside five others.
+
+With the side weights at 1/2 (the `weight_half` patch), the harmonics testbench on the schematic of the same design gave these figures (`signoff sim ... harmonics --corner C --schematic --samples 0` in a patched copy), beside the model's schematic view of the patched design:
+
+| corner | HR3, schematic (dB) | model (dB) | model minus schematic (dB) |
+|---|---|---|---|
+| tt | 31.62 | 31.72 | +0.09 |
+| ss_hot | 31.53 | 32.13 | +0.60 |
+| ff_cold | 31.07 | 31.67 | +0.60 |
+| sf | 31.57 | 31.81 | +0.24 |
+| fs | 31.83 | 31.78 | -0.05 |
+
+The model's HR3 lies within 0.6 dB of the schematic's at every corner. Both stay over the 30 dB of `spec:hr3`, so `weight_half` is still not caught there, and under the 40 dB of `hr3_design`.
+
+The figures of the former design follow. The gain testbench on commit ce68c07 gave:
 
 | corner | gain at 100 MHz, predicted (dB) | simulated | at 300 MHz, predicted | simulated | error | at 500 MHz, predicted | simulated |
 |---|---|---|---|---|---|---|---|
@@ -275,8 +470,6 @@ The OTA's model and sizes changed on commit ce68c07 (`doc/ota.md`). The gain tes
 | ff_cold | 11.01 | 11.07 | 10.46 | 9.96 | 0.50 | 9.88 | 8.75 |
 | sf | 10.75 | 10.71 | 10.10 | 9.42 | 0.67 | 9.31 | 7.73 |
 | fs | 10.64 | 10.69 | 9.82 | 8.96 | 0.86 | 8.77 | 6.01 |
-
-The rows `gain` and `gain_prediction` still hold at every corner, the least gain 8.40 dB at ss_hot and 300 MHz (0.05 dB under the former sizes) and the largest error 1.12 dB there. The loop testbench on the same commit gives the OTA loop at least 82.83° (ss_hot, pair off) and the CMFB loop at least 78.17° (ff_cold).
 
 The remaining tables give `signoff run signoff/npath300.toml` on the schematic at commit 9dfe850 (the run of `.ci/run` on a clean clone), beside the predictions of `atalaya size npath` (commit 06a936e), at the five locked corners.
 
@@ -288,7 +481,7 @@ The remaining tables give `signoff run signoff/npath300.toml` on the schematic a
 | sf | 10.79 | 10.74 | 10.09 | 9.45 | 9.29 | 7.76 |
 | fs | 10.70 | 10.73 | 9.82 | 9.01 | 8.75 | 6.09 |
 
-The rows `gain` (at least 8 dB) and `gain_prediction` (at most 1.5 dB) hold at every corner, the least gain 8.45 dB at ss_hot and 300 MHz and the largest error 1.06 dB there. The stretch row on the gain at 500 MHz is missed at four corners (5.13 dB at ss_hot), where the model is 1.1 dB to 3.1 dB high, because the loading that it averages over each period grows with fclk.
+The rows `gain` (at least 8 dB) and `gain_prediction` (at most 1.5 dB) hold at every corner, the least gain 8.45 dB at ss_hot and 300 MHz and the largest error 1.06 dB there. The stretch row on the gain at 500 MHz is missed at four corners (5.13 dB at ss_hot), where the model of that commit was 1.1 dB to 3.1 dB high, because it took the up-conversion pairs as ideal switches (see "Substitution study").
 
 | corner | HR3 (dB) | 3·fclk to itself (dB) | to fclk (dB) | HR5 (dB) | 5·fclk to itself (dB) | to fclk (dB) | empty bins, 3·fclk and 5·fclk runs (dB) | predicted HR3, HR5 (dB) |
 |---|---|---|---|---|---|---|---|---|
@@ -314,11 +507,11 @@ The rows `gain` (at least 8 dB) and `gain_prediction` (at most 1.5 dB) hold at e
 
 | fault | patch | must fail | result on the schematic |
 |---|---|---|---|
-| `weight_half` | 24 resistor units a side in each side branch in place of 17, a weight of 0.505 | `spec:hr3` (30 dB) | not caught: 31.1 dB to 32.6 dB, 31.1 dB at ff_cold |
+| `weight_half` | 24 resistor units a side in each side branch in place of 17, a weight of 0.505 | `spec:hr3` (30 dB) | not caught: 31.07 dB to 31.83 dB on b9e2bd5 (31.1 dB to 32.6 dB before) |
 | `weight_half_design` | the same patch | `spec:hr3_design` (40 dB) | caught: the same figures, every corner under 40 dB |
 | `rf_half` | 4 RF segments in place of 8, CF unchanged | `spec:bandwidth` (4 to 12 MHz) | caught: 9.56 MHz to 16.2 MHz, over 12 MHz at four corners (16.2 MHz at ff_cold) |
 
-`tests/test_faults.py` holds that the `rf_half` patch halves RF·CF exactly at three corners with CF unchanged, that `weight_half` sets the side weight to 0.50 within 3%, and that the model's HR3 of that filter is under 35 dB. It also holds the refusal of `atalaya size npath` at the rejection row. With 24 side units and RF and CF sized again the model gives 30.03 dB at ff_cold and the sizing is kept, and with 25 units it refuses, naming HR3 of 29.89 dB at tt against the 30 dB row.
+`tests/test_faults.py` holds that the `rf_half` patch halves RF·CF exactly at three corners with CF unchanged, that `weight_half` sets the side weight to 0.50 within 3%, and that the model's HR3 of that filter is under 35 dB. It also holds the refusal of `atalaya size npath` at the rejection row, with RF and CF sized again each time. With 24 side units (a weight of 1/2) the least HR3 in the model is 32.58 dB and the sizing is kept, as the schematic's 31.07 dB to 31.83 dB allow, with 27 units it is kept at 30.08 dB, and with 28 units it refuses, naming HR3 of 29.44 dB at ff_cold against the 30 dB row. The model of commit 87e84f8 refused 24 units (29.89 dB at ff_cold).
 
 ## Second simulations
 
@@ -333,6 +526,9 @@ Each kind of figure that these testbenches report was compared once with a hand 
 | `cpu_s` | the user time of the same ngspice process (`/usr/bin/time`) on one gain run at tt | 71.25 s against 71.56 s |
 | OTA and CMFB loop gain | double injection at broken wires on a copy of the netlist at tt (`python3 -m atalaya.loop_study probe`), and two-pole loops of known margin through the post script (`tests/test_loop_post.py`) | within 0.16% in crossing and 0.11° in margin; a swapped sign voids the figure, and a factor of 2 in the loop gain moves the crossing by about a factor of 2 |
 | held-clock loop | probe tones in the clocked filter at ss_hot and ff_cold (`python3 -m atalaya.loop_study clocked`) | within 0.37 dB and 4.6° of the pair-off intervals at every tone |
+| the drivers' edges in the model | an ngspice run of the emitted driver into the gates of one phase at tt (`tests/test_edges.py`) | crossings at 10%, 50% and 90% of vdd 9% to 14% early, inside the 15% held; a factor of 2 or a swapped edge falls outside it |
+| the periodic model with edges | an ngspice transient of the model's own network, staircases and charge-keeping capacitors included, at tt and 300 MHz (`tests/test_edges.py`) | within 0.1 dB |
+| the up-conversion pairs in the model | the transistor pairs and drivers alone at tt (`python3 -m atalaya.pair_study`) | within 0.13 dB at 100, 300 and 500 MHz; the phase 3.5° to 14° early |
 | supply rejection, baseband ripple | an AC run of the held clocks on mismatch sample 7 at tt (`python3 -m atalaya.psrr_study --seed 7`) | common mode within 0.03 dB; the differential transfer 2.65 dB and 9.9° from the held intervals, inside a factor of 2 but outside the 2 dB set for it, a listed miss |
 
 The shared sweep run against one run a tone, on mismatch sample 7 at tt, where the images are real:
@@ -376,6 +572,6 @@ The testbench runs took 6003 s and the fault runs 1872 s, 131.3 minutes together
 
 ## Benchmark
 
-`make bench-size` runs the command once the tables exist and prints its time. It took about 23 s on this machine, most of it in the search over the second pole.
+`make bench-size` runs the command once the tables exist and prints its time. With the model of switch edges it took 23.5 s and 21.9 s in two runs on this machine with nothing else running, on the working tree of commit b9e2bd5, against about 26 s for the former model. Under Python's profiler (27 s in all) the sizing took 14.7 s, of which 10.1 s went to the search over the second pole and 3.1 s to the choice of pairs and drivers, and the predictions of both views at five corners took 11.7 s. By kind of work, the model's periodic solutions for each tone took 10.1 s, the matrix exponentials of its networks 5.2 s, the drivers' edges 6.2 s (40 pairs of edges, each kept once found) and the fits of the OTA's half circuit 2.6 s. The model keeps to that time with four intervals an edge, 0.09 dB under 24 intervals at tt and 300 MHz.
 
 
