@@ -67,8 +67,8 @@ def check_kit(kit, label):
         raise KitError(f"{label}: kit {kit!r} is not supported, atalaya runs on {KIT!r} only")
 
 
-def locked_corners(name, root="."):
-    """The corners of signoff/NAME.limits.toml, by name, in the file's order."""
+def read_limits(name, root="."):
+    """signoff/NAME.limits.toml as a table, with its label, its kit checked."""
     file = Path(root) / "signoff" / f"{name}.limits.toml"
     label = f"signoff/{name}.limits.toml"
     if not file.is_file():
@@ -79,6 +79,12 @@ def locked_corners(name, root="."):
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise KitError(f"{label}: not readable: {error}") from None
     check_kit(limits.get("kit"), label)
+    return limits, label
+
+
+def locked_corners(name, root="."):
+    """The corners of signoff/NAME.limits.toml, by name, in the file's order."""
+    limits, label = read_limits(name, root)
     entries = limits.get("corner")
     if not isinstance(entries, list) or not entries:
         raise KitError(f"{label}: no [[corner]] entries")
@@ -108,16 +114,7 @@ def clocked_rows(name, root=".", bench="gain"):
     """The [[spec]] rows of signoff/NAME.limits.toml on a bench's figures, by name, each with
     the clocks of its at table. A row without fclk in at runs at the design's own clock and
     holds no clocks here."""
-    file = Path(root) / "signoff" / f"{name}.limits.toml"
-    label = f"signoff/{name}.limits.toml"
-    if not file.is_file():
-        raise KitError(f"{label}: no such limits file")
-    try:
-        with open(file, "rb") as handle:
-            limits = tomllib.load(handle)
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise KitError(f"{label}: not readable: {error}") from None
-    check_kit(limits.get("kit"), label)
+    limits, label = read_limits(name, root)
     entries = limits.get("spec")
     if not isinstance(entries, list) or not entries:
         raise KitError(f"{label}: no [[spec]] entries")

@@ -56,7 +56,8 @@ def test_second_run_rewrites_nothing(project):
     assert snapshot(project / "designs") == before
 
 
-@pytest.mark.parametrize("case", load_cases("case"), ids=lambda case: case["name"])
+@pytest.mark.parametrize("case", load_cases("case") + load_cases("emit_case"),
+                         ids=lambda case: case["name"])
 def test_broken_design_writes_nothing(project, case):
     apply_case(project, case)
     before = snapshot(project / "designs")

@@ -110,7 +110,8 @@ name = "sense_at_minimum"
 pattern = '(?m)^w = .*$'
 replacement = 'w = 0.35'
 
-[[case]]
+# A design file that loads but whose testbenches can't be made, which only emit refuses
+[[emit_case]]
 name = "fclk_off_the_sweep_grid"
 pattern = '(?m)^fclk = 300000000$'
 replacement = 'fclk = 301000000'
