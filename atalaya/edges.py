@@ -1,7 +1,6 @@
 # Switch edges from the tables
 
 import bisect
-import math
 from dataclasses import dataclass, field
 
 import numpy as np

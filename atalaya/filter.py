@@ -14,7 +14,8 @@ LAYOUT = False
 
 # Tone testbenches: the source, its coupling, the pin load and the time step. Each window holds
 # three equal parts for the settled check.
-TONE_BENCH = {"source": 100.0, "coupling": "10p", "load": "50f", "steps_per_period": 80}
+TONE_BENCH = {"source": 100.0, "coupling": "10p", "load": "50f", "steps_per_period": 80,
+              "longest_step": "62.5p"}
 GAIN_BENCH = {"settle_ns": 300, "window_periods": 12, "amplitude": 0.01}
 HARMONICS_BENCH = {"settle_ns": 150, "window_periods": 12, "amplitude": 0.01,
                    "harmonics": (1, 3, 5)}

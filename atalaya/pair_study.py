@@ -8,7 +8,6 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import jinja2
-import numpy as np
 
 from . import design as design_file
 from . import edges, kit, lptv, mos, npath

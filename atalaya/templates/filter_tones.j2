@@ -1,11 +1,13 @@
 {#- Parts shared by the filter's tone testbenches -#}
 
-{% macro timing(settle_ns, window_periods, steps_per_period) -%}
+{% macro timing(settle_ns, window_periods, steps_per_period, longest_step) -%}
 .param period={1/fclk}
 .param edge={period/200}
 .param settle={ceil({{ settle_ns }}e-9*fclk)*period}
 .param stop={settle+{{ window_periods }}*period}
-.param step={period/{{ steps_per_period }}}
+* At low clocks T/{{ steps_per_period }} would be longer than the drivers' edges, and the gain then moves
+* from one window to the next by tenths of a dB, so the step is held to {{ longest_step }}.
+.param step={min(period/{{ steps_per_period }}, {{ longest_step }})}
 {%- endmacro %}
 
 {% macro supplies_and_clock(phases, vdda="{vdd}", vddd="{vdd}") -%}
