@@ -404,32 +404,30 @@ The error is common mode only, so on the symmetric schematic it should not reach
 
 ### Comparison with the full settle
 
-`python3 -m atalaya.warm --corners tt,ss_hot --settle 50,100,150` runs the gain testbench at 300 MHz on the schematic at tt and ss_hot, from cold and from the model's state. Each deck is the emitted `gain.sp` with only its settling time changed and the `.ic` lines added, behind the corner's model lines and an `.include` of `build/netlist/npath300.spice`. Two runs go at a time, each on one thread in its own folder under `build/warm/`. The gain and the settling bound are taken by the code of `benches/post/gain.py`, and a run is settled when its bound is at most 0.05 dB. The table was made on the design and model of commit b9e2bd5, on the working tree that became that commit, whose model holds the drivers' delay. The first cold runs at tt shared the machine with forty other ngspice runs, so their CPU (266 s, 125 s and 121 s) is far over what they take alone, and the CPU column compares only roughly.
+`python3 -m atalaya.warm --corners tt,ss_hot --settle 50,100,150` runs the gain testbench at 300 MHz on the schematic at tt and ss_hot, from cold and from the model's state. Each deck is the emitted `gain.sp` with only its settling time changed and the `.ic` lines added, behind the corner's model lines and an `.include` of `build/netlist/npath300.spice`. Two runs go at a time, each on one thread in its own folder under `build/warm/`. The gain and the settling bound are taken by the code of `benches/post/gain.py`, and a run is settled when its bound is at most 0.05 dB. The table was made on the design and model of commit b9e2bd5, whose model holds the drivers' delay, with the starting state taken in the model's schematic view. The runs shared the machine with a run of `.ci/run`, so the CPU column compares only roughly.
 
 | corner | start | settling (ns) | gain (dB) | against the full settle (dB) | settling bound (dB) | settled | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | cold | 300 | 10.9891 | +0.0000 | 0.0025 | yes | 266.5 |
-| tt | cold | 50 | 8.4140 | -2.5750 | 4.1137 | no | 125.4 |
-| tt | cold | 100 | 10.4007 | -0.5883 | 0.6516 | no | 120.8 |
-| tt | cold | 150 | 10.8481 | -0.1409 | 0.1502 | no | 36.8 |
-| tt | model, tt | 50 | 10.9204 | -0.0687 | 0.1397 | no | 17.8 |
-| tt | model, tt | 100 | 10.9709 | -0.0182 | 0.0335 | yes | 26.3 |
-| tt | model, tt | 150 | 10.9856 | -0.0035 | 0.0077 | yes | 35.9 |
-| tt | model, ss_hot | 50 | 10.9872 | -0.0018 | 0.2454 | no | 17.6 |
-| ss_hot | cold | 300 | 10.2340 | +0.0000 | 0.0153 | yes | 58.0 |
-| ss_hot | cold | 50 | 6.2135 | -4.0205 | 9.7925 | no | 16.0 |
-| ss_hot | cold | 100 | 9.0351 | -1.1989 | 1.4642 | no | 23.3 |
-| ss_hot | cold | 150 | 9.8576 | -0.3765 | 0.4195 | no | 33.2 |
-| ss_hot | model, ss_hot | 50 | 10.1765 | -0.0575 | 0.3389 | no | 17.9 |
-| ss_hot | model, ss_hot | 100 | 10.2184 | -0.0157 | 0.1116 | no | 26.0 |
-| ss_hot | model, ss_hot | 150 | 10.2371 | +0.0031 | 0.0345 | yes | 33.2 |
-| ss_hot | model, tt | 50 | 10.0326 | -0.2014 | 0.9691 | no | 17.1 |
-| tt | model turned by the fit | 50 | 11.0723 | +0.0832 | 0.0927 | no | 15.3 |
-| ss_hot | model turned by the fit | 50 | 10.3397 | +0.1057 | 0.0982 | no | 17.4 |
+| tt | cold | 300 | 10.9891 | +0.0000 | 0.0025 | yes | 73.2 |
+| tt | cold | 50 | 8.4140 | -2.5750 | 4.1137 | no | 19.7 |
+| tt | cold | 100 | 10.4007 | -0.5883 | 0.6516 | no | 34.6 |
+| tt | cold | 150 | 10.8481 | -0.1409 | 0.1502 | no | 47.0 |
+| tt | model, tt | 50 | 10.9735 | -0.0156 | 0.2731 | no | 23.6 |
+| tt | model, tt | 100 | 10.9796 | -0.0095 | 0.0672 | no | 32.2 |
+| tt | model, tt | 150 | 10.9871 | -0.0019 | 0.0158 | yes | 39.6 |
+| tt | model, ss_hot | 50 | 11.0385 | +0.0494 | 0.1337 | no | 18.5 |
+| ss_hot | cold | 300 | 10.2340 | +0.0000 | 0.0153 | yes | 55.2 |
+| ss_hot | cold | 50 | 6.2135 | -4.0205 | 9.7925 | no | 15.2 |
+| ss_hot | cold | 100 | 9.0351 | -1.1989 | 1.4642 | no | 23.6 |
+| ss_hot | cold | 150 | 9.8576 | -0.3765 | 0.4195 | no | 32.4 |
+| ss_hot | model, ss_hot | 50 | 10.2401 | +0.0060 | 0.5559 | no | 16.8 |
+| ss_hot | model, ss_hot | 100 | 10.2316 | -0.0025 | 0.1642 | no | 25.7 |
+| ss_hot | model, ss_hot | 150 | 10.2403 | +0.0063 | 0.0519 | no | 35.9 |
+| ss_hot | model, tt | 50 | 10.0971 | -0.1370 | 1.2547 | no | 17.8 |
 
-From the model's own state the testbench settles within its bound after 100 ns at tt (0.018 dB under the full settle) and after 150 ns at ss_hot (0.003 dB over it), against 300 ns from cold, for about 26 s and 33 s of CPU against 58 s for the full settle at ss_hot. After 50 ns neither corner has settled. Another corner's state is worse than the corner's own at ss_hot (0.20 dB under after 50 ns). The model's state leads the simulation by 3.7° to 6.1° at 300 MHz (the study's fit of the 21 node pairs), where the model of commit 87e84f8, without the drivers' delay, led by 36° at tt and 44° at ss_hot, and from that state no run settled within 150 ns.
+From the model's own state the testbench settles within its bound after 150 ns at tt (0.002 dB under the full settle), against 300 ns from cold, for about 40 s of CPU against 73 s. At ss_hot the bound after 150 ns is 0.052 dB, just over the 0.05 dB it needs, though the gain reads within 0.006 dB of the full settle from 50 ns on. After 50 ns and 100 ns neither corner has settled by its bound. The model's state leads the simulation by 3.4° to 6.5° at 300 MHz and is 4% small (the study's fit of the 21 node pairs), where the model of commit 87e84f8, without the drivers' delay, led by 36° at tt and 44° at ss_hot, and from that state no run settled within 150 ns. A first run of the same study with the state in the layout view, 5% large, settled after 100 ns at tt and 150 ns at ss_hot.
 
-By design review DR-39, a gain run may start from the model's state only once that state is shown within the bound. At tt and ss_hot at 300 MHz it now is, after 100 ns and 150 ns, and in any warm-started run the testbench's settled check still decides whether the figure stands. The gain testbench itself still starts cold, and the short form of the testbenches takes this up.
+By design review DR-39, a gain run may start from the model's state only once that state is shown within the bound. At tt it now is after 150 ns, at ss_hot not quite, and in any warm-started run the testbench's settled check still decides whether the figure stands. The gain testbench itself still starts cold, and the short form of the testbenches takes this up.
 
 ### What was not run
 
@@ -437,17 +435,19 @@ Only 300 MHz was simulated, at tt and ss_hot, on the schematic. The files for 10
 
 ## Figures on the schematic
 
-The design of commit b9e2bd5 ran the gain testbench on the schematic at every corner and clock (`signoff sim signoff/npath300.toml gain --corner C --schematic --at fclk=F`, each in a folder of its own, six at a time), on the working tree that became that commit. The predictions are those of the schematic view.
+The design of commit b9e2bd5 ran the gain testbench on the schematic at every corner and clock (`signoff sim signoff/npath300.toml gain --corner C --schematic --at fclk=F`, each in a folder of its own, six at a time), on the working tree that became that commit, and at 100 MHz again on commit e1f4c01 with the testbench's time step held to 62.5 ps (below). The predictions are those of the schematic view.
 
 | corner | 100 MHz, predicted (dB) | simulated | predicted minus simulated | 300 MHz, predicted | simulated | difference | 500 MHz, predicted | simulated | difference |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 12.53 | 12.42 | +0.11 | 11.10 | 10.99 | +0.11 | 9.59 | 9.20 | +0.39 |
-| ss_hot | 12.22 | void |  | 10.45 | 10.23 | +0.22 | 8.43 | 8.38 | +0.04 |
+| tt | 12.53 | 12.43 | +0.09 | 11.10 | 10.99 | +0.11 | 9.59 | 9.20 | +0.39 |
+| ss_hot | 12.22 | 12.22 | +0.00 | 10.45 | 10.23 | +0.22 | 8.43 | 8.38 | +0.04 |
 | ff_cold | 12.85 | 12.87 | -0.02 | 11.64 | 11.32 | +0.32 | 10.52 | 10.26 | +0.26 |
-| sf | 12.53 | 12.65 | -0.11 | 11.13 | 10.97 | +0.16 | 9.71 | 9.63 | +0.08 |
-| fs | 12.46 | 12.63 | -0.17 | 10.96 | 10.77 | +0.19 | 9.28 | 8.73 | +0.55 |
+| sf | 12.53 | 12.68 | -0.14 | 11.13 | 10.97 | +0.16 | 9.71 | 9.63 | +0.08 |
+| fs | 12.46 | 12.59 | -0.12 | 10.96 | 10.77 | +0.19 | 9.28 | 8.73 | +0.55 |
 
-Every prediction lies within 0.32 dB of the schematic at 100 MHz and 300 MHz and within 0.55 dB at 500 MHz. On the design of commit 87e84f8, whose model took every switch as ideal, the errors were 0.50 dB to 1.12 dB at 300 MHz and 1.1 dB to 3.1 dB at 500 MHz (table below). The least gain at 300 MHz is 10.23 dB at ss_hot, and the stretch row on the gain at 500 MHz is met at every corner, at least 8.38 dB at ss_hot, where the former design gave 5.06 dB. At ss_hot and 100 MHz the run is void: its three parts read 12.30 dB, 12.31 dB and 12.35 dB, so the settled check allows 0.085 dB against the 0.05 dB it needs. The gain in 20 ns windows from 300 ns to 420 ns stays within 0.01 dB of 12.31 dB except for two windows, 120 ns apart, that read 0.08 dB higher. That is a disturbance that recurs rather than settling, and its cause has not been found. The CPU of a run was 33 s to 38 s at 100 MHz, 64 s to 75 s at 300 MHz and 85 s to 106 s at 500 MHz, beside five others.
+Every prediction lies within 0.32 dB of the schematic at 100 MHz and 300 MHz and within 0.55 dB at 500 MHz. On the design of commit 87e84f8, whose model took every switch as ideal, the errors were 0.50 dB to 1.12 dB at 300 MHz and 1.1 dB to 3.1 dB at 500 MHz (table below). The least gain at 300 MHz is 10.23 dB at ss_hot, and the stretch row on the gain at 500 MHz is met at every corner, at least 8.38 dB at ss_hot, where the former design gave 5.06 dB. The CPU of a run was 37 s to 46 s at 100 MHz, 62 s to 75 s at 300 MHz and 85 s to 106 s at 500 MHz, beside other runs.
+
+The tone testbenches stepped at most T/80, which is 125 ps at 100 MHz, longer than the new drivers' edges. At ss_hot and 100 MHz the gain then moved in steps of up to 0.08 dB from one window to the next, so the run never passed its settled check (its three parts read 12.30 dB, 12.31 dB and 12.35 dB). Carried on to 900 ns, the same deck read 12.30 dB to 12.42 dB in windows of 20 ns, while with a step of T/160 it settled at 12.228 dB and with `reltol=1e-4` at 12.248 dB, for 1.23 and 2.77 times the CPU. The testbenches now step at most 62.5 ps, which leaves every clock from 200 MHz up at T/80, and the runs at 100 MHz in the table were made so.
 
 With the side weights at 1/2 (the `weight_half` patch), the harmonics testbench on the schematic of the same design gave these figures (`signoff sim ... harmonics --corner C --schematic --samples 0` in a patched copy), beside the model's schematic view of the patched design:
 
@@ -509,7 +509,7 @@ The rows `gain` (at least 8 dB) and `gain_prediction` (at most 1.5 dB) hold at e
 |---|---|---|---|
 | `weight_half` | 24 resistor units a side in each side branch in place of 17, a weight of 0.505 | `spec:hr3` (30 dB) | not caught: 31.07 dB to 31.83 dB on b9e2bd5 (31.1 dB to 32.6 dB before) |
 | `weight_half_design` | the same patch | `spec:hr3_design` (40 dB) | caught: the same figures, every corner under 40 dB |
-| `rf_half` | 4 RF segments in place of 8, CF unchanged | `spec:bandwidth` (4 to 12 MHz) | caught: 9.56 MHz to 16.2 MHz, over 12 MHz at four corners (16.2 MHz at ff_cold) |
+| `rf_half` | 4 RF segments in place of 8, CF unchanged | `spec:bandwidth` (4 to 12 MHz) | caught: 9.23 MHz to 15.63 MHz on a40c0d6, over 12 MHz at ff_cold (9.56 MHz to 16.2 MHz before) |
 
 `tests/test_faults.py` holds that the `rf_half` patch halves RF·CF exactly at three corners with CF unchanged, that `weight_half` sets the side weight to 0.50 within 3%, and that the model's HR3 of that filter is under 35 dB. It also holds the refusal of `atalaya size npath` at the rejection row, with RF and CF sized again each time. With 24 side units (a weight of 1/2) the least HR3 in the model is 32.58 dB and the sizing is kept, as the schematic's 31.07 dB to 31.83 dB allow, with 27 units it is kept at 30.08 dB, and with 28 units it refuses, naming HR3 of 29.44 dB at ff_cold against the 30 dB row. The model of commit 87e84f8 refused 24 units (29.89 dB at ff_cold).
 
@@ -569,6 +569,20 @@ The table gives ngspice's analysis time of every testbench run of the `signoff r
 | fault `no_startup` (`core_startup`) | 5 | | 244 |
 
 The testbench runs took 6003 s and the fault runs 1872 s, 131.3 minutes together. `make check` printed 135.4 minutes of user time and 0.9 minutes of system time for the whole `signoff run`, against the 75 core-minutes that a 2-core CI machine allows (DR-30). The budget is therefore missed by about 61 core-minutes, and this is listed in `signoff/pending`. The `psrr` testbench is now the largest single item, six transients a corner where the architecture counts one or two, and the harmonics testbench with its mismatch samples and faults is the largest group. The levers that are left are the warm start of each run from its periodic state, which needs the model to carry the drivers' delay, and a single transient that carries the settled state from one run to the next. The `psrr` testbench needs one run for each of its five unknowns at the two in-band bins (four transfers and the offsets' drift), and sharing a run between ripples at other offsets lengthens the coherent window by more than it saves in settling.
+
+The `signoff run` of `.ci/run` on a clean clone of commit a40c0d6, the resized filter with drivers of four inverters, took 153.9 minutes of user time and 1.1 minutes of system time, beside other runs on the machine. `python3 -m atalaya.tone_study cpu` on that run gave these sums of ngspice's analysis time:
+
+| testbench | runs | sum (s) |
+|---|---|---|
+| `gain` | 15 | 937 |
+| `harmonics`, corners and mismatch samples | 15 | 2249 |
+| `sweep` | 5 | 671 |
+| `psrr` | 5 | 2502 |
+| `loop` | 5 | 45 |
+| `core_startup`, `core_supply`, `ota` | 15 | 283 |
+| faults (`no_startup`, `rf_half`, `weight_half`, `weight_half_design`) | 20 | 2268 |
+
+Together 149.3 minutes, 18 minutes over the run on 92ec4d3. Every testbench that runs the whole filter grew by 10% to 20%, which fits the larger drivers and pairs and the other runs that shared the machine, and the two have not been separated.
 
 ## Benchmark
 
