@@ -490,6 +490,14 @@ Findings
        pairs at tt), the gain testbench on the schematic at every corner
        (within 0.32 dB at 100 MHz and 300 MHz, 0.55 dB at 500 MHz), and
        ``tests/test_edges.py``.
+   * - DR-45
+     - serious
+     - Reported on the schematic filter: power-down leaves the AC-coupled
+       pins near vdda, outside the OTAs' input range, and enabled from
+       there the filter fails the start-up row at ss_hot.
+     - None yet.
+     - Pending rows ``npath300:spec:startup`` and
+       ``atalaya:input_coupling``.
 
 DR-26 to DR-28 come from a review of the bias cell and the enable kicks by a
 reviewer who had no part in them and had the requirements, the plan, the
