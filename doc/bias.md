@@ -60,7 +60,7 @@ The predictions in `designs/npath300/predictions.json` under `bias` solve the ru
 | `core_cm_startup` | each OTA's output common mode | 20 mV | 450 ns |
 | `core_pin_startup` | both pin nodes | 50 mV | 700 ns |
 
-`core_supply` gives the vdda current of the bias cell and four OTAs with `en` high (`core_supply_current`, at most the specification's 4 mA) and with `en` low (`core_power_down`, at most 5 µA). `core_power_down` is the current of the bias cell and OTAs on vdda alone. The clock drivers on vddd have no power-down, and with the phase inputs held they leak more than the 5 µA of the filter's power-down stretch row at fs.
+`core_supply` gives the current of the bias cell and four OTAs on vdda alone, with `en` high (`core_supply_current`, at most the specification's 4 mA) and with `en` low (`core_power_down`, at most 5 µA). The clock drivers on vddd have no power-down, and with the phase inputs held they leak more than the 5 µA of the filter's power-down stretch row at fs.
 
 ## Results
 
